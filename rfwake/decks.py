@@ -1,0 +1,44 @@
+"""Deck fragments shared by the benches that drive the whole front end (the architecture, bench
+conditions): the two L-matched 50 ohm RF ports, and the host side (WAKE pull-up, VREF through its
+source resistance, trim straps through 10 kohm)."""
+from __future__ import annotations
+
+from rfwake import ports
+
+
+def rf_ports(p_total_dbm: float, phase_rad: float, rfp: str = "RFP", rfn: str = "RFN") -> list[str]:
+    """Two 50 ohm sources, half the total available power each, port B = port A + phase, each
+    through one rf_match (benches/match.inc) onto the rectifier's inputs."""
+    drive = ports.port_drive(p_total_dbm, phase_rad)
+    return [
+        f"* ports: {p_total_dbm:g} dBm in total, phase difference {phase_rad:.6f} rad",
+        f"VPA SRCA 0 SIN({drive.sin_args('A')})",
+        "RSA SRCA PA 50",
+        f"XMA PA {rfp} 0 rf_match",
+        f"VPB SRCB 0 SIN({drive.sin_args('B')})",
+        "RSB SRCB PB 50",
+        f"XMB PB {rfn} 0 rf_match",
+    ]
+
+
+def trim_bits(code: int) -> tuple[int, int, int, int]:
+    """(T3, T2, T1, T0) of a 4-bit code; a code outside 0..15 is an error."""
+    if not 0 <= int(code) <= 15 or int(code) != code:
+        raise ValueError(f"trim code must be a whole number 0..15, got {code}")
+    return tuple((int(code) >> k) & 1 for k in (3, 2, 1, 0))
+
+
+def host_side(vpu: float, vref: float, rref: float, code: int, vout: str = "VOUT") -> list[str]:
+    """WAKE pulled up to vpu through 47 kohm with 10 pF; VREF through rref; trim straps to VOUT (1)
+    or ground (0) through 10 kohm."""
+    lines = [
+        "* host side: WAKE pull-up, VREF through its source resistance, trim straps",
+        f"VPU PU 0 DC {vpu:.6g}",
+        "RPU PU WAKE 47k",
+        "CPU WAKE 0 10p",
+        f"VVR VRS 0 DC {vref:.6g}",
+        f"RVR VRS VREF {rref:.6g}",
+    ]
+    for name, bit in zip(("T3", "T2", "T1", "T0"), trim_bits(code)):
+        lines.append(f"R{name} {name} {vout if bit else '0'} 10k")
+    return lines

@@ -1,0 +1,52 @@
+* limiter: shunt clamp on the harvested rail (the architecture, limiter section; design-review F2, F3).
+* Ports: VOUT VSS. Biased from VOUT alone (no reference, no VREF), so it clamps at power-up.
+*
+* Onset: two stacked diode-connected MOS drops, XM1 (hvt PMOS) over XM2 (NMOS), carry I1.
+* Gain: XM3 mirrors I1 six times into the 5.9 Mohm pull-down XRG; the clamp gate G = 6*I1*RG.
+* I1 grows e-fold every 2nVt (about 70 mV) of VOUT, so G and the clamp's current grow doubly
+* exponentially: the clamp goes from 0.2 uA to 0.5 mA within 93 mV at tt (76 mV ss_cold, 124 mV ff_hot;
+* benches/limiter_dc.sp).
+* Clamp: XMC, a standard-Vt NMOS, so that G must rise past about 0.5 V before it conducts (more gain
+* at the onset than an lvt clamp, and a low leakage at 70 C).
+* Stability and bursts: XCF feeds VOUT forward to G. Without it the G pole (RG with the clamp gate)
+* sits far below the loop's crossing with 100 pF on VOUT and the phase margin is negative (-41 deg
+* at 100 uA with 2 fF in its place); with it the loop crosses where G follows VOUT capacitively
+* (benches/limiter_ac.sp at tt: 70 deg at 1 uA, 93 to 99 deg from 10 uA to 1 mA), and a fast VOUT
+* edge (0 dBm burst, F3) turns the clamp on at once, so VOUT does not overshoot.
+* Side effects: G relaxes with RG*(CF + Cgate), about 33 us (estimated), after a VOUT step; and while
+* VOUT rises fast above about 0.6 V the clamp conducts and slows the rise (a 4 V, 8 kohm source on
+* 100 pF reached 1.0 V 8.5 us after it started, tt).
+* res_xhigh_po's temperature coefficient is not modelled by ngspice; a 10% change of RG moves the
+* onset by only about 7 mV (2nVt ln 1.1).
+.subckt limiter VOUT VSS
+* Upper drop: hvt PMOS diode, source and body at VOUT. hvt for its higher |Vth| (in a sweep it moved
+* the onset up by 75 mV against the standard PMOS), which puts the onset near 1.6 V with two drops;
+* L = 20 for a low W/L (the same purpose) and for mirror accuracy; W = 1 (for the standard PMOS,
+* W 0.42 to 0.55 at L 8 to 20 hits model bins that fail at ss or ff; W = 1 runs at all three).
+XM1 P P VOUT VOUT sky130_fd_pr__pfet_01v8_hvt W=1 L=20 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Lower drop: standard NMOS diode, W/L = 0.64/20 for the onset voltage; W = 0.64 avoids the
+* W 0.42 to 0.55, L 8 to 20 bin whose ss model fails.
+XM2 P P VSS VSS sky130_fd_pr__nfet_01v8 W=0.64 L=20 nf=1 as=0.19 ad=0.19 ps=1.86 pd=1.86
+* Mirror gain 6: six unit copies of XM1 (drawn as six devices beside XM1). Gain 6 with RG sets the
+* onset current I1 to about 15 nA, so the sense branches (7*I1, about 0.1 uA) stay below the 0.2 uA foot.
+XM3 G P VOUT VOUT sky130_fd_pr__pfet_01v8_hvt W=1 L=20 nf=1 m=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Gate pull-down RG: res_xhigh_po, 0.35 um wide, 8 x 100 um in series, about 5.9 Mohm at nominal.
+* Large so that 6*I1 of about 90 nA already lifts G to the clamp's onset (0.55 V). Its res corner
+* moves opposite to the MOS corners (high at ss_cold, low at ff_hot), which narrows the onset spread.
+XRG1 G  R1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
+XRG2 R1 R2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
+XRG3 R2 R3 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
+XRG4 R3 R4 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
+XRG5 R4 R5 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
+XRG6 R5 R6 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
+XRG7 R6 R7 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
+XRG8 R7 VSS VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
+* Clamp: standard NMOS, W/L = 50/0.5 in 10 fingers of 5 um. Sized at ss_cold for 0.5 mA (twice the
+* rectifier's 0 dBm design current) at VOUT <= 1.85 V: 1.82 V measured; L = 0.5 (not minimum) for a
+* lower leakage at 1.2 V and 70 C.
+XMC VOUT G VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=10 as=14.5 ad=14.5 ps=15.8 pd=5.8
+* Feed-forward CF = 5.4 pF (3 x 30 um x 30 um MIM), many times the clamp's gate capacitance (about
+* 0.2 pF estimated from W*L*Cox), so G follows VOUT at high frequency; 1.8 pF left only 46 deg at 1 uA.
+* Top plate (c0) on G, bottom plate on VOUT, the low-impedance side.
+XCF G VOUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=3
+.ends limiter

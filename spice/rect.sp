@@ -1,0 +1,93 @@
+* rect: three stacked stages of the cross-coupled DTMOS rectifier with floating sub-circuits,
+* after "RF Energy Harvesting using Cross-coupled Rectifier and DT MOS on SOTB with Phase Effect
+* of Paired RF Inputs", section 2.2 (the architecture, rect).
+*
+* Ports: RFP RFN VOUT VSS, then the nets that the npn overlay (rect_npn, design-review finding F1)
+* and the wire-load estimate (rect_wires) need, stage by stage:
+*   Ak Bk    main nodes of stage k (n+ drains of the main NMOS pair), fed from RFP / RFN via Cmp
+*   NAk NBk  nodes of stage k's NMOS floating sub-circuit, fed from RFP / RFN via Csp; they drive
+*            the main NMOS gates and, DTMOS, every NMOS body (p-well) of the stage
+*   R1 R2    rails between the stages (stage 1 sits on VSS, stage 3 delivers VOUT)
+*   DNWk     deep n-well of stage k (collector of its npn overlay)
+*
+* One stage, between its low rail VL and high rail VH:
+*   main NMOS pair   MN1 A-VL, MN2 B-VL, gate = body = the sub-circuit node of the other phase
+*                    (NB for MN1, NA for MN2): it swings from about VL to VL + 2 Vp unloaded by
+*                    the main current, so the NMOS sees a larger gate drive than a plain CCR.
+*   main PMOS pair   MP1 A-VH, MP2 B-VH, gate = the PMOS sub-circuit node of the other phase
+*                    (PB for MP1, PA for MP2), which swings from VH - 2 Vp to about VH.
+*   NMOS sub-circuit MSN1 NA-VL, MSN2 NB-VL cross-coupled (DTMOS): clamps the minimum of NA, NB at
+*                    VL; open load, so their DC level is lifted by Vp (the paper's FL nodes).
+*   PMOS sub-circuit MSP1 PA-VH, MSP2 PB-VH cross-coupled: clamps the maximum of PA, PB at VH.
+* Capacitors: sky130_fd_pr__cap_mim_m3_1 (2 fF/um^2 nominal), top plate c0 on the rectifier node,
+* bottom plate c1 on RFP or RFN, the low-impedance side driven by the match.
+*
+* NMOS: nfet_01v8_lvt, each in its own isolated p-well inside the stage's deep n-well, body = gate.
+* Each p-well has its pw2dn diode to the deep n-well, each deep n-well its ps2dn diode from the
+* substrate (VSS). Junction areas from the intended layout: one finger, source and drain
+* diffusions 0.29 um long (contact plus spacing), AS = AD = 0.29 W, PS = PD = 2 (W + 0.29);
+* p-well = device + 0.5 um enclosure each side, i.e. (W + 1.0) x (L + 0.58 + 1.0) um.
+* Deep n-well of a stage holds its four p-wells: 24 um x 12 um estimated. The PMOS n-wells sit
+* outside it (their body is VH, the deep n-well may be tied elsewhere).
+*
+* PMOS body: tied to the stage's high rail VH (its source when conducting). Reason: a PMOS with
+* body = gate would forward-bias its n-well to p+ each cycle and make a vertical PNP into the
+* substrate (p+ / n-well / p-substrate), a loss to VSS that no deep n-well can collect; with the
+* n-well at VH the p+ / n-well junctions stay at or below zero bias apart from the small drain
+* overshoot while the switch conducts.
+*
+* Deep n-well ties: chosen by the simulated npn collector current; made in spice/rfwake.sp.
+
+.subckt rect RFP RFN VOUT VSS
++ A1 B1 NA1 NB1 R1 DNW1
++ A2 B2 NA2 NB2 R2 DNW2
++ A3 B3 NA3 NB3 DNW3
+
+* stage 1: VSS -> R1 ; stage 2: R1 -> R2 ; stage 3: R2 -> VOUT
+Xs1 RFP RFN VSS R1   A1 B1 NA1 NB1 DNW1 VSS rect_stage
+Xs2 RFP RFN R1  R2   A2 B2 NA2 NB2 DNW2 VSS rect_stage
+Xs3 RFP RFN R2  VOUT A3 B3 NA3 NB3 DNW3 VSS rect_stage
+
+* Deep n-well ties: the DNWk ports are tied at the level above (spice/rfwake.sp, the Xrect line),
+* so that the choice stays visible beside the npn overlay whose collectors they are.
+.ends rect
+
+* One stage. VL low rail, VH high rail, DNW the deep n-well, SUB the substrate (VSS).
+.subckt rect_stage RFP RFN VL VH A B NA NB DNW SUB
+* Cmp = 1.0 pF (the paper's value): 22.4 um x 22.4 um at 2 fF/um^2; large against the main
+*   node's device capacitance (about 60 fF) so most of Vp reaches A and B.
+XCA A  RFP sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XCB B  RFN sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+* Csp = 0.25 pF: 11.2 um x 11.2 um. Half the paper's 0.5 pF: the sub-circuit nodes only drive
+*   gate and body capacitance (about 25 fF), and a smaller Csp lets the body-junction current
+*   pull the node's peak down, bounding the DTMOS body forward bias (F1).
+XCNA NA RFP sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2
+XCNB NB RFN sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2
+XCPA PA RFP sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2
+XCPB PB RFN sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2
+
+* main NMOS: W 4 um, L 0.15 um: on-resistance about 1 kohm at 0.4 V overdrive, well below the
+*   stage's share of the input resistance; larger W adds body-junction (npn) area and node C.
+XMN1 A NB VL NB sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMN2 B NA VL NA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* main PMOS: W 8 um, L 0.35 um (lvt minimum length): twice the NMOS width for the lower hole
+*   mobility and longer channel.
+XMP1 A PB VH VH sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMP2 B PA VH VH sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* NMOS sub-circuit: W 0.84 um, L 0.15 um: it only clamps a node loaded by gate capacitance.
+XMSN1 NA NB VL NB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMSN2 NB NA VL NA sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* PMOS sub-circuit: W 1.68 um, L 0.35 um, same role for the PMOS gates.
+XMSP1 PA PB VH VH sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XMSP2 PB PA VH VH sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+
+* p-well of each NMOS to the deep n-well (anode p-well = body, cathode DNW):
+*   main: (4 + 1.0) x (0.15 + 1.58) = 8.65 um^2, perimeter 13.46 um
+*   sub:  (0.84 + 1.0) x (0.15 + 1.58) = 3.18 um^2, perimeter 7.14 um
+XDPW1 NB DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=8.65 perim=13.46
+XDPW2 NA DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=8.65 perim=13.46
+XDPW3 NB DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=3.18 perim=7.14
+XDPW4 NA DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=3.18 perim=7.14
+* deep n-well to substrate: 24 um x 12 um = 288 um^2, perimeter 72 um
+XDDN SUB DNW sky130_fd_pr__model__parasitic__diode_ps2dn area=288 perim=72
+.ends rect_stage

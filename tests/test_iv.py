@@ -1,0 +1,133 @@
+"""Forced-VOUT I-V measurement: efficiency, crossing, settling, bisection, reading output."""
+import math
+from pathlib import Path
+
+import pytest
+
+from rfwake import iv
+
+CASES = Path(__file__).parent / "cases"
+
+
+def load_case(name):
+    rl, pts = None, []
+    for line in (CASES / name).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        a, b = line.split()
+        if a == "rl":
+            rl = float(b)
+        else:
+            pts.append(iv.Point(v=float(a), i=float(b), residual=0.0, windows=5))
+    return rl, pts
+
+
+def test_pce_known_answer():
+    # 0.55 V into 10 kohm from 100 uW: 30.25 uW / 100 uW
+    assert iv.pce(0.55, 10e3, 100e-6) == pytest.approx(0.3025, rel=1e-12)
+    assert iv.pce(1.0, 1e6, 1e-6) == pytest.approx(1.0)
+    with pytest.raises(iv.MeasurementError):
+        iv.pce(0.5, 0.0, 1e-4)
+    with pytest.raises(iv.MeasurementError):
+        iv.pce(0.5, 1e4, -1e-4)
+
+
+def test_tolerance():
+    assert iv.tolerance(1.0, 1e6) == pytest.approx(0.005e-6 + 1e-9)
+    assert iv.tolerance(-1.0, 1e6) == pytest.approx(0.005e-6 + 1e-9)
+
+
+def test_crossing_inside_points():
+    rl, pts = load_case("iv_cross_inside.txt")
+    c = iv.crossing_from_points(pts, rl)
+    assert c.v == pytest.approx(1.25, abs=1e-12)
+    assert (c.below.v, c.above.v) == (1.2, 1.3)
+    # order of the points does not matter
+    c2 = iv.crossing_from_points(list(reversed(pts)), rl)
+    assert c2.v == pytest.approx(1.25, abs=1e-12)
+
+
+def test_crossing_outside_points_fails():
+    rl, pts = load_case("iv_cross_outside.txt")
+    with pytest.raises(iv.MeasurementError):
+        iv.crossing_from_points(pts, rl)
+
+
+def test_nearest_picks_either_side():
+    a = iv.Point(1.0, 0.0, 0.0, 5)
+    b = iv.Point(1.1, 0.0, 0.0, 5)
+    assert iv.Crossing(1.09, a, b, ()).nearest is b
+    assert iv.Crossing(1.01, a, b, ()).nearest is a
+
+
+def _fake_runner(v_cross, rl, calls):
+    # rectifier current falling linearly: i = (v_cross + 0.5 - v) * 2e-6 ... net = 0 at v_cross
+    def run(v):
+        calls.append(v)
+        i = v_cross / rl + (v_cross - v) * 2e-6
+        return iv.Point(v=v, i=i, residual=0.0, windows=5)
+    return run
+
+
+@pytest.mark.parametrize("v_cross,v_start", [(1.437, 1.0), (1.437, 2.0), (0.203, 1.2)])
+def test_find_crossing_bisects_to_5mv(v_cross, v_start):
+    calls = []
+    c = iv.find_crossing(_fake_runner(v_cross, 1e6, calls), 1e6, v_start, 0.25)
+    assert c.above.v - c.below.v <= 0.005 + 1e-12
+    assert c.below.v < v_cross < c.above.v
+    assert c.v == pytest.approx(v_cross, abs=1e-9)     # linear case: exact
+    assert len(calls) == len(c.points) <= 12
+
+
+def test_find_crossing_beyond_limit_fails():
+    calls = []
+    with pytest.raises(iv.MeasurementError):
+        iv.find_crossing(_fake_runner(2.5, 1e6, calls), 1e6, 1.0, 0.25, v_max=2.2)
+    assert max(calls) == pytest.approx(2.2)
+    with pytest.raises(iv.MeasurementError):
+        iv.find_crossing(_fake_runner(-0.5, 1e6, []), 1e6, 1.0, 0.25, v_min=-0.3)
+
+
+def test_settling_exponential_tail():
+    tol = 1e-9
+    # exponential approach with r = 0.5 per window of step 8 nA: adjacent changes fall below
+    # tol long before the tail (equal to the last change) does
+    means = [10e-9 * (1 - 0.5 ** k) for k in range(1, 8)]
+    s = iv.judge_settling(means, tol)
+    assert s.tau_windows == pytest.approx(-1 / math.log(0.5), rel=1e-6)
+    # remaining error = 10 nA * 0.5^7 = 0.078 nA
+    assert s.tail == pytest.approx(10e-9 * 0.5 ** 7, rel=1e-6)
+    assert s.settled
+    # slow exponential (r = 0.98 per window): adjacent change 0.5 nA < tol, but the tail is
+    # about 25 nA: not settled (the adjacent-window rule alone would pass it)
+    slow = [1e-6 - 25e-9 * 0.98 ** k for k in range(5)]
+    s2 = iv.judge_settling(slow, tol)
+    assert s2.adjacent < tol
+    assert not s2.settled
+    assert s2.tail > 10 * tol
+
+
+def test_settling_rules_edges():
+    tol = 1e-9
+    assert not iv.judge_settling([1e-6] * 4, tol).settled       # too few windows
+    assert iv.judge_settling([1e-6] * 5, tol).settled
+    growing = [1e-6 + 1e-10 * 2 ** k for k in range(6)]
+    assert not iv.judge_settling(growing, tol).settled
+    assert math.isinf(iv.judge_settling(growing, tol).tail)
+    # rising or falling approach judged alike (sign of the step swapped)
+    up = [5e-9 * (1 - 0.5 ** k) for k in range(1, 8)]
+    down = [-x for x in up]
+    assert iv.judge_settling(up, tol).tail == pytest.approx(iv.judge_settling(down, tol).tail)
+    with pytest.raises(iv.MeasurementError):
+        iv.judge_settling([1e-6, float("nan"), 1e-6, 1e-6, 1e-6], tol)
+
+
+def test_read_meas_good_and_bad():
+    good = (CASES / "iv_meas_good.txt").read_text()
+    assert iv.read_meas(good, ["m_q"])["m_q"] == pytest.approx(2.09663e-15)
+    with pytest.raises(iv.MeasurementError):
+        iv.read_meas((CASES / "iv_meas_garbled.txt").read_text(), ["m_q"])
+    with pytest.raises(iv.MeasurementError):
+        iv.read_meas("", ["m_q"])
+    with pytest.raises(iv.MeasurementError):
+        iv.read_meas("m_q = \n", ["m_q"])
