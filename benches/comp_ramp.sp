@@ -1,7 +1,9 @@
 comp_ramp: comparator delay on a 2 mV/us VTAP ramp and WAKE's VOL at VOUT 0.9 V (design-review F10, F6)
 * The comparator with its own reference (iref for NB and RDY) and the divider as HYS's load; VTAP
 * comes from a bench source so the overdrive is known.
-*   0 - 150 us  VOUT 1.00 V, VTAP 0.56 V: the reference starts, the comparator sits pre-trip
+*   0 - 150 us  VOUT 0 -> 1.00 V in 20 us, VTAP 0.56 V: the reference starts, the comparator sits
+*               pre-trip. The transient starts from zero (uic): no operating point is solved (the
+*               kit's res_xhigh_po model can overflow in Newton iterations of one at ss_cold).
 * 150 - 550 us  VTAP 0.56 -> 0.64 V at 0.2 mV/us: the comparator's near-static trip (its
 *               distance from VREF's node voltage is printed as offset_mv)
 * 550 - 560 us  VTAP back to 0.56 V, held to 650 us: released again
@@ -11,7 +13,7 @@ comp_ramp: comparator delay on a 2 mV/us VTAP ramp and WAKE's VOL at VOUT 0.9 V 
 .include spice/iref.sp
 .include spice/comp.sp
 .include spice/divider.sp
-VS   VS 0 PWL(0 1.0 700u 1.0 710u 0.9)
+VS   VS 0 PWL(0 0 20u 1.0 700u 1.0 710u 0.9)
 RS   VS VOUT 10
 VT   VTAP 0 PWL(0 0.56 150u 0.56 550u 0.64 560u 0.56 650u 0.56 690u 0.64)
 Xiref VOUT 0 NB RDY iref
@@ -30,7 +32,7 @@ CPU WAKE 0 10p
 .control
 set num_threads=1
 option method=gear
-tran 10n 760u 0 100n
+tran 10n 760u 0 100n uic
 let wk = v(wake) / v(pu)
 meas tran wk_pre find wk at=149u
 meas tran t_slow when wk=0.5 fall=1 from=150u

@@ -8,7 +8,9 @@ Run by signoff once per corner from the project root, with SIGNOFF_HEADER and SI
     RF at -11 dBm, phase pi, RL 1 Mohm and 100 pF on VOUT: VOUT forced through 10 ohm and a
     bench switch to 0.80 V, then to trip - 10 mV until settled (100-cycle means of the forcing
     current judged by rfwake.iv's settling rule); then the switch opens and the circuit runs
-    free from those node voltages.
+    free from those node voltages. The transient starts from all nodes at zero (uic) with VOUT
+    brought to 0.80 V in 20 RF cycles: no operating point is solved (the kit's res_xhigh_po
+    model can overflow in Newton iterations of one at ss_cold).
  3. The run fails unless WAKE >= 0.9 VPU when the switch opens; t_wake is the time from the
     release until WAKE falls through 0.5 VPU.
 Prints: t_wake_us, vtrip_rise, code, wake_start_frac, vout_release, vr1_v and vr2_v (settled stage
@@ -69,7 +71,7 @@ def deck(env: dict, hdr: Path, v_hold: float, code: int, raw: Path) -> str:
         "CL VOUT 0 100p",
         f"RL VOUT 0 {RL:g}",
         "* bench force: source through 10 ohm and a switch that opens at the release",
-        f"VFORCE VF 0 PWL(0 {V_PRE} {t_pre:.9g} {V_PRE} {t_ramp:.9g} {v_hold:.6f})",
+        f"VFORCE VF 0 PWL(0 0 {20 * T_RF:.9g} {V_PRE} {t_pre:.9g} {V_PRE} {t_ramp:.9g} {v_hold:.6f})",
         "RF VF VFS 10",
         "SREL VFS VOUT CTRL 0 swrel",
         f"VCTRL CTRL 0 PWL(0 1 {t_rel:.9g} 1 {t_rel + 1e-9:.9g} 0)",
@@ -81,7 +83,7 @@ def deck(env: dict, hdr: Path, v_hold: float, code: int, raw: Path) -> str:
         "set num_threads=1",
         "option method=gear",
         f"stop when time > {t_rel + 20 * T_RF:.9g}",
-        f"tran {step:.6g} {t_end:.9g} 0 {step:.6g}",
+        f"tran {step:.6g} {t_end:.9g} 0 {step:.6g} uic",
         "delete all",
         f"stop when v(wake) < {0.4 * float(env['SIGNOFF_VDD']):.4f}",
         "resume",

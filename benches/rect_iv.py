@@ -32,13 +32,13 @@ T = 1.0 / F
 STEPS_PER_CYCLE = 40
 PRECHARGE_CYCLES = 600          # RF on at the start value before the first point's windows
 MAX_WINDOWS = 40                # 4000 cycles: a point not settled by then fails
-WALL_LIMIT_S = 340.0            # one phase's transient; under the 6 minute cost ceiling
+TIMEOUT_S = 1500.0              # a hung run fails; the limits that act are the counts above
 
 MODES = {
     # mode: (total power dBm, [phase differences], RL ohm, start V, step V, lowest V)
-    "m11": (-11.0, [math.pi], 1e6, 1.2, 0.2, 0.0),
+    "m11": (-11.0, [math.pi], 1e6, 1.5, 0.2, 0.0),
     "m10": (-10.0, [math.pi], 10e3, 0.45, 0.1, 0.0),
-    "m14": (-14.0, [math.pi], 1e6, 0.9, 0.2, 0.0),
+    "m14": (-14.0, [math.pi], 1e6, 1.1, 0.2, 0.0),
     "0dbm": (0.0, [math.pi], 1e6, 1.6, 0.1, 0.0),
     "phase": (-14.0, [math.pi, 0.75 * math.pi], 1e6, 0.9, 0.2, -0.3),
 }
@@ -64,6 +64,24 @@ def npn_ic_vectors():
 
 def vname(node: str) -> str:
     return "0" if node == "0" else f"v({node})"
+
+
+def initial_state(v0: float) -> str:
+    """.ic line that starts the rectifier's internal nodes near their state at VOUT = v0.
+
+    Without it the operating point leaves the floating sub-circuit nodes of stages 2 and 3 near
+    0 V (leakage division), far below their stage's low rail, and their weak clamp devices lift
+    them by only about 0.15 mV a cycle: thousands of cycles before the stage works. Rails at
+    k/3 of v0; main nodes mid-rail; NMOS sub-circuit nodes at the low rail (their minimum; the
+    clamp then lifts them by Vp within a few cycles); PMOS sub-circuit nodes at the high rail.
+    """
+    ics = [f"v(xdut.r1)={v0 / 3:.5f}", f"v(xdut.r2)={2 * v0 / 3:.5f}"]
+    for k in (1, 2, 3):
+        vl, vh = (k - 1) * v0 / 3, k * v0 / 3
+        ics += [f"v(xdut.na{k})={vl:.5f}", f"v(xdut.nb{k})={vl:.5f}",
+                f"v(xdut.a{k})={(vl + vh) / 2:.5f}", f"v(xdut.b{k})={(vl + vh) / 2:.5f}",
+                f"v(xdut.xrect.xs{k}.pa)={vh:.5f}", f"v(xdut.xrect.xs{k}.pb)={vh:.5f}"]
+    return ".ic " + " ".join(ics)
 
 
 def write_deck(path: Path, env: dict, p_dbm: float, phase: float, v0: float) -> None:
@@ -100,6 +118,7 @@ def write_deck(path: Path, env: dict, p_dbm: float, phase: float, v0: float) -> 
         "RT2 T2 0 10k",
         "RT1 T1 0 10k",
         "RT0 T0 0 10k",
+        initial_state(v0),
         ".save " + " ".join(saves),
         ".options method=gear",
         ".end",
@@ -248,7 +267,7 @@ def crossing(env: dict, p_dbm: float, phase: float, rl: float, v0: float, step: 
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = run_dir / "rect_iv.sp"
     write_deck(deck, env, p_dbm, phase, v0)
-    pipe = Pipe(ROOT, run_dir / "ngspice.log", timeout_s=WALL_LIMIT_S)
+    pipe = Pipe(ROOT, run_dir / "ngspice.log", timeout_s=TIMEOUT_S)
     try:
         pipe.cmd("set num_threads=1", f"source {deck}")
         st = Staircase(pipe, rl, v0)

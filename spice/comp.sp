@@ -18,7 +18,7 @@
 * ---- PMOS bias PB: one unit mirrored from NB into a diode-connected lvt PMOS
 XMNB  PB  NB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPB  PB  PB  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=12 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* ---- first stage: NMOS pair at VREF's 0.6 V common mode, tail 4 units (about 60 nA at tt),
+* ---- first stage: NMOS pair at VREF's 0.6 V common mode, tail 4 units (about 48 nA at tt),
 * wide pair (W 4, L 2) for gm in weak inversion and a small offset; lvt PMOS mirror load
 XMT   NT  NB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMIP  O1  VTAP NT  VSS  sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -2,10 +2,10 @@
 * iref; design-review findings F4, F5). lvt devices throughout the core (F4), no resistor.
 * Ports: VOUT VSS NB RDY
 *   NB  : gate of the NMOS unit sink (W 2 L 8); one unit is about 12 nA at tt (11.5 nA ss_cold,
-*         15.8 nA ff_hot), flat within about 2 % from VOUT 0.8 to 1.9 V at every corner.
-*   RDY : VOUT-rail level, high once the core branches have their headroom (see the flag below).
-* Supply current (1 s ramp, tt): 42.6 nA at VOUT 1.2 V, 44.2 nA at 1.9 V (3 units in the core,
-* half a unit for the cascode bias, the start-up copy and the flag's small branches).
+*         16.3 nA ff_hot), flat within about 3 % from VOUT 0.8 to 1.9 V at every corner.
+*   RDY : VOUT-rail level, high once the core is at >= 90 % of its current (see the flag below).
+* Supply current (DC, tt): 57.3 nA at VOUT 1.9 V, 55.5 nA at 1.2 V (3 units in the core, half a
+* unit for the cascode bias, about one unit for the flag, the start-up's sink current).
 * Headroom at VOUT 0.84 V, ss_cold (DC operating point of this cell alone), top to bottom:
 *   M1 branch: VDS(MP1) 0.16 + VDS(MQ1) 0.28 + VGS(M1) 0.41                          = 0.84 V
 *   M2 branch: VSG(MP2) 0.53 (MP2 0.16 + MQ2 0.38) + VDS(MC) 0.15 + VDS(M2) 0.11 + VX 0.05 = 0.84 V
@@ -19,7 +19,7 @@
 * series) carrying one unit. M1 sets VX = n*UT*ln(4) (about 50 mV) across MR; MD and MR settle in
 * moderate inversion, where I ~ mu*Cox*(W/L)*UT^2: no threshold voltage and no resistor in the
 * current (res_xhigh_po excluded: ngspice drops its temperature coefficient). About 12 nA a unit
-* at tt, 11.5 nA ss_cold, 15.8 nA ff_hot (DC sweeps, VOUT 1.9 V).
+* at tt, 11.5 nA ss_cold, 16.3 nA ff_hot (DC sweeps, VOUT 1.9 V).
 XM1  NB  NB  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XM2  NC  NB  NX  VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * MC: NMOS cascode on M2, gate NG: holds M2's drain at NC (about 0.15 to 0.18 V) whatever VOUT
@@ -55,6 +55,8 @@ XMNB PC  NB  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 as=0.29 ad=0.29 ps
 * current lifts S. CS holds S low while VOUT rises fast (injector gates couple S to VOUT). A gate-
 * at-VOUT sink was too strong: 4 x (0.42/20) nfet_01v8 draws 35 nA at VOUT 0.8 V and 0.8 uA at
 * 1.9 V (tt), so no feasible length gives sub-nA at 0.8 V with a bounded draw at 1.9 V.
+* Held start (VOUT held at 0.9 V, the loop and S set to the off state): within 10 % of the final
+* current after 0.63 ms (tt), 7.1 ms (ss_cold, the sink's 6 pA discharging S), 15 us (ff_hot).
 XMS2 S   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XSK1 S   S   SK1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XSK2 SK1 SK1 SK2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -66,21 +68,53 @@ XSL  S   VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 m=10 as=5.8 ad=
 XCS  S   VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XMSA NB  S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMSB NG  S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* ---- ready flag RDY (F5): Z is pulled up by MZP, a weak copy of the loop current (about 0.1
-* unit), and pulled down through MZS (gate S: only while the loop runs) by MZN, gate PG. PG sits
-* VSG(MP2) below VOUT; MZN (W 8 L 0.5) takes more than MZP's current once PG is above about 0.23 V
-* at ss_cold, i.e. once the M2 branch (VSG + MC + M2) has its headroom. Z low -> RDY high. With the
-* loop off (S low) MZU holds Z at VOUT and the pull-down is open: RDY low. CZ (to VOUT) holds Z
-* high through a fast VOUT edge. Z sits at a rail in both steady states, so the output inverter
-* draws no static current. Sized so that RDY rises by 0.78 V at ss_cold (0.76 V on the 1 s ramp,
-* where the core is at 95 %); the threshold is a PMOS VSG plus an NMOS VGS, both lower at tt and
-* ff_hot, so there RDY rises with the loop's first current, before the core reaches 90 % (the
-* 90 % condition of F5 is not met at tt and ff_hot; the comparator's bias is then partial).
-XMZP Z   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMZU Z   S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMZS Z   S   ZS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMZN ZS  PG  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XCZ  VOUT Z  sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XI1P RDY Z   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XI1N RDY Z   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* ---- ready flag RDY (F5): a headroom replica of the core's tightest branch and a current
+* comparator. The NG branch (MP3, MQ3, the MD stack) is the one that starves first at low VOUT
+* (the core is at 90 % where VOUT is about VNG + 0.15 V, at every corner). The replica is that branch
+* at half a unit (MRP W 2 L 8, MRQ W 4 L 4, gate PC) into MDR, a stack of twelve diode-connected
+* lvt NMOS (W 0.42, 12 x L 18 = 216 um): six times MD's length at half MD's current, three times
+* its current density, so Y sits above NG and the replica starves at a higher VOUT than the core.
+* MZN (the same stack, gates at Y) mirrors the replica's current into Z against MZP/MZQ, a copy of
+* 0.44 unit (W 1.75): Z is pulled low (RDY high) only while the replica carries more than 7/8 of its
+* half unit. DC sweeps of this cell: RDY rises at VOUT 0.695 V with the core at 92.9 % of its
+* 1.9 V current (tt), 0.725 V and 91.5 % (ss_cold), 0.705 V and 92.3 % (ff_hot).
+* On the startup bench's 1 s ramp RDY rises at 0.699 / 0.724 / 0.703 V. On its 1 ms ramp it lags:
+* 0.844 V tt, 0.949 V ss_cold, 0.776 V ff_hot, because the two stacks' 1.5 pF of gate on Y charge
+* from half a unit (the 0.78 V budget on a 1 ms ramp is missed at tt and ss_cold).
+* With the loop off (S low) MZU holds Z at VOUT and MZS opens the pull-down: RDY low. CZ (to
+* VOUT) holds Z high through a fast VOUT edge. Z sits within 0.18 V of a rail in both states; the
+* inverter's NMOS is a standard-Vt nfet_01v8 so that Z's low level (0.13 to 0.18 V) leaves it off.
+XMRP RP   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMRQ Y    PC  RP  VOUT sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XRD0  Y    Y RD1  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD1  RD1  Y RD2  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD2  RD2  Y RD3  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD3  RD3  Y RD4  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD4  RD4  Y RD5  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD5  RD5  Y RD6  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD6  RD6  Y RD7  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD7  RD7  Y RD8  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD8  RD8  Y RD9  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD9  RD9  Y RD10 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD10 RD10 Y RD11 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD11 RD11 Y VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMZP ZP   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1.75 L=8 nf=1 as=0.51 ad=0.51 ps=4.08 pd=4.08
+XMZQ Z    PC  ZP  VOUT sky130_fd_pr__pfet_01v8_lvt W=3.5 L=4 nf=1 as=1.02 ad=1.02 ps=7.58 pd=7.58
+XMZU Z    S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMZS Z    S   ZS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN0  ZS   Y ZN1  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN1  ZN1  Y ZN2  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN2  ZN2  Y ZN3  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN3  ZN3  Y ZN4  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN4  ZN4  Y ZN5  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN5  ZN5  Y ZN6  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN6  ZN6  Y ZN7  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN7  ZN7  Y ZN8  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN8  ZN8  Y ZN9  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN9  ZN9  Y ZN10 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN10 ZN10 Y ZN11 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN11 ZN11 Y VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XCZ  VOUT Z   sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XI1P RDY  Z   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XI1N RDY  Z   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends iref

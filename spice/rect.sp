@@ -58,13 +58,15 @@ Xs3 RFP RFN R2  VOUT A3 B3 NA3 NB3 DNW3 VSS rect_stage
 *   node's device capacitance (about 60 fF) so most of Vp reaches A and B.
 XCA A  RFP sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XCB B  RFN sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-* Csp = 0.25 pF: 11.2 um x 11.2 um. Half the paper's 0.5 pF: the sub-circuit nodes only drive
-*   gate and body capacitance (about 25 fF), and a smaller Csp lets the body-junction current
-*   pull the node's peak down, bounding the DTMOS body forward bias (F1).
-XCNA NA RFP sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2
-XCNB NB RFN sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2
-XCPA PA RFP sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2
-XCPB PB RFN sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2
+* Csp = 0.5 pF (the paper's value): 15.8 um x 15.8 um. The sub-circuit node drives the main NMOS
+*   gate, its p-well and two n+ junctions (about 60 fF with the wire): 0.5 pF passes about 90% of
+*   Vp to it. A first cut with 0.25 pF lost about 20% of the gate swing and, worse, left the
+*   sub-circuit nodes of stages 2 and 3 charging by only 0.15 mV a cycle (the weak clamp MSN against
+*   the node capacitance), so they sat below their stage's low rail for thousands of cycles.
+XCNA NA RFP sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCNB NB RFN sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCPA PA RFP sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCPB PB RFN sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
 * main NMOS: W 4 um, L 0.15 um: on-resistance about 1 kohm at 0.4 V overdrive, well below the
 *   stage's share of the input resistance; larger W adds body-junction (npn) area and node C.
