@@ -4,6 +4,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
@@ -23,7 +24,7 @@ pending:
 
 # signoff runs every configuration whole; only SIGNOFF PASS is signed off.
 signoff: lock
-	@for c in $(RUN_CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@for c in $(RUN_CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run -j $(JOBS) $$c || exit 1; done
 
 test: pytest pending signoff
 
@@ -32,3 +33,4 @@ frontend:
 
 clean:
 	rm -rf build .pytest_cache
+

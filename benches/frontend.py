@@ -8,9 +8,10 @@ Run by signoff once per corner from the project root, with SIGNOFF_HEADER and SI
     RF at -11 dBm, phase pi, RL 1 Mohm and 100 pF on VOUT: VOUT forced through 10 ohm and a
     bench switch to 0.80 V, then to trip - 10 mV until settled (100-cycle means of the forcing
     current judged by rfwake.iv's settling rule); then the switch opens and the circuit runs
-    free from those node voltages. The transient starts from all nodes at zero (uic) with VOUT
-    brought to 0.80 V in 20 RF cycles: no operating point is solved (the kit's res_xhigh_po
-    model can overflow in Newton iterations of one at ss_cold).
+    free from those node voltages. The transient starts without an operating point (uic; the
+    kit's res_xhigh_po model can overflow in Newton iterations of one at ss_cold): VOUT is brought
+    to 0.80 V in 20 RF cycles, the rectifier's floating nodes start near their state there
+    (rfwake.decks.rect_initial_state) and every other node at zero.
  3. The run fails unless WAKE >= 0.9 VPU when the switch opens; t_wake is the time from the
     release until WAKE falls through 0.5 VPU.
 Prints: t_wake_us, vtrip_rise, code, wake_start_frac, vout_release, vr1_v and vr2_v (settled stage
@@ -43,9 +44,9 @@ RL = 1e6
 T_RF = 1.0 / ports.F_CARRIER
 STEPS_PER_CYCLE = 40
 V_PRE = 0.80                 # V, first forced level
-CYC_PRE = 2000               # RF cycles at 0.80 V (2.1 us): reference and floating nodes start
+CYC_PRE = 1000               # RF cycles at 0.80 V (1.0 us): reference and floating nodes start
 CYC_RAMP = 300               # cycles of the ramp to trip - 10 mV
-CYC_HOLD = 6000              # cycles held at trip - 10 mV before the release (6.3 us)
+CYC_HOLD = 4000              # cycles held at trip - 10 mV before the release (4.2 us)
 CYC_FREE = 11000             # most cycles of free run (11.5 us, past the 10 us limit); the run
                              # stops once WAKE has fallen below 0.4 VPU
 BELOW_TRIP = 0.010           # V
@@ -67,6 +68,8 @@ def deck(env: dict, hdr: Path, v_hold: float, code: int, raw: Path) -> str:
         f".include {ROOT / 'benches/match.inc'}",
         *decks.rf_ports(P_DBM, PHASE),
         "Xdut RFP RFN VOUT 0 VREF T3 T2 T1 T0 WAKE rfwake",
+        "* the rectifier's floating nodes start near their state at 0.80 V (rfwake.decks)",
+        decks.rect_initial_state(V_PRE),
         "* the application's load on VOUT",
         "CL VOUT 0 100p",
         f"RL VOUT 0 {RL:g}",
@@ -113,14 +116,7 @@ def main() -> int:
     work = Path(env["SIGNOFF_DIR"])
     run = trim_bench.Runner(env)
     try:
-        pairs: dict[int, float] = {}
-        pairs[trim.CODE_MID] = run.trips(trim.CODE_MID, trim_bench.TRIM_TEMP, trim_bench.TRIM_VPU, False)[0]
-        code = trim.estimate_code(pairs[trim.CODE_MID])
-        while code is not None:
-            if code not in pairs:
-                pairs[code] = run.trips(code, trim_bench.TRIM_TEMP, trim_bench.TRIM_VPU, False)[0]
-            code = trim.next_code(pairs.items())
-        chosen = trim.nearest_code(pairs.items())
+        chosen, pairs = trim_bench.production_trim(run)
         if temp == trim_bench.TRIM_TEMP and vpu == trim_bench.TRIM_VPU:
             trip = pairs[chosen]
         else:

@@ -9,8 +9,11 @@ limiter_burst: 0 dBm burst from VOUT = 0 through the whole front end (design-rev
 * VOUT rises, so VOUT approaches its clamped level over about 100 us; the run lasts 150 us. If the
 * VOUT still rises by 1 mV or more over the last 5 us, the peak was not reached: vpeak_at_end = 1 is
 * printed and vpeak is not.
-* ASSUMED match interface (to be aligned with benches/match.inc): subckt match PA PB RFP RFN VSS,
-* PA and PB the two port nodes behind their 50 ohm source resistances.
+* One rf_match (benches/match.inc) per port, between the port behind its 50 ohm and RFP or RFN.
+* Cost: 150 us is about 143,000 RF cycles of the whole circuit, hours at the present simulation
+* speed: not a CI bench yet, and not run.
+.include spice/rect_npn.sp
+.include spice/rect_wires.sp
 .include spice/rfwake.sp
 .include benches/match.inc
 .param ptot = 1e-3
@@ -19,7 +22,8 @@ VA  sa 0 dc 0 sin(0 {amp} 954e6 0 0 0)
 RA  sa pa 50
 VB  sb 0 dc 0 sin(0 {amp} 954e6 0 0 180)
 RB  sb pb 50
-Xmatch pa pb rfp rfn 0 match
+XMA pa rfp 0 rf_match
+XMB pb rfn 0 rf_match
 Xfe rfp rfn vout 0 vrefi t3 t2 t1 t0 wake rfwake
 Cout vout 0 100p
 RL   vout 0 1meg
@@ -35,7 +39,7 @@ Rt0  t0 0 10k
 .save v(vout) v(wake)
 .control
 set num_threads=1
-tran 50p 150u 0 50p
+tran 50p 150u 0 50p uic
 meas tran vmax max v(vout)
 meas tran va find v(vout) at=145u
 meas tran vb find v(vout) at=150u

@@ -134,6 +134,20 @@ class Runner:
         return rise, fall
 
 
+def production_trim(run: Runner) -> tuple[int, dict[int, float]]:
+    """Production trim at 27 C and the typical pull-up: the mid-code run, the code estimated from
+    it, then only neighbours until the code nearest 1.00 V is bracketed. Returns that code and
+    every (code, rising trip) measured."""
+    pairs: dict[int, float] = {}
+    pairs[trim.CODE_MID] = run.trips(trim.CODE_MID, TRIM_TEMP, TRIM_VPU, False)[0]
+    code = trim.estimate_code(pairs[trim.CODE_MID])
+    while code is not None:
+        if code not in pairs:
+            pairs[code] = run.trips(code, TRIM_TEMP, TRIM_VPU, False)[0]
+        code = trim.next_code(pairs.items())
+    return trim.nearest_code(pairs.items()), pairs
+
+
 def main() -> int:
     env = signoff_env()
     temp = float(env["SIGNOFF_TEMP"])
@@ -141,14 +155,7 @@ def main() -> int:
     run = Runner(env)
     try:
         # 1-2: production trim at 27 C and the typical pull-up
-        pairs: dict[int, float] = {}
-        pairs[trim.CODE_MID] = run.trips(trim.CODE_MID, TRIM_TEMP, TRIM_VPU, False)[0]
-        code = trim.estimate_code(pairs[trim.CODE_MID])
-        while code is not None:
-            if code not in pairs:
-                pairs[code] = run.trips(code, TRIM_TEMP, TRIM_VPU, False)[0]
-            code = trim.next_code(pairs.items())
-        chosen = trim.nearest_code(pairs.items())
+        chosen, pairs = production_trim(run)
         # 3: at the corner
         rise, fall = run.trips(chosen, temp, vpu, True)
         if temp == TRIM_TEMP and vpu == TRIM_VPU:

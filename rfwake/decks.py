@@ -42,3 +42,21 @@ def host_side(vpu: float, vref: float, rref: float, code: int, vout: str = "VOUT
     for name, bit in zip(("T3", "T2", "T1", "T0"), trim_bits(code)):
         lines.append(f"R{name} {name} {vout if bit else '0'} 10k")
     return lines
+
+
+def rect_initial_state(v0: float) -> str:
+    """.ic line that starts the rectifier's internal nodes near their state at VOUT = v0.
+
+    Without it the operating point leaves the floating sub-circuit nodes of stages 2 and 3 near
+    0 V (leakage division), far below their stage's low rail, and their weak clamp devices lift
+    them by only about 0.15 mV a cycle: thousands of cycles before the stage works. Rails at
+    k/3 of v0; main nodes mid-rail; NMOS sub-circuit nodes at the low rail (their minimum; the
+    clamp then lifts them by Vp within a few cycles); PMOS sub-circuit nodes at the high rail.
+    """
+    ics = [f"v(xdut.r1)={v0 / 3:.5f}", f"v(xdut.r2)={2 * v0 / 3:.5f}"]
+    for k in (1, 2, 3):
+        vl, vh = (k - 1) * v0 / 3, k * v0 / 3
+        ics += [f"v(xdut.na{k})={vl:.5f}", f"v(xdut.nb{k})={vl:.5f}",
+                f"v(xdut.a{k})={(vl + vh) / 2:.5f}", f"v(xdut.b{k})={(vl + vh) / 2:.5f}",
+                f"v(xdut.xrect.xs{k}.pa)={vh:.5f}", f"v(xdut.xrect.xs{k}.pb)={vh:.5f}"]
+    return ".ic " + " ".join(ics)

@@ -9,7 +9,11 @@ stricter than F8's adjacent-window rule:
 - A point is settled when (a) the last two window means differ by less than
   tol = 0.5% of VOUT/RL + 1 nA, and (b) the remaining error of the tail, extrapolated from three
   spaced windows as an exponential (its time constant estimated from them), is below tol too.
-  A point that does not settle within a fixed number of windows fails the run.
+  A point that does not settle within a fixed number of windows fails the run, unless its side
+  of the load line is already certain (sign_decided: the last mean lies farther from the load
+  line than the extrapolated tail plus the last change plus tol), which is all that bracketing
+  and bisection need; the crossing's VOUT error bound from the bracket points' residuals
+  (crossing_error) is printed beside it.
 - The crossing with the load line VOUT/RL is bracketed by points on both sides, then bisected
   to 5 mV; the final bracket holds one point just below and one just above the crossing. A
   crossing that the points do not bracket is a failure, never an extrapolation.
@@ -18,7 +22,6 @@ stricter than F8's adjacent-window rule:
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass, field
 from typing import Callable, Sequence
 
@@ -95,12 +98,32 @@ def judge_settling(means: Sequence[float], tol: float, spacing: int = 2,
     return Settling(adjacent < tol and tail < tol, residual, adjacent, tail, tau)
 
 
+def sign_decided(means: Sequence[float], tol: float, i_load: float, spacing: int = 2,
+                 min_windows: int = 5) -> bool:
+    """Whether a point's side of the load line is certain, though its current may still move.
+
+    Bisection needs only the sign of (rectifier current - load-line current) at each point. Under
+    the exponential tail of judge_settling, the final current lies within the last mean plus or
+    minus (tail + adjacent change + tol); the sign is decided when that whole interval lies on one
+    side of i_load. A settled point is decided; a tail that does not converge never is.
+    """
+    s = judge_settling(means, tol, spacing, min_windows)
+    if s.settled:
+        return True
+    if not (math.isfinite(s.tail) and math.isfinite(s.adjacent)):
+        return False
+    if not math.isfinite(i_load):
+        raise MeasurementError(f"load-line current is not finite: {i_load}")
+    return abs(float(means[-1]) - i_load) > s.tail + s.adjacent + tol
+
+
 @dataclass(frozen=True)
 class Point:
     v: float                  # V, forced VOUT
     i: float                  # A, rectifier output current (last window mean), into VOUT
     residual: float           # A, settling residual
     windows: int              # windows run at this point
+    settled: bool = True      # False: only its side of the load line is decided (sign_decided)
     extra: dict = field(default_factory=dict, compare=False)   # bench figures at this point
 
 
@@ -117,6 +140,17 @@ class Crossing:
         if abs(self.above.v - self.v) < abs(self.below.v - self.v):
             return self.above
         return self.below
+
+
+def crossing_error(c: Crossing, rl: float) -> float:
+    """Bound on the crossing's VOUT error, V, from its bracket points' settling residuals:
+    the larger residual over the net current's slope across the bracket."""
+    n_lo, n_hi = net_current(c.below, rl), net_current(c.above, rl)
+    dv = c.above.v - c.below.v
+    if dv <= 0 or n_lo <= n_hi:
+        raise MeasurementError("the bracket is not ordered: below must carry the larger net current")
+    slope = (n_lo - n_hi) / dv
+    return max(c.below.residual, c.above.residual) / slope
 
 
 def net_current(p: Point, rl: float) -> float:
@@ -201,30 +235,3 @@ def find_crossing(run_point: PointRunner, rl: float, v_start: float, step: float
             hi = mid
     c = crossing_from_points([lo, hi], rl)
     return Crossing(v=c.v, below=lo, above=hi, points=tuple(points))
-
-
-# ---- reading the simulator's measurement lines ----------------------------------------------
-
-_MEAS = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
-
-
-def read_meas(text: str, names: Sequence[str]) -> dict[str, float]:
-    """Values of ngspice 'name = value' lines for the requested names (the last one of each).
-
-    A missing name, a line 'name = ' without a number (a failed measurement) or a non-finite
-    value is an error.
-    """
-    found: dict[str, float] = {}
-    wanted = {n.lower() for n in names}
-    for line in text.splitlines():
-        m = _MEAS.match(line)
-        if m and m.group(1).lower() in wanted:
-            found[m.group(1).lower()] = float(m.group(2))
-        elif line.strip() and line.split("=")[0].strip().lower() in wanted and not m:
-            raise MeasurementError(f"garbled measurement line: {line.strip()!r}")
-    for n in names:
-        if n.lower() not in found:
-            raise MeasurementError(f"no measurement '{n}' in the simulator output")
-        if not math.isfinite(found[n.lower()]):
-            raise MeasurementError(f"measurement '{n}' is not finite")
-    return {n: found[n.lower()] for n in names}

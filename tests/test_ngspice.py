@@ -81,3 +81,15 @@ def test_deck_error_fails(tmp_path):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(SimulationError):
         run_deck(tmp_path / "none.sp")
+
+
+def test_measure_lines_from_pipe_session():
+    """Measure lines as the rect bench's ngspice session prints them; a garbled one fails."""
+    good = (CASES / "iv_meas_good.txt").read_text()
+    assert parse_measures(good, ["m_q"])["m_q"] == pytest.approx(2.09663e-15)
+    with pytest.raises(SimulationError):
+        parse_measures((CASES / "iv_meas_garbled.txt").read_text(), ["m_q"])
+    with pytest.raises(SimulationError):
+        parse_measures("", ["m_q"])
+    with pytest.raises(SimulationError):
+        parse_measures("m_q = \n", ["m_q"])

@@ -37,4 +37,103 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
 - **Reference start-up.** The first start-up relied on an off NMOS's leakage to pull its sense node
   low against a PMOS copy of the loop current; in the zero-current state the copy's own leakage
   held the node high, so the injector never turned on (startup: the reference ended at 0.09 nA on
-  the 1 s ramp, tt; trim could not trip at ff_hot).
+  the 1 s ramp, tt; trim could not trip at ff_hot). A sink with its gate at VOUT could not be made
+  small enough either (4 x 0.42/20 drew 35 nA at 0.8 V and 0.8 uA at 1.9 V), and a diode stack
+  alone was too weak near VOUT (held start at ss_cold not started after 20 ms). Fix: a wide NMOS
+  held off (a leakage sink) beside a six-diode stack and a MIM capacitor on the sense node; two
+  injectors, into NB and into MR's gate node. Held at 0.9 V from the off state it now starts at
+  every corner (627 us tt, 7.1 ms ss_cold, 15 us ff_hot: startup).
+- **Loop with only a zero-current state.** With MD's W/L at least MR's the loop cannot run. Fix:
+  MR's W/L larger than MD's by more than 1/0.83.
+- **Line regulation.** The first reference moved about 15% from VOUT 0.9 to 1.9 V (channel-length
+  modulation of the PMOS mirror, and MR's gate bias moving). A ramp transient overstated it by about
+  7% (it includes C dV/dt): line regulation is now read from DC sweeps of the cell. Fix: an NMOS
+  cascode on M2 and low-voltage cascodes on the PMOS mirror (MQ W 8 L 4, bias MPB W 0.42 L 20); now
+  within about 3% from 0.8 to 1.9 V.
+- **RDY threshold.** Comparing one PMOS unit with 0.8 of an NMOS unit raised RDY as soon as the loop
+  conducted at all; a single NMOS threshold on PG moved the wrong way over corners (0.34 V tt,
+  0.92 V ss_cold). Fix: a replica of the branch that starves first (MR's gate branch) at three
+  times its current density, compared with a 7/8 copy. Open: on the 1 ms ramp RDY rises at 0.844 V
+  (tt) and 0.949 V (ss_cold) against the 0.78 V budget; the replica's node carries about 1.5 pF
+  charged from half a unit. A one-unit replica was four times faster but rose at 88% of the current
+  at ss_cold and took the cell to 65 nA at 1.2 V (over 60 nA).
+- **RDY crowbar at ff_hot.** The replica's output low level drifted to 0.2 to 0.6 V, so 0.5 uA ran
+  through the RDY inverter at 1.9 V. Fix: MZU L 4 and a standard-VT NMOS in that inverter.
+- **False wake at ff_hot.** The comparator's second-stage PMOS leakage beat its one-unit sink while
+  its gate sat only 30 to 100 mV below VOUT, so WAKE fell at VOUT 0.48 to 0.95 V on the 1 ms ramp.
+  Fix: MP5 W 0.42 L 4 (was W 1 L 0.5), MN5 two units.
+- **Operating point overflow at ss_cold.** The kit's res_xhigh_po model overflows ("out of range
+  for ^") in Newton iterations of an operating point with the divider or the limiter attached, an
+  ngspice error that voids the run. Fix: the detector benches and the whole-circuit benches solve no
+  operating point; their transients start from zero (uic) with VOUT ramped up from 0.
+- **Comparator offset read as negative delay.** The first comp_ramp deck timed the delay from VTAP
+  crossing VREF's node; the comparator's offset (a few mV) made it negative (-1.7 us at tt). Fix:
+  the delay is timed from the comparator's own near-static trip, taken on a 0.2 mV/us ramp first;
+  the offset is printed beside it.
+
+## rect and the match
+
+- **Measure names shadowing nodes.** A .meas result named like a node (r1, na1) shadows v(r1), so
+  nodes read exactly 0 V. Fix: every measure name in rect_iv starts with m_.
+- **ngspice pipe mode silent.** `ngspice -p` on a pipe stays block-buffered once a circuit is
+  sourced, even under stdbuf. Fix: the bench runs ngspice on a pseudo-terminal.
+- **Stop kept firing.** `stop when` fired again at the old time after `resume`. Fix: `delete all`
+  before each new stop.
+- **Step charge judged as current.** The first window after each VOUT step (the 100 pF step charge)
+  was judged as a settled mean. Fix: one window is run and discarded after each step.
+- **Detuned match.** The first match assumed 0.168 pF of rectifier input capacitance; the rectifier
+  presents 0.32 to 0.38 pF per port at every drive tried, so only 0.31 V peak reached the ports at
+  -11 dBm and VOUT was 0.45 V (rect_iv m11, tt, first cut). The match arithmetic itself was right:
+  driving a linear 1.44 kohm // 0.168 pF load it delivered 59.2 of 79.4 uW. Fix: retuned to 0.36 pF
+  (R 2.0 kohm, L 52.1 nH, loss 10.4 ohm, Cm 0.161 pF); 0.37 V peak at -11 dBm.
+- **Start state far from the operating point.** The DC operating point leaves the stage 2 and 3
+  sub-circuit nodes near 0 V, below their stage's low rail, and the small clamp devices lift them by
+  about 0.15 mV a cycle. Fix: the bench's .ic puts the rails at k/3 of VOUT, the NMOS sub-circuit
+  nodes at their low rail, the PMOS ones at their high rail. Starting the NMOS nodes at low rail + Vp
+  instead stops ngspice ("timestep too small").
+- **Csp too small.** Csp 0.25 pF passed too little swing to the gates. Fix: 0.5 pF, the paper's
+  value.
+- **Efficiency at -10 dBm (open, three attempts).** First cut 0.5% (detuned match); retuned match
+  about 14% (30.9 uA at 0.45 V, scratch run at tt, against 45 uA for 20%); main devices at twice the
+  width with the match retuned for 1.1 kohm: still about 32 uA at 0.45 V. Cause: conduction starts
+  only near Vp 0.33 V, and the stage-3 p-well to deep n-well (VOUT) junction clamps the gate swing
+  (with the deep n-wells tied to 2 V the same point gave 61 uA).
+- **Body forward bias (open).** About 0.58 V at -11 dBm, tt, against the 0.45 V bound of
+  design-review F1; about 140 nA flows into the deep n-wells at VOUT 1.45 V (0 V sources on the
+  ties, scratch run).
+- **Collector current read as zero.** rect_iv printed npn_ic_na = 0 although current flowed:
+  `delete all` before each transient segment also removes the deck's `.save` list, so the npn
+  `[ic]` vectors were never saved, and `let` over an unsaved device vector silently yields one
+  number. Fix: the bench sends its `save` commands after the first `delete all`, and the figure
+  fails unless the summed vector is a waveform as long as time (tests/test_rect_iv_saves.py).
+  Measured then (tt, -11 dBm, VOUT forced to 1.45 V, 400 cycles): 132.5 nA, body forward bias
+  0.682 V peak.
+- **Points in the clamp region never settle.** rect_m11 at tt stepped to 1.9 V and failed there:
+  the limiter's gate node relaxes with a time constant of about 33 us (31,000 RF cycles), so the
+  extrapolated tail never fell under 0.5% of VOUT/RL + 1 nA within 40 windows. Fix: a point is
+  also accepted once its side of the load line is certain (its last mean farther from the load
+  line than the extrapolated tail plus the last change plus tol), which is all that bracketing and
+  bisection need; the bench prints the crossing's VOUT error bound from the bracket points'
+  residuals (settle_mv) beside the current residual (settle_pct).
+- **F1 against efficiency (open).** Smaller Csp lowers the DTMOS gate swing and with it the body
+  bias and the npn current, and the -10 dBm current with them (scratch runs, rect + overlay +
+  match, VOUT forced, 800 cycles): Csp 0.5 pF: 853 nA at ff_hot, 0.65 V, 13.9% at tt; Csp 6 um x
+  6 um: 45.5 nA at ff_hot, 0.57 V, 8.6%, and 2.09 uA at 1.45 V at ss_cold against 1.9 uA needed;
+  Csp 5 um: 1.2 nA, 0.512 V, 6.9%. No size reached 0.45 V. With body = gate the body bias is the
+  gate drive. Csp stays 0.5 pF so that the locked VOUT rows keep their margin; the overlay is in
+  every rectifier and whole-circuit run, so its collector current loads VOUT there. The deep
+  n-well ties do not change the forward-active collector current (almost all the current into the
+  deep n-wells is collector current), so they stay at VOUT.
+- **A shunt capacitor divider on the gate nodes.** 0.2 pF MIM from the NMOS sub-circuit nodes to
+  their low rail, to cut the gate swing, detuned the match (about 0.4 pF more per port): the ports
+  fell to 0.19 V and the -11 dBm current at 1.45 V to about zero. Fix: a smaller Csp instead.
+
+## limiter_ac with the detector as load
+
+- The locked phase-margin row's bench does not use vdd (the WAKE pull-up supply), and signoff asks
+  a reason for that, which the locked row does not carry. Putting the detector (with its WAKE
+  pull-up) on VOUT as the rest of the load failed twice: at ss_cold the operating point overflowed
+  the res_xhigh_po voltage term (fixed with .nodeset on the divider string), and at ff_hot the 1 uA
+  case found an operating point at VOUT 1.003 V, at the comparator's trip, where the "loop gain"
+  is the comparator's and the margin read -112 deg. The bench stays the limiter alone; the row is
+  listed in signoff/pending with the reason.
