@@ -32,7 +32,9 @@ T = 1.0 / F
 STEPS_PER_CYCLE = 40
 PRECHARGE_CYCLES = 600          # RF on at the start value before the first point's windows
 MAX_WINDOWS = 40                # 4000 cycles: a point not settled by then fails
-TIMEOUT_S = 1500.0              # a hung run fails; the limits that act are the counts above
+TIMEOUT_S = 900.0               # a run that takes longer fails (not a pass); at the present
+                                # speed (about 10 RF cycles a second with the detector) the
+                                # crossings do not finish within it: see signoff/pending
 
 MODES = {
     # mode: (total power dBm, [phase differences], RL ohm, start V, step V, lowest V)
@@ -226,11 +228,9 @@ class Staircase:
             q = parse_measures(out, ["m_q"])["m_q"]
             means.append(q / (iv.WINDOW_CYCLES * T))
             s = iv.judge_settling(means, tol)
-            # settled, or its side of the load line certain (all that bisection needs; the
-            # crossing's VOUT error from the residuals is printed as settle_mv)
-            if s.settled or iv.sign_decided(means, tol, v / self.rl):
+            if s.settled:
                 return iv.Point(v=v, i=means[-1], residual=s.residual, windows=len(means),
-                                settled=s.settled, extra={"t0": t0, "t1": self.t})
+                                extra={"t0": t0, "t1": self.t})
         raise iv.MeasurementError(
             f"point {v:.4f} V not settled after {MAX_WINDOWS} windows (residual "
             f"{s.residual:.3e} A, tol {tol:.3e} A)")

@@ -9,11 +9,8 @@ stricter than F8's adjacent-window rule:
 - A point is settled when (a) the last two window means differ by less than
   tol = 0.5% of VOUT/RL + 1 nA, and (b) the remaining error of the tail, extrapolated from three
   spaced windows as an exponential (its time constant estimated from them), is below tol too.
-  A point that does not settle within a fixed number of windows fails the run, unless its side
-  of the load line is already certain (sign_decided: the last mean lies farther from the load
-  line than the extrapolated tail plus the last change plus tol), which is all that bracketing
-  and bisection need; the crossing's VOUT error bound from the bracket points' residuals
-  (crossing_error) is printed beside it.
+  A point that does not settle within a fixed number of windows fails the run. The crossing's
+  VOUT error bound from the bracket points' residuals (crossing_error) is printed beside it.
 - The crossing with the load line VOUT/RL is bracketed by points on both sides, then bisected
   to 5 mV; the final bracket holds one point just below and one just above the crossing. A
   crossing that the points do not bracket is a failure, never an extrapolation.
@@ -98,32 +95,12 @@ def judge_settling(means: Sequence[float], tol: float, spacing: int = 2,
     return Settling(adjacent < tol and tail < tol, residual, adjacent, tail, tau)
 
 
-def sign_decided(means: Sequence[float], tol: float, i_load: float, spacing: int = 2,
-                 min_windows: int = 5) -> bool:
-    """Whether a point's side of the load line is certain, though its current may still move.
-
-    Bisection needs only the sign of (rectifier current - load-line current) at each point. Under
-    the exponential tail of judge_settling, the final current lies within the last mean plus or
-    minus (tail + adjacent change + tol); the sign is decided when that whole interval lies on one
-    side of i_load. A settled point is decided; a tail that does not converge never is.
-    """
-    s = judge_settling(means, tol, spacing, min_windows)
-    if s.settled:
-        return True
-    if not (math.isfinite(s.tail) and math.isfinite(s.adjacent)):
-        return False
-    if not math.isfinite(i_load):
-        raise MeasurementError(f"load-line current is not finite: {i_load}")
-    return abs(float(means[-1]) - i_load) > s.tail + s.adjacent + tol
-
-
 @dataclass(frozen=True)
 class Point:
     v: float                  # V, forced VOUT
     i: float                  # A, rectifier output current (last window mean), into VOUT
     residual: float           # A, settling residual
     windows: int              # windows run at this point
-    settled: bool = True      # False: only its side of the load line is decided (sign_decided)
     extra: dict = field(default_factory=dict, compare=False)   # bench figures at this point
 
 

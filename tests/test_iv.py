@@ -122,43 +122,6 @@ def test_settling_rules_edges():
         iv.judge_settling([1e-6, float("nan"), 1e-6, 1e-6, 1e-6], tol)
 
 
-def _tail(final, start, ratio, n):
-    """Window means of an exponential approach to `final` (ratio per window)."""
-    return [final + (start - final) * ratio ** k for k in range(n)]
-
-
-def test_sign_decided_far_from_load_both_sides():
-    tol = iv.tolerance(1.7, 1e6)            # 9.5 nA
-    i_load = 1.7e-6
-    # slow tail (ratio 0.99 a window) ending 10 uA above or below the load line: still drifting
-    # (not settled), but its side is certain
-    up = _tail(i_load + 10e-6, i_load + 12e-6, 0.99, 8)
-    down = _tail(i_load - 10e-6, i_load - 12e-6, 0.99, 8)
-    assert not iv.judge_settling(up, tol).settled
-    assert iv.sign_decided(up, tol, i_load)
-    assert iv.sign_decided(down, tol, i_load)
-
-
-def test_sign_not_decided_when_tail_reaches_the_load_line():
-    tol = iv.tolerance(1.7, 1e6)
-    i_load = 1.7e-6
-    # heading for 0.5 uA below the load line from 1.5 uA above: the last mean is still above, but
-    # the extrapolated tail crosses the line, in either direction
-    a = _tail(i_load - 0.5e-6, i_load + 1.5e-6, 0.97, 8)
-    b = [2 * i_load - x for x in a]
-    assert a[-1] > i_load and b[-1] < i_load
-    assert not iv.sign_decided(a, tol, i_load)
-    assert not iv.sign_decided(b, tol, i_load)
-
-
-def test_sign_not_decided_without_convergence():
-    tol = 1e-9
-    # a steady ramp (ratio 1: no exponential tail) is never decided, however far from the line
-    ramp = [1e-6 + 1e-8 * k for k in range(8)]
-    assert not iv.sign_decided(ramp, tol, 0.0)
-    assert not iv.sign_decided([-x for x in ramp], tol, 0.0)
-
-
 def test_crossing_error_known_answer():
     rl = 1e6
     lo = iv.Point(v=1.600, i=3.6e-6, residual=0.2e-6, windows=6)      # net +2.0 uA

@@ -108,13 +108,16 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   fails unless the summed vector is a waveform as long as time (tests/test_rect_iv_saves.py).
   Measured then (tt, -11 dBm, VOUT forced to 1.45 V, 400 cycles): 132.5 nA, body forward bias
   0.682 V peak.
-- **Points in the clamp region never settle.** rect_m11 at tt stepped to 1.9 V and failed there:
-  the limiter's gate node relaxes with a time constant of about 33 us (31,000 RF cycles), so the
-  extrapolated tail never fell under 0.5% of VOUT/RL + 1 nA within 40 windows. Fix: a point is
-  also accepted once its side of the load line is certain (its last mean farther from the load
-  line than the extrapolated tail plus the last change plus tol), which is all that bracketing and
-  bisection need; the bench prints the crossing's VOUT error bound from the bracket points'
-  residuals (settle_mv) beside the current residual (settle_pct).
+- **Points in the clamp region never settle (open).** rect_m11 at tt stepped 1.5, 1.7, 1.9 V and
+  failed at 1.9 V: the limiter's gate node relaxes with a time constant of about 33 us (31,000 RF
+  cycles), so no point in the clamp region meets the settling rule within 40 windows. Settled
+  points: 17.5 uA at 1.5 V and 14.5 uA at 1.7 V against load lines of 1.5 and 1.7 uA, so the
+  crossing lies above 1.70 V. A second rule that accepted a point once its side of the load line
+  looked certain (last mean farther from the load line than the extrapolated tail) was tried and
+  taken out: at 1.9 V it judged +8.6 uA decided after 5 windows, while the current went on to fall
+  to -1.5 mA as the gate node charged. A tail far slower than the observed windows cannot be seen
+  by extrapolation from them. Next: a limiter whose gate settles within a few microseconds, or
+  points in the clamp region started from the limiter's own DC state.
 - **F1 against efficiency (open).** Smaller Csp lowers the DTMOS gate swing and with it the body
   bias and the npn current, and the -10 dBm current with them (scratch runs, rect + overlay +
   match, VOUT forced, 800 cycles): Csp 0.5 pF: 853 nA at ff_hot, 0.65 V, 13.9% at tt; Csp 6 um x
