@@ -7,7 +7,8 @@ Run by signoff once per corner from the project root, with SIGNOFF_HEADER and SI
  2. One transient of the whole circuit (spice/rfwake.sp with the npn overlay and wire loads),
     RF at -11 dBm, phase pi, RL 1 Mohm and 100 pF on VOUT: VOUT forced through 10 ohm and a
     bench switch to 0.80 V, then to trip - 10 mV until settled (100-cycle means of the forcing
-    current judged by rfwake.iv's settling rule); then the switch opens and the circuit runs
+    current judged by rfwake.iv's settling rule against 0.5% of that current + 1 nA); then the
+    switch opens and the circuit runs
     free from those node voltages. The transient starts without an operating point (uic; the
     kit's res_xhigh_po model can overflow in Newton iterations of one at ss_cold): the detector
     and limiter start from the end of a 400 us run of their own at 0.80 V without RF (the
@@ -16,8 +17,8 @@ Run by signoff once per corner from the project root, with SIGNOFF_HEADER and SI
  3. The run fails unless WAKE >= 0.9 VPU when the switch opens; t_wake is the time from the
     release until WAKE falls through 0.5 VPU.
 Prints: t_wake_us, vtrip_rise, code, wake_start_frac, vout_release, vr1_v and vr2_v (settled stage
-rails), settle_pct, rf_cycles, core_s. Exits non-zero on any failed run, unsettled start or
-missing WAKE edge.
+rails), settle_pct (residual over the forcing current), i_force_ua, rf_cycles, core_s. Exits
+non-zero on any failed run, unsettled start or missing WAKE edge.
 """
 from __future__ import annotations
 
@@ -192,7 +193,10 @@ def main() -> int:
         # settled start: windows of the hold, judged as a rectifier point (the forcing current
         # is the source's branch current; its sign does not change the judgement)
         means = window_means(t, iforce, t_ramp, t_rel)
-        s = iv.judge_settling(means, iv.tolerance(v_hold, RL))
+        # the start state is settled when the forcing current (what the rectifier delivers
+        # beyond the load at trip - 10 mV) settles to 0.5% of itself + 1 nA
+        i_force = abs(means[-1]) if means else math.nan
+        s = iv.judge_settling(means, iv.current_tolerance(i_force))
         if not s.settled:
             raise SimulationError(f"the start state did not settle at {v_hold:.4f} V: residual "
                                   f"{s.residual * 1e9:.2f} nA over {len(means)} windows")
@@ -212,7 +216,8 @@ def main() -> int:
     print(f"vout_release = {trim.value_at(t, vout, t_rel):.5f}")
     print(f"vr1_v = {trim.value_at(t, d['v(xdut.r1)'], t_rel):.5f}")
     print(f"vr2_v = {trim.value_at(t, d['v(xdut.r2)'], t_rel):.5f}")
-    print(f"settle_pct = {100 * s.residual / (v_hold / RL):.3f}")
+    print(f"settle_pct = {100 * s.residual / i_force:.3f}")
+    print(f"i_force_ua = {i_force * 1e6:.4f}")
     print(f"rf_cycles = {int(round(t[-1] / T_RF))}")
     print(f"core_s = {core_s:.1f}")
     return 0

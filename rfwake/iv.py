@@ -46,7 +46,14 @@ def tolerance(vout: float, rl: float) -> float:
     """Settling tolerance in A: 0.5% of the load-line current plus 1 nA."""
     if rl <= 0:
         raise MeasurementError("load must be positive")
-    return REL_TOL * abs(vout) / rl + ABS_TOL
+    return current_tolerance(vout / rl)
+
+
+def current_tolerance(current: float) -> float:
+    """Settling tolerance in A for a measured current: 0.5% of it plus 1 nA."""
+    if not math.isfinite(current):
+        raise MeasurementError(f"current is not finite: {current}")
+    return REL_TOL * abs(current) + ABS_TOL
 
 
 @dataclass(frozen=True)

@@ -132,3 +132,11 @@ def test_crossing_error_known_answer():
     assert iv.crossing_error(c, rl) == pytest.approx(0.25e-3, rel=1e-6)
     with pytest.raises(iv.MeasurementError):
         iv.crossing_error(iv.Crossing(v=1.6, below=hi, above=lo, points=()), rl)
+
+
+def test_current_tolerance_known_answer():
+    assert iv.current_tolerance(17e-6) == pytest.approx(0.005 * 17e-6 + 1e-9)   # 86 nA
+    assert iv.current_tolerance(-17e-6) == iv.current_tolerance(17e-6)
+    assert iv.tolerance(1.0, 1e6) == pytest.approx(iv.current_tolerance(1e-6))
+    with pytest.raises(iv.MeasurementError):
+        iv.current_tolerance(float("nan"))
