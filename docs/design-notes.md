@@ -70,6 +70,14 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   crossing VREF's node; the comparator's offset (a few mV) made it negative (-1.7 us at tt). Fix:
   the delay is timed from the comparator's own near-static trip, taken on a 0.2 mV/us ramp first;
   the offset is printed beside it.
+- **Mismatch samples that never wake (open).** In the CI run's trim (30 fixed-seed samples a
+  corner) samples 6, 13 and 25 (and 8, 15 at ff_hot) never pulled WAKE low up to VOUT 1.2 V, and in
+  samples 5, 15 and 27 the trip sat 40 to 170 mV high with the hysteresis off or too large: 26, 24
+  and 23 of 30 samples met both rows at tt, ss_cold and ff_hot. The same samples fail at every
+  corner, so the cause is the draw, not the corner: the RDY flag compares a replica against a 7/8
+  copy of the reference current, and the enable path's margins are a few nA; both are candidates.
+  Next: a wider RDY ratio with larger, matched devices, and the enable and HYS paths checked
+  sample by sample.
 
 ## rect and the match
 
@@ -140,3 +148,26 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   case found an operating point at VOUT 1.003 V, at the comparator's trip, where the "loop gain"
   is the comparator's and the margin read -112 deg. The bench stays the limiter alone; the row is
   listed in signoff/pending with the reason.
+
+## frontend
+
+- **WAKE disabled at the release.** The first whole-circuit run started every node at zero with
+  VOUT brought to 0.80 V in 20 RF cycles and released after about 8 us: WAKE never fell within the
+  free run (signoff sim frontend, tt, stopped by its 30 minute limit). Cause: RDY's replica node
+  (about 1.5 pF charged from half a unit) takes about 200 us to rise, and until then the
+  comparator holds WAKE released. A short free run (200 + 300 + 500 RF cycles forced, then free)
+  with the detector started as below showed WAKE through 0.72 V 0.45 us after the release (tt,
+  scratch copy of the bench). Fix: the detector and limiter first run 400 us at 0.80 V without RF
+  (cheap), and the RF run starts from their final node voltages, as the detector would be after
+  the carrier built VOUT up slowly.
+- **Start state judged against the load line.** The hold at trip - 10 mV was judged with the
+  rectifier tolerance at the load line (0.5% of VOUT/RL + 1 nA = 1 nA at 1 Mohm), while the
+  forcing source carries what the rectifier delivers beyond the load, about 17 uA; after 4,000
+  cycles the residual was 72.5 nA (0.4% of it) and the run failed. Fix: the start state is judged
+  against 0.5% of the forcing current + 1 nA, with an 8,000-cycle hold.
+- **Simulation speed.** The whole circuit runs at about 10 to 13 RF cycles a second on one core
+  (tt, 40 time points a cycle): the detector's 100 devices cost about four times the rectifier's
+  (profile of 200 cycles: rectifier alone 2.7 s, with the limiter 6.8 s, with the detector 15 s).
+  20 points a cycle saved only about 25% (more Newton iterations a point). The rectifier benches
+  do not finish their crossings within 900 s; rect_m10 settles its first point (31.1 uA at 0.45 V,
+  tt) and then hardly advances after the step of VOUT.
