@@ -29,7 +29,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -149,18 +148,6 @@ def deck(env: dict, hdr: Path, v_hold: float, code: int, raw: Path, det_state: s
     return "\n".join(lines) + "\n"
 
 
-def window_means(t: np.ndarray, i: np.ndarray, t0: float, t1: float) -> list[float]:
-    """Mean current of each whole 100-cycle window between t0 and t1 (charge over duration)."""
-    w = iv.WINDOW_CYCLES * T_RF
-    n = int(math.floor((t1 - t0) / w + 1e-9))
-    grid_t = np.concatenate([t[(t > t0) & (t < t0 + n * w)], t0 + w * np.arange(n + 1)])
-    grid_t.sort()
-    q = np.concatenate([[0.0], np.cumsum(np.diff(grid_t) * 0.5 *
-                                         (np.interp(grid_t[1:], t, i) + np.interp(grid_t[:-1], t, i)))])
-    edges = np.interp(t0 + w * np.arange(n + 1), grid_t, q)
-    return list(np.diff(edges) / w)
-
-
 def main() -> int:
     env = signoff_env()
     vpu = float(env["SIGNOFF_VDD"])
@@ -190,9 +177,9 @@ def main() -> int:
         t, vout, wake, iforce = d["time"], d["v(vout)"], d["v(wake)"], d["i(vforce)"]
         t_ramp = (CYC_PRE + CYC_RAMP) * T_RF
         t_rel = t_ramp + CYC_HOLD * T_RF
-        # settled start: windows of the hold, judged as a rectifier point (the forcing current
-        # is the source's branch current; its sign does not change the judgement)
-        means = window_means(t, iforce, t_ramp, t_rel)
+        # settled start: 100-cycle means of the forcing current over the hold (its sign does not
+        # change the judgement)
+        means = iv.window_means(t, iforce, t_ramp, t_rel, T_RF)
         # the start state is settled when the forcing current (what the rectifier delivers
         # beyond the load at trip - 10 mV) settles to 0.5% of itself + 1 nA
         i_force = abs(means[-1]) if means else math.nan

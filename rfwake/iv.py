@@ -22,6 +22,8 @@ import math
 from dataclasses import dataclass, field
 from typing import Callable, Sequence
 
+import numpy as np
+
 WINDOW_CYCLES = 100          # RF cycles in one averaging window
 REL_TOL = 0.005              # of VOUT/RL
 ABS_TOL = 1e-9               # A
@@ -135,6 +137,27 @@ def crossing_error(c: Crossing, rl: float) -> float:
         raise MeasurementError("the bracket is not ordered: below must carry the larger net current")
     slope = (n_lo - n_hi) / dv
     return max(c.below.residual, c.above.residual) / slope
+
+
+def window_means(t, i, t0: float, t1: float, period: float) -> list[float]:
+    """Mean of `i` over each whole window of WINDOW_CYCLES periods from t0 up to t1: the charge
+    (trapezoidal integral, window edges interpolated) over the window's duration."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if t.ndim != 1 or t.shape != i.shape or t.size < 2 or np.any(np.diff(t) < 0):
+        raise MeasurementError("time and current must be 1-D, of one length, time increasing")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(i))):
+        raise MeasurementError("waveform holds non-finite values")
+    if period <= 0 or not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasurementError(f"windows from {t0} to {t1} s lie outside the waveform")
+    w = WINDOW_CYCLES * period
+    n = int(math.floor((t1 - t0) / w + 1e-9))
+    edges_t = t0 + w * np.arange(n + 1)
+    grid = np.union1d(t[(t > t0) & (t < edges_t[-1])], edges_t)
+    ig = np.interp(grid, t, i)
+    q = np.concatenate([[0.0], np.cumsum(np.diff(grid) * 0.5 * (ig[1:] + ig[:-1]))])
+    edges_q = np.interp(edges_t, grid, q)
+    return list(np.diff(edges_q) / w)
 
 
 def net_current(p: Point, rl: float) -> float:

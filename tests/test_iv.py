@@ -140,3 +140,22 @@ def test_current_tolerance_known_answer():
     assert iv.tolerance(1.0, 1e6) == pytest.approx(iv.current_tolerance(1e-6))
     with pytest.raises(iv.MeasurementError):
         iv.current_tolerance(float("nan"))
+
+
+def test_window_means_known_answer():
+    import numpy as np
+    period = 1.0 / 954e6
+    t = np.linspace(0, 350 * period, 350 * 40 + 1)
+    # 2 uA of DC under a 50 uA ripple at the carrier: each whole 100-cycle window averages 2 uA
+    i = 2e-6 + 50e-6 * np.sin(2 * np.pi * t / period)
+    m = iv.window_means(t, i, 10 * period, 320 * period, period)
+    assert len(m) == 3
+    assert m == pytest.approx([2e-6] * 3, abs=2e-9)
+    # a ramp: the window mean is the value at the window's middle; a swapped sign shows
+    m2 = iv.window_means(t, -1e-3 * t / t[-1], 0.0, 300 * period, period)
+    assert m2[0] == pytest.approx(-1e-3 * 50 / 350, rel=1e-6)
+    assert m2[2] < m2[1] < m2[0] < 0
+    with pytest.raises(iv.MeasurementError):
+        iv.window_means(t, i, 0.0, 400 * period, period)        # past the waveform
+    with pytest.raises(iv.MeasurementError):
+        iv.window_means(t, np.full_like(t, np.nan), 0.0, 300 * period, period)
