@@ -23,8 +23,8 @@ hysteresis switch directly, so no RTL, Icarus reset test or OpenROAD flow applie
 Every figure is from transistor schematics (no block is drawn yet, so none is extracted, and
 the Verilog-A model is not built). "CI run" is the whole `signoff run signoff/rfwake.toml` made by
 `bash .ci/run` on a clean clone on 2026-12-22; "design run" is `signoff sim signoff/rfwake.toml
-BENCH --corner C` made while designing. Limits are the specification's (locked) or, in the last
-group, the project's own rows from the design review.
+BENCH --corner C` made while designing. Limits are the specification's (locked) or, from no_false_wake down,
+the project's own rows from the design review.
 
 | row | limit | tt | ss_cold | ff_hot | run | state |
 |---|---|---|---|---|---|---|
