@@ -9,9 +9,8 @@ Run by signoff once per corner from the project root, with SIGNOFF_HEADER and SI
     bench switch to 0.80 V, then to trip - 10 mV until settled (100-cycle means of the forcing
     current judged by rfwake.iv's settling rule against 0.5% of that current + 1 nA); then the
     switch opens and the circuit runs free from those node voltages. The transient starts
-    without an operating point (uic; the
-    kit's res_xhigh_po model can overflow in Newton iterations of one at ss_cold): the detector
-    and limiter start from the end of a 400 us run of their own at 0.80 V without RF (the
+    without an operating point (uic; the kit's res_xhigh_po model can overflow in Newton
+    iterations of one at ss_cold): the detector and limiter start from the end of a 400 us run of their own at 0.80 V without RF (the
     reference started, RDY high), the rectifier's floating nodes near their state at 0.80 V
     (rfwake.decks.rect_initial_state).
  3. The run fails unless WAKE >= 0.9 VPU when the switch opens; t_wake is the time from the
