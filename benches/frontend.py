@@ -21,7 +21,6 @@ non-zero on any failed run, unsettled start or missing WAKE edge.
 """
 from __future__ import annotations
 
-import importlib.util
 import math
 import os
 import re
@@ -33,11 +32,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rfwake import decks, iv, ports, trim  # noqa: E402
+from rfwake import threshold  # noqa: E402
 from rfwake.ngspice import SimulationError, read_raw, run_deck, signoff_env  # noqa: E402
 
-_spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-trim_bench = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(trim_bench)
 
 P_DBM = -11.0
 PHASE = math.pi
@@ -152,10 +149,10 @@ def main() -> int:
     vpu = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
     work = Path(env["SIGNOFF_DIR"])
-    run = trim_bench.Runner(env)
+    run = threshold.Runner(env)
     try:
-        chosen, pairs = trim_bench.production_trim(run)
-        if temp == trim_bench.TRIM_TEMP and vpu == trim_bench.TRIM_VPU:
+        chosen, pairs = threshold.production_trim(run)
+        if temp == threshold.TRIM_TEMP and vpu == threshold.TRIM_VPU:
             trip = pairs[chosen]
         else:
             trip = run.trips(chosen, temp, vpu, False)[0]

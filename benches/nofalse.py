@@ -14,7 +14,6 @@ core_s. Exits non-zero on any failed run.
 """
 from __future__ import annotations
 
-import importlib.util
 import os
 import sys
 from pathlib import Path
@@ -25,11 +24,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rfwake import decks, trim  # noqa: E402
+from rfwake import threshold  # noqa: E402
 from rfwake.ngspice import SimulationError, read_raw, run_deck, signoff_env  # noqa: E402
 
-_spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-trim_bench = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(trim_bench)
 
 T_HOLD = 200e-6
 
@@ -67,7 +64,7 @@ def main() -> int:
     env = signoff_env()
     vpu = float(env["SIGNOFF_VDD"])
     work = Path(env["SIGNOFF_DIR"])
-    run = trim_bench.Runner(env)
+    run = threshold.Runner(env)
     mins: dict[str, float] = {}
     core_s = 0.0
     try:

@@ -90,4 +90,4 @@ signoff/; this is what CI runs):
 | rfwake/ | measurement code: port bookkeeping, forced-VOUT I-V and load line, efficiency, settling, trim search, reading ngspice output |
 | signoff/ | the configuration (rfwake.toml), the locked limits and corners (copied unchanged), pending |
 | tests/ | pytest tests, cases/ (inputs the project writes) |
-| docs/ | design notes, the review table |
+| doc/ | design notes, the review table |
