@@ -3,7 +3,11 @@ conditions): the two L-matched 50 ohm RF ports, and the host side (WAKE pull-up,
 source resistance, trim straps through 10 kohm)."""
 from __future__ import annotations
 
+from pathlib import Path
+
 from rfwake import ports
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def rf_ports(p_total_dbm: float, phase_rad: float, rfp: str = "RFP", rfn: str = "RFN") -> list[str]:
@@ -60,3 +64,24 @@ def rect_initial_state(v0: float) -> str:
                 f"v(xdut.a{k})={(vl + vh) / 2:.5f}", f"v(xdut.b{k})={(vl + vh) / 2:.5f}",
                 f"v(xdut.xrect.xs{k}.pa)={vh:.5f}", f"v(xdut.xrect.xs{k}.pb)={vh:.5f}"]
     return ".ic " + " ".join(ics)
+
+
+def rf_path_circuit(header: str, netlist: str, p_total_dbm: float, phase_rad: float,
+                    v_force: float) -> list[str]:
+    """The RF path alone (spice/rf_path.sp) behind the two matched ports, VOUT on 100 pF and forced
+    to v_force through 10 ohm, the rectifier's nodes started near their state at v_force. No
+    analysis lines: the bench adds its own."""
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice/rect_npn.sp'}",
+        f".include {ROOT / 'spice/rect_wires.sp'}",
+        f".include {ROOT / 'spice/rf_path.sp'}",
+        f".include {ROOT / 'benches/match.inc'}",
+        *rf_ports(p_total_dbm, phase_rad),
+        "Xdut RFP RFN VOUT 0 rf_path",
+        "CL VOUT 0 100p",
+        "RF VOUT VF 10",
+        f"VFORCE VF 0 DC {v_force:.6f}",
+        rect_initial_state(v_force),
+    ]
