@@ -46,5 +46,6 @@ let delay_us = (t_wake - t_zero) * 1e6
 meas tran vol_frac find wk at=759u
 print offset_mv
 print delay_us
+rusage time
 .endc
 .end

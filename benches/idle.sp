@@ -35,5 +35,6 @@ meas tran nb_end FIND v(xdet.nb) AT=600u
 echo "idle_rdy_v = $&rdy_end"
 echo "idle_nb_v = $&nb_end"
 echo "idle_wake_v = $&wake_end"
+rusage time
 .endc
 .end

@@ -135,5 +135,6 @@ end
 if ncross > 0
   echo "pm_deg = $&pmin"
 end
+rusage time
 .endc
 .end

@@ -29,5 +29,6 @@ let i_1v6_na = i_b*1e9
 echo "knee_mv = $&knee_mv"
 echo "i_1v4_na = $&i_1v4_na"
 echo "i_1v6_na = $&i_1v6_na"
+rusage time
 .endc
 .end

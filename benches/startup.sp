@@ -137,5 +137,6 @@ echo "held_start_ok = $&held_start_ok"
 echo "held_start_us = $&held_start_us"
 echo "held_start_iref09_na = $&iref09"
 echo "held_start_ifinal_na = $&ihfin"
+rusage time
 .endc
 .end
