@@ -1,24 +1,4 @@
-"""frontend: the whole front end does its job (signoff command bench; design-review finding F7).
-
-Run by signoff once per corner from the project root, with SIGNOFF_HEADER and SIGNOFF_NETLIST
-(rect, limiter, divider, iref, comp). Steps:
- 1. Production trim of the detector at 27 C and the typical pull-up on this corner's process
-    (the trim bench's search), then the rising trip at the corner with that code.
- 2. One transient of the whole circuit (spice/rfwake.sp with the npn overlay and wire loads),
-    RF at -11 dBm, phase pi, RL 1 Mohm and 100 pF on VOUT: VOUT forced through 10 ohm and a
-    bench switch to 0.80 V, then to trip - 10 mV until settled (100-cycle means of the forcing
-    current judged by rfwake.iv's settling rule against 0.5% of that current + 1 nA); then the
-    switch opens and the circuit runs free from those node voltages. The transient starts
-    without an operating point (uic; the kit's res_xhigh_po model can overflow in Newton
-    iterations of one at ss_cold): the detector and limiter start from the end of a 400 us run of their own at 0.80 V without RF (the
-    reference started, RDY high), the rectifier's floating nodes near their state at 0.80 V
-    (rfwake.decks.rect_initial_state).
- 3. The run fails unless WAKE >= 0.9 VPU when the switch opens; t_wake is the time from the
-    release until WAKE falls through 0.5 VPU.
-Prints: t_wake_us, vtrip_rise, code, wake_start_frac, vout_release, vr1_v and vr2_v (settled stage
-rails), settle_pct (residual over the forcing current), i_force_ua, rf_cycles, core_s. Exits
-non-zero on any failed run, unsettled start or missing WAKE edge.
-"""
+"""frontend: the whole front end wakes the host from -11 dBm (signoff command bench, F7)."""
 from __future__ import annotations
 
 import math
@@ -26,7 +6,9 @@ import os
 import re
 import sys
 from pathlib import Path
+from typing import Mapping, Sequence
 
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -41,25 +23,127 @@ PHASE = math.pi
 RL = 1e6
 T_RF = 1.0 / ports.F_CARRIER
 STEPS_PER_CYCLE = 40
-V_PRE = 0.80                 # V, first forced level
-CYC_PRE = 1000               # RF cycles at 0.80 V (1.0 us): reference and floating nodes start
-CYC_RAMP = 300               # cycles of the ramp to trip - 10 mV
-CYC_HOLD = 8000              # cycles held at trip - 10 mV before the release (8.4 us)
-CYC_FREE = 11000             # most cycles of free run (11.5 us, past the 10 us limit); the run
-                             # stops once WAKE has fallen below 0.4 VPU
 BELOW_TRIP = 0.010           # V
 
+# RF path alone, forced at trip - 10 mV
+CYC_SETTLE = 1000            # first run
+CYC_EXTEND = 1000            # each further run, from the last run's final state
+CYC_SETTLE_MAX = 6000        # a forcing current not settled by then fails the bench
 
-T_DC_START = 400e-6          # s, detector and limiter run at 0.80 V without RF before the RF run
+# limiter and detector alone, no RF
+T_LOAD_RAMP = 20e-6          # s, VOUT ramp from 0 V
+T_LOAD_END = 400e-6          # s, the reference starts and RDY rises well within this
+
+# whole circuit
+CYC_HOLD = 300               # forced before the release
+CYC_FREE = 11000             # most cycles after the release, past the 10 us limit
+
+IC_PER_LINE = 6
+
+# nodes carried from the short runs into the whole circuit
+RF_PATH_NODES = ("xdut.", "xma.", "xmb.", "rfp", "rfn", "pa", "pb")
+LOAD_NODES = ("xdut.xdet.", "xdut.xlim.", "vref", "t3", "t2", "t1", "t0", "wake")
+
+_PLAIN_NODE = re.compile(r"v\(([a-z_][\w.]*)\)")
 
 
-def start_deck(env: dict, code: int, raw: Path) -> str:
-    """Detector and limiter alone at VOUT 0.80 V, no RF, for T_DC_START: the reference starts and
-    RDY rises (its replica node takes about 200 us), as they would while the carrier built VOUT
-    up slowly. Instance names match spice/rfwake.sp (xdut.xdet, xdut.xlim) so that the final node
-    voltages start the RF run."""
+class FrontendError(RuntimeError):
+    """A start state or a WAKE figure could not be taken from a run."""
+
+
+def final_voltages(vectors: Mapping[str, np.ndarray], groups: Sequence[str]) -> dict[str, float]:
+    """Last value of every plain node voltage in `vectors` that belongs to one of `groups`.
+
+    A group ending in '.' is a subcircuit prefix (every node below it), any other group is one
+    node. Device-internal nodes (names with '#') are not plain nodes and are left out. Every
+    group must match at least one node, and every value must be finite.
+    """
+    found: dict[str, float] = {}
+    for group in groups:
+        hits = 0
+        for name, vec in vectors.items():
+            m = _PLAIN_NODE.fullmatch(name.lower())
+            if not m:
+                continue
+            node = m.group(1)
+            if node == group or (group.endswith(".") and node.startswith(group)):
+                vec = np.asarray(vec, dtype=float)
+                if vec.ndim != 1 or vec.size == 0 or not np.isfinite(vec[-1]):
+                    raise FrontendError(f"node {node} has no finite final value")
+                found[node] = float(vec[-1])
+                hits += 1
+        if hits == 0:
+            raise FrontendError(f"no node of group '{group}' in the run")
+    return found
+
+
+def ic_lines(voltages: Mapping[str, float], per_line: int = IC_PER_LINE) -> list[str]:
+    """.ic lines setting each node to its voltage, a few nodes a line, sorted by name."""
+    if not voltages:
+        raise FrontendError("no node voltages for an .ic line")
+    items = []
+    for node in sorted(voltages):
+        value = float(voltages[node])
+        if not re.fullmatch(r"[a-z_][\w.]*", node) or not math.isfinite(value):
+            raise FrontendError(f"bad initial condition {node} = {value}")
+        items.append(f"v({node})={value:.6g}")
+    return [".ic " + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
+
+
+def forcing_current(t, i, period: float, skip_windows: int = 0) -> tuple[float, iv.Settling, list[float]]:
+    """Settled magnitude of the forcing current over whole 100-cycle windows that end at the
+    run's last point, the first `skip_windows` left out. Judged against 0.5% of it + 1 nA."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise FrontendError("the forcing current has fewer than two points")
+    width = iv.WINDOW_CYCLES * period
+    count = int(math.floor((t[-1] - t[0]) / width + 1e-9))
+    if count - skip_windows < 1:
+        raise FrontendError(f"the run holds {count} whole windows, too few")
+    means = iv.window_means(t, i, t[-1] - count * width, t[-1], period)[skip_windows:]
+    current = abs(means[-1])
+    return current, iv.judge_settling(means, iv.current_tolerance(current)), means
+
+
+def wake_figures(t, wake, vpu: float, t_release: float) -> tuple[float, float]:
+    """WAKE / VPU at the release, and the time from the release until WAKE falls through
+    0.5 VPU. WAKE below 0.9 VPU at the release, or no fall, fails."""
+    if not vpu > 0:
+        raise FrontendError(f"pull-up supply must be positive, got {vpu}")
+    start = trim.value_at(t, wake, t_release) / vpu
+    if start < 0.9:
+        raise FrontendError(f"WAKE = {start:.3f} VPU at the release, below 0.9 VPU: "
+                            "no defined pre-trip start")
+    fall = trim.crossing(t, wake, 0.5 * vpu, "falling", after=t_release)
+    return start, fall - t_release
+
+
+def rf_path_deck(env: Mapping[str, str], v_force: float, cycles: int, raw: Path,
+                 state: Sequence[str] = ()) -> str:
+    """RF path alone, VOUT forced through 10 ohm; started near v_force, or from `state`."""
+    body = decks.rf_path_circuit(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], P_DBM, PHASE, v_force)
+    if state:
+        body = [line for line in body if line != decks.rect_initial_state(v_force)]
+        body += list(state)
+    step = T_RF / STEPS_PER_CYCLE
     return "\n".join([
-        "* frontend start: detector and limiter at 0.80 V without RF (generated by benches/frontend.py)",
+        f"* frontend: RF path forced at {v_force:.4f} V (generated by benches/frontend.py)",
+        *body,
+        ".control",
+        "set num_threads=1",
+        "option method=gear",
+        f"tran {step:.6g} {cycles * T_RF:.9g} 0 {step:.6g} uic",
+        f"write {raw} all",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def load_deck(env: Mapping[str, str], v_hold: float, code: int, raw: Path) -> str:
+    """Limiter and detector alone at v_hold without RF. Instance names match spice/rfwake.sp."""
+    # VOUT ramps from 0 V under uic: an operating point can overflow res_xhigh_po at ss_cold
+    return "\n".join([
+        "* frontend: limiter and detector at the start level (generated by benches/frontend.py)",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'spice/detector.sp'}",
@@ -68,42 +152,29 @@ def start_deck(env: dict, code: int, raw: Path) -> str:
         "Xdet  VOUT VSS VREF T3 T2 T1 T0 WAKE detector",
         ".ends fe_load",
         "Xdut VOUT 0 VREF T3 T2 T1 T0 WAKE fe_load",
-        f"VS VS 0 PWL(0 0 20u {V_PRE})",
+        f"VS VS 0 PWL(0 0 {T_LOAD_RAMP:.6g} {v_hold:.6f})",
         "RS VS VOUT 10",
         *decks.host_side(float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VREF"]),
                          float(env["SIGNOFF_RREF"]), code),
         ".control",
         "set num_threads=1",
         "option method=gear",
-        f"tran 0.5u {T_DC_START:.6g} 0 0.5u uic",
+        f"tran 0.5u {T_LOAD_END:.6g} 0 0.5u uic",
         f"write {raw} all",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def start_state(raw: Path) -> str:
-    """.ic line with the last value of every detector and limiter node of the start run."""
-    d = read_raw(raw)
-    ics = []
-    for name, vec in d.items():
-        m = re.fullmatch(r"v\((xdut\.x(?:det|lim)\.[\w.]+)\)", name)
-        if m:
-            ics.append(f"v({m.group(1)})={vec[-1]:.6g}")
-    if len(ics) < 10:
-        raise SimulationError(f"the start run gave only {len(ics)} detector and limiter nodes")
-    return ".ic " + " ".join(ics)
-
-
-def deck(env: dict, hdr: Path, v_hold: float, code: int, raw: Path, det_state: str) -> str:
-    t_pre = CYC_PRE * T_RF
-    t_ramp = t_pre + CYC_RAMP * T_RF
-    t_rel = t_ramp + CYC_HOLD * T_RF
+def whole_deck(env: Mapping[str, str], v_hold: float, code: int, raw: Path,
+               state: Sequence[str], wake0: float) -> str:
+    t_rel = CYC_HOLD * T_RF
     t_end = t_rel + CYC_FREE * T_RF
     step = T_RF / STEPS_PER_CYCLE
-    lines = [
-        f"* frontend: whole circuit, {P_DBM} dBm, phase pi, RL 1 Mohm (generated by benches/frontend.py)",
-        f".include {hdr}",
+    vpu = float(env["SIGNOFF_VDD"])
+    return "\n".join([
+        f"* frontend: whole circuit, {P_DBM:g} dBm, phase pi, RL 1 Mohm (generated by benches/frontend.py)",
+        f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'spice/rect_npn.sp'}",
         f".include {ROOT / 'spice/rect_wires.sp'}",
@@ -111,37 +182,58 @@ def deck(env: dict, hdr: Path, v_hold: float, code: int, raw: Path, det_state: s
         f".include {ROOT / 'benches/match.inc'}",
         *decks.rf_ports(P_DBM, PHASE),
         "Xdut RFP RFN VOUT 0 VREF T3 T2 T1 T0 WAKE rfwake",
-        "* the rectifier's floating nodes start near their state at 0.80 V (rfwake.decks)",
-        decks.rect_initial_state(V_PRE),
-        "* the detector and limiter start as they ended the start run at 0.80 V without RF",
-        det_state,
-        "* the host's line and VOUT start at their levels of that run",
-        f".ic v(wake)={float(env['SIGNOFF_VDD']):.6g} v(vout)={V_PRE}",
-        "* the application's load on VOUT",
+        "* start state: RF path and load from their own short runs",
+        *state,
+        f".ic v(vout)={v_hold:.6f} v(vfs)={v_hold:.6f} v(wake)={wake0:.6g}",
+        "* application load",
         "CL VOUT 0 100p",
         f"RL VOUT 0 {RL:g}",
-        "* bench force: source through 10 ohm and a switch that opens at the release",
-        f"VFORCE VF 0 PWL(0 {V_PRE} {t_pre:.9g} {V_PRE} {t_ramp:.9g} {v_hold:.6f})",
+        "* bench force, released by a switch",
+        f"VFORCE VF 0 DC {v_hold:.6f}",
         "RF VF VFS 10",
         "SREL VFS VOUT CTRL 0 swrel",
-        f"VCTRL CTRL 0 PWL(0 1 {t_rel:.9g} 1 {t_rel + 1e-9:.9g} 0)",
+        f"VCTRL CTRL 0 PWL(0 1 {t_rel:.9g} 1 {t_rel + 1e-12:.9g} 0)",
         ".model swrel sw(vt=0.5 vh=0.1 ron=1 roff=1e14)",
-        *decks.host_side(float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VREF"]),
-                         float(env["SIGNOFF_RREF"]), code),
-        ".save v(vout) v(wake) i(vforce) v(xdut.r1) v(xdut.r2)",
+        *decks.host_side(vpu, float(env["SIGNOFF_VREF"]), float(env["SIGNOFF_RREF"]), code),
+        ".save v(vout) v(wake) i(vforce)",
         ".control",
         "set num_threads=1",
         "option method=gear",
         f"stop when time > {t_rel + 20 * T_RF:.9g}",
         f"tran {step:.6g} {t_end:.9g} 0 {step:.6g} uic",
         "delete all",
-        f"stop when v(wake) < {0.4 * float(env['SIGNOFF_VDD']):.4f}",
+        f"stop when v(wake) < {0.4 * vpu:.4f}",
         "resume",
-        f"write {raw} v(vout) v(wake) i(vforce) v(xdut.r1) v(xdut.r2)",
+        f"write {raw} v(vout) v(wake) i(vforce)",
         ".endc",
         ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    ]) + "\n"
+
+
+def settle_rf_path(env: Mapping[str, str], v_hold: float, work: Path):
+    """Forced runs of the RF path until its forcing current settles; returns the current, its
+    settling, the final node voltages and the RF cycles run."""
+    cycles_run, runs, state = 0, 0, ()
+    while True:
+        cycles = CYC_SETTLE if runs == 0 else CYC_EXTEND
+        if cycles_run + cycles > CYC_SETTLE_MAX:
+            raise FrontendError(f"the RF path at {v_hold:.4f} V did not settle within "
+                                f"{cycles_run} cycles: residual {settling.residual * 1e9:.2f} nA "
+                                f"against {iv.current_tolerance(current) * 1e9:.2f} nA")
+        runs += 1
+        raw, sp = work / f"frontend_rf_{runs}.raw", work / f"frontend_rf_{runs}.sp"
+        sp.write_text(rf_path_deck(env, v_hold, cycles, raw, state))
+        (work / f"frontend_rf_{runs}.log").write_text(run_deck(sp, cwd=ROOT, timeout_s=1800))
+        d = read_raw(raw)
+        cycles_run += cycles
+        # a run from a saved state restarts the match inductors at zero current: its first
+        # window is left out
+        current, settling, _ = forcing_current(d["time"], d["i(vforce)"], T_RF,
+                                               skip_windows=0 if runs == 1 else 1)
+        voltages = final_voltages(d, RF_PATH_NODES)
+        if settling.settled:
+            return current, settling, voltages, cycles_run
+        state = ic_lines(voltages)
 
 
 def main() -> int:
@@ -149,59 +241,56 @@ def main() -> int:
     vpu = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
     work = Path(env["SIGNOFF_DIR"])
-    run = threshold.Runner(env)
+    work.mkdir(parents=True, exist_ok=True)
     try:
-        chosen, pairs = threshold.production_trim(run)
+        # trim and trip
+        run = threshold.Runner(env)
+        code, pairs = threshold.production_trim(run)
         if temp == threshold.TRIM_TEMP and vpu == threshold.TRIM_VPU:
-            trip = pairs[chosen]
+            trip = pairs[code]
         else:
-            trip = run.trips(chosen, temp, vpu, False)[0]
+            trip = run.trips(code, temp, vpu, False)[0]
         v_hold = trip - BELOW_TRIP
 
-        raw = work / "frontend.raw"
-        sp = work / "frontend.sp"
-        start_raw, start_sp = work / "frontend_start.raw", work / "frontend_start.sp"
-        start_sp.write_text(start_deck(env, chosen, start_raw))
-        (work / "frontend_start.log").write_text(run_deck(start_sp, cwd=ROOT, timeout_s=600))
-        sp.write_text(deck(env, Path(env["SIGNOFF_HEADER"]), v_hold, chosen, raw,
-                           start_state(start_raw)))
-        c0 = os.times()
-        out = run_deck(sp, cwd=ROOT, timeout_s=3000)
-        c1 = os.times()
-        (work / "frontend.log").write_text(out)
+        # RF path alone
+        i_force, settling, rf_state, rf_cycles = settle_rf_path(env, v_hold, work)
+
+        # limiter and detector alone
+        load_raw, load_sp = work / "frontend_load.raw", work / "frontend_load.sp"
+        load_sp.write_text(load_deck(env, v_hold, code, load_raw))
+        (work / "frontend_load.log").write_text(run_deck(load_sp, cwd=ROOT, timeout_s=600))
+        load = read_raw(load_raw)
+        rdy = load["v(xdut.xdet.rdy)"][-1] / load["v(vout)"][-1]
+        if rdy < 0.9:
+            raise FrontendError(f"RDY = {rdy:.3f} VOUT at the end of the load run: the "
+                                "reference did not start")
+        load_state = final_voltages(load, LOAD_NODES)
+
+        # whole circuit
+        raw, sp = work / "frontend.raw", work / "frontend.sp"
+        sp.write_text(whole_deck(env, v_hold, code, raw,
+                                 ic_lines(rf_state) + ic_lines(load_state), load_state["wake"]))
+        (work / "frontend.log").write_text(run_deck(sp, cwd=ROOT, timeout_s=3600))
         d = read_raw(raw)
-        t, vout, wake, iforce = d["time"], d["v(vout)"], d["v(wake)"], d["i(vforce)"]
-        t_ramp = (CYC_PRE + CYC_RAMP) * T_RF
-        t_rel = t_ramp + CYC_HOLD * T_RF
-        # settled start: 100-cycle means of the forcing current over the hold (its sign does not
-        # change the judgement)
-        means = iv.window_means(t, iforce, t_ramp, t_rel, T_RF)
-        # the start state is settled when the forcing current (what the rectifier delivers
-        # beyond the load at trip - 10 mV) settles to 0.5% of itself + 1 nA
-        i_force = abs(means[-1]) if means else math.nan
-        s = iv.judge_settling(means, iv.current_tolerance(i_force))
-        if not s.settled:
-            raise SimulationError(f"the start state did not settle at {v_hold:.4f} V: residual "
-                                  f"{s.residual * 1e9:.2f} nA over {len(means)} windows")
-        w_start = trim.value_at(t, wake, t_rel)
-        if w_start < 0.9 * vpu:
-            raise SimulationError(f"WAKE = {w_start:.3f} V at the release, below 0.9 VPU: "
-                                  "no defined pre-trip start")
-        t_fall = trim.crossing(t, wake, 0.5 * vpu, "falling", after=t_rel)
-        core_s = run.core_s + (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
-    except (SimulationError, trim.TrimError, iv.MeasurementError) as exc:
+        t, vout, wake = d["time"], d["v(vout)"], d["v(wake)"]
+        t_rel = CYC_HOLD * T_RF
+        wake_start, t_wake = wake_figures(t, wake, vpu, t_rel)
+        hold = iv.window_means(t, d["i(vforce)"], t_rel - iv.WINDOW_CYCLES * T_RF, t_rel, T_RF)
+        rf_cycles += int(round(t[-1] / T_RF))
+    except (SimulationError, FrontendError, trim.TrimError, iv.MeasurementError) as exc:
         print(f"frontend bench failed: {exc}", file=sys.stderr)
         return 1
-    print(f"t_wake_us = {(t_fall - t_rel) * 1e6:.4f}")
+    times = os.times()
+    core_s = times.user + times.system + times.children_user + times.children_system
+    print(f"t_wake_us = {t_wake * 1e6:.4f}")
     print(f"vtrip_rise = {trip:.5f}")
-    print(f"code = {chosen}")
-    print(f"wake_start_frac = {w_start / vpu:.4f}")
+    print(f"code = {code}")
+    print(f"wake_start_frac = {wake_start:.4f}")
     print(f"vout_release = {trim.value_at(t, vout, t_rel):.5f}")
-    print(f"vr1_v = {trim.value_at(t, d['v(xdut.r1)'], t_rel):.5f}")
-    print(f"vr2_v = {trim.value_at(t, d['v(xdut.r2)'], t_rel):.5f}")
-    print(f"settle_pct = {100 * s.residual / i_force:.3f}")
+    print(f"settle_pct = {100 * settling.residual / i_force:.3f}")
     print(f"i_force_ua = {i_force * 1e6:.4f}")
-    print(f"rf_cycles = {int(round(t[-1] / T_RF))}")
+    print(f"i_hold_ua = {abs(hold[-1]) * 1e6:.4f}")
+    print(f"rf_cycles = {rf_cycles}")
     print(f"core_s = {core_s:.1f}")
     return 0
 
