@@ -1,4 +1,4 @@
-"""frontend: the whole front end wakes the host from -11 dBm (signoff command bench, F7)."""
+"""Whole front end from -11 dBm: the WAKE time after a release at trip - 10 mV (signoff command bench)."""
 from __future__ import annotations
 
 import math
@@ -260,6 +260,8 @@ def main() -> int:
         load_sp.write_text(load_deck(env, v_hold, code, load_raw))
         (work / "frontend_load.log").write_text(run_deck(load_sp, cwd=ROOT, timeout_s=600))
         load = read_raw(load_raw)
+        if "v(xdut.xdet.rdy)" not in load or "v(vout)" not in load:
+            raise FrontendError("the load run wrote no RDY or no VOUT")
         rdy = load["v(xdut.xdet.rdy)"][-1] / load["v(vout)"][-1]
         if rdy < 0.9:
             raise FrontendError(f"RDY = {rdy:.3f} VOUT at the end of the load run: the "
