@@ -51,5 +51,6 @@ if rise_end_mv < 1
 else
   echo "vpeak_at_end = 1"
 end
+rusage time
 .endc
 .end
