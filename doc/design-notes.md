@@ -171,3 +171,28 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   20 points a cycle saved only about 25% (more Newton iterations a point). The rectifier benches
   do not finish their crossings within 900 s; rect_m10 settles its first point (31.1 uA at 0.45 V,
   tt) and then hardly advances after the step of VOUT.
+- **Whole-circuit run too slow for CI.** The frontend spent about 970 core-seconds a corner, 8,000
+  of its cycles in the forced hold. Fix: the RF path alone settles at trip - 10 mV in a run of its
+  own (1,000-cycle runs, continued from their last state up to 6,000 cycles), the limiter and
+  detector settle in a 400 us run without RF, and the whole circuit starts from both states and
+  holds only 300 cycles before the release. Now 91, 132 and 84 core-seconds at tt, ss_cold and
+  ff_hot (signoff sim frontend).
+- **Window means rejected a uic run.** A uic transient writes no point at t = 0, so a window that
+  started at 0 lay outside the waveform and the reader failed. Fix: the windows are counted back
+  from the run's last point.
+- **Body nodes start at 0 V.** The kit's MOS models carry internal body nodes that no .ic can
+  reach, so they start at 0 V in the whole-circuit run. The 300-cycle hold absorbs them: at tt the
+  forcing current over its last 100 cycles (21.25 uA) equals the RF path's settled current less
+  VOUT/RL and about 0.17 uA of limiter and detector current.
+
+## burst
+
+- **Whole-circuit burst never run.** 150 us of the whole circuit at 954 MHz would take hours.
+  Fix: the limiter and detector on 100 pF and 1 Mohm, driven from VOUT = 0 by the rectifier's
+  Norton equivalent at 0 dBm, ss_cold (164.5 uA behind 26.9 kohm, fitted to forced points of the
+  RF path at 1.2, 1.5 and 1.8 V). VOUT does not overshoot: the feed-forward turns the clamp on as
+  VOUT rises, and the peak is 1.710, 1.802 and 1.590 V at tt, ss_cold and ff_hot
+  (signoff sim burst_overshoot).
+- **Slow 0 dBm points below 1 V (open).** A forced 0 dBm point at 0.6 V, ss_cold, ran at under
+  two RF cycles a second and was stopped, while points from 1.2 to 1.8 V took 14 to 24 s. The
+  cause was not found, so the Norton line is extrapolated below 1.2 V.
