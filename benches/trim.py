@@ -12,13 +12,17 @@ Steps (architecture, bench conditions; design-review finding F11):
     code nearest 1.00 V is bracketed (rfwake.trim.next_code), and that code is kept.
  3. At the corner's own temperature and pull-up, with that code: rising then falling trip on one
     ramp; and the rising trip at the mid code (the spread before trim).
-Threshold method: VOUT from a bench source through 10 ohm, ramped from 0 to 0.80 V in 20 us and
-held there until 150 us (the reference starts and the comparator settles in its pre-trip state,
-checked: WAKE >= 0.9 VPU before the ramp), then ramped at 1 mV/us; trip = VOUT where WAKE crosses 0.5 VPU. WAKE pulled
-up to VPU through 47 kohm with 10 pF; VREF through the corner's source resistance; trim pins
-through 10 kohm to VOUT (1) or VSS (0).
-Prints: vtrip_rise (V), hyst_mv (mV), vtrip_untrimmed (V), code, core_s (s of ngspice CPU).
-Any failed run or missing crossing exits non-zero.
+Threshold method (rfwake.threshold): VOUT from a bench source through 10 ohm, ramped from 0 to
+0.80 V in 20 us and held there. A hold run first finds when the reference's RDY and the
+comparator's EN are both high (they must be by 1 ms); the ramp runs then hold until at least 20 us
+after that (and at least 150 us), check both flags and WAKE >= 0.9 VPU there, and ramp at
+1 mV/us; trip = VOUT where WAKE crosses 0.5 VPU. WAKE pulled up to VPU through 47 kohm with
+10 pF; VREF through the corner's source resistance; trim pins through 10 kohm to VOUT (1) or
+VSS (0).
+Prints: vtrip_rise (V), hyst_mv (mV), vtrip_untrimmed (V), code, core_s (s of ngspice CPU),
+and the states of RDY, NE, EN, D, HYS and WAKE at the end of the hold and at the top of the ramp
+of the run at the corner. Any failed run, flag not high in time or missing crossing exits
+non-zero, with those states.
 """
 from __future__ import annotations
 
@@ -43,6 +47,7 @@ def main() -> int:
         chosen, pairs = production_trim(run)
         # 3: at the corner
         rise, fall = run.trips(chosen, temp, vpu, True)
+        states = list(run.states)
         if temp == TRIM_TEMP and vpu == TRIM_VPU:
             untrimmed = pairs[trim.CODE_MID]
             # same sample, same conditions: the search run and this run must agree
@@ -53,8 +58,15 @@ def main() -> int:
         else:
             untrimmed = run.trips(trim.CODE_MID, temp, vpu, False)[0]
     except (SimulationError, trim.TrimError) as exc:
+        # signoff quotes the last line, so the failure goes last
+        print(f"ngspice CPU before the failure: {run.core_s:.2f} s", file=sys.stderr)
         print(f"trim bench failed: {exc}", file=sys.stderr)
         return 1
+    for (t, v), (t_flags, t_start) in run.starts.items():
+        print(f"start at {t:g} C, VPU {v:g} V: RDY and EN high at {t_flags * 1e6:.1f} us, "
+              f"ramp from {t_start * 1e6:.0f} us")
+    for line in states:
+        print(f"states {line}")
     print("trim search: " + ", ".join(f"{c:04b}:{v:.4f}" for c, v in sorted(pairs.items())))
     print(f"vtrip_rise = {rise:.5f}")
     print(f"hyst_mv = {(rise - fall) * 1e3:.2f}")

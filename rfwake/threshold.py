@@ -1,30 +1,63 @@
 """Threshold runs of the detector and the production trim search built on them.
 
-One run ramps VOUT from a bench source through the trip and reads VOUT where WAKE crosses
-0.5 VPU. Every run of one sample uses the same header lines and netlist, so every run draws the
-same mismatch; only `.temp` and the pull-up value change between the trim runs at 27 C and the
-runs at the corner.
+VOUT comes from a bench source and is held below the trip until the reference's ready flag (RDY)
+and the comparator's enable (EN) are high, then ramped through the trip; the trip is VOUT where
+WAKE crosses 0.5 VPU. Every run of one sample uses the same header lines and netlist, so every
+run draws the same mismatch; only `.temp` and the pull-up value change between the trim runs at
+27 C and the runs at the corner.
 """
 from __future__ import annotations
 
+import math
 import os
 import re
-import time
 from pathlib import Path
+
+import numpy as np
 
 from rfwake import trim
 from rfwake.ngspice import SimulationError, read_raw, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 
-V_START = 0.80      # V, hold level before the ramp (below every falling trip)
-V_HIGH = 1.20       # V, top of the ramp
-V_LOW = 0.75        # V, end of the falling ramp
-RATE = 1e3          # V/s: 1 mV/us
-T_HOLD = 150e-6     # s, end of the hold
-T_RISE = 20e-6      # s, power-up ramp from 0 V to V_START
+# VOUT levels and ramp
+# The hold sits 20 mV above the 0.78 V by which RDY must be up on a 1 ms ramp (design-review F5),
+# so a working reference is ready there, and about 100 mV below the lowest falling trip seen
+# (0.90 V, trimmed code, any corner). HOLD_MARGIN is checked on every measured trip.
+V_HOLD = 0.80
+V_HIGH = 1.20
+V_LOW = 0.75
+HOLD_MARGIN = 0.050
+RATE = 1e3              # V/s: 1 mV/us
+T_RISE = 20e-6          # power-up ramp from 0 V to V_HOLD
+
+# start check
+# The flags must be high by 1 ms, the length of the F5 ramp. Working draws raise both within
+# 100 us at tt and ss_cold; in every draw seen that had a flag still low at 1 ms it was still low
+# at 5 ms, so a longer wait would buy nothing but run time.
+T_FLAGS_MAX = 1e-3
+FLAG_LEVEL = 0.9 * V_HOLD
+T_SETTLE = 20e-6        # after both flags are high, before the ramp
+T_RAMP_MIN = 150e-6     # earliest ramp start
+T_GRID = 10e-6          # ramp start rounded up to this
+STEP_HOLD = 2e-6
+STEP_RAMP = 0.5e-6
+
 TRIM_TEMP = 27.0
 TRIM_VPU = 1.8
+
+# probed nets of the detector (spice/detector.sp, spice/comp.sp)
+PROBES = {
+    "RDY": "v(xdut.rdy)",
+    "NE": "v(xdut.xcomp.ne)",
+    "EN": "v(xdut.xcomp.en)",
+    "D": "v(xdut.xcomp.d)",
+    "HYS": "v(xdut.hys)",
+}
+
+
+class StartError(SimulationError):
+    """RDY or EN did not come up and stay up during the hold."""
 
 
 def header_at(text: str, temp: float, vpu: float) -> str:
@@ -41,21 +74,80 @@ def header_at(text: str, temp: float, vpu: float) -> str:
     return "\n".join(out) + "\n"
 
 
-def deck(header: Path, netlist: Path, code: int, falling: bool, raw: Path) -> str:
+def _flag_rise(t: np.ndarray, x: np.ndarray, name: str, level: float) -> float:
+    high = x >= level
+    if not high[-1]:
+        ever = np.nonzero(high)[0]
+        if ever.size:
+            last = float(t[ever[-1]]) * 1e6
+            raise StartError(f"{name} fell again after {last:.0f} us and is {x[-1]:.3f} V "
+                             f"at {t[-1] * 1e6:.0f} us")
+        raise StartError(f"{name} never reached {level:.3f} V ({x[-1]:.3f} V at "
+                         f"{t[-1] * 1e6:.0f} us)")
+    low = np.nonzero(~high)[0]
+    if low.size == 0:
+        # every run starts from 0 V (uic): a flag high from the first point is no rising edge
+        raise StartError(f"{name} is high from the first point: no rising edge")
+    i = int(low[-1])
+    frac = (level - x[i]) / (x[i + 1] - x[i])
+    return float(t[i] + frac * (t[i + 1] - t[i]))
+
+
+def flags_high_from(t, rdy, en, level: float = FLAG_LEVEL) -> float:
+    """Time from which RDY and EN both stay at or above `level` to the end of the waveform.
+
+    That is the later of the two flags' last rising crossings. A flag low at the end, or high
+    from the first point on, is a StartError.
+    """
+    t = np.asarray(t, dtype=float)
+    rdy = np.asarray(rdy, dtype=float)
+    en = np.asarray(en, dtype=float)
+    if t.ndim != 1 or t.size < 2 or rdy.shape != t.shape or en.shape != t.shape:
+        raise StartError("time, RDY and EN must be 1-D arrays of one length >= 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(rdy)) and np.all(np.isfinite(en))):
+        raise StartError("flag waveform holds non-finite values")
+    if np.any(np.diff(t) <= 0):
+        raise StartError("time is not strictly increasing")
+    times, faults = [], []
+    for name, x in (("RDY", rdy), ("EN", en)):
+        try:
+            times.append(_flag_rise(t, x, name, level))
+        except StartError as exc:
+            faults.append(str(exc))
+    if faults:
+        raise StartError("; ".join(faults))
+    return max(times)
+
+
+def ramp_start(t_flags: float) -> float:
+    """Ramp start for flags high at `t_flags`: settled, not before T_RAMP_MIN, on the grid."""
+    t = max(T_RAMP_MIN, t_flags + T_SETTLE)
+    return math.ceil(t / T_GRID - 1e-9) * T_GRID
+
+
+def states_at(d: dict[str, np.ndarray], when: float) -> dict[str, float]:
+    """VOUT, the probed nets and WAKE at time `when`."""
+    t = d["time"]
+    names = {"VOUT": "v(vout)", **PROBES, "WAKE": "v(wake)"}
+    return {k: trim.value_at(t, d[v], when) for k, v in names.items()}
+
+
+def format_states(label: str, when: float, s: dict[str, float]) -> str:
+    nets = " ".join(f"{k} {v:.3f}" for k, v in s.items() if k != "VOUT")
+    return f"{label} ({when * 1e6:.0f} us, VOUT {s['VOUT']:.3f} V): {nets}"
+
+
+def deck(header: Path, netlist: Path, code: int, pwl: str, t_end: float, step: float,
+         raw: Path, title: str) -> str:
     bits = [(code >> k) & 1 for k in (3, 2, 1, 0)]
-    t_up = T_HOLD + (V_HIGH - V_START) / RATE
+    pins = "\n".join(
+        f"RT{n} T{n} {'VOUT' if b else '0'} 10k" for n, b in zip((3, 2, 1, 0), bits))
+    saves = " ".join(["v(vout)", "v(wake)", *PROBES.values()])
     # VOUT rises from 0 V and the transient starts from all nodes at 0 V (uic), which is then the
     # true state: no operating point is solved. Solving one (at VOUT 0.8 V, and even at 0 V) made
     # the res_xhigh_po model's voltage term overflow in Newton iterations at ss and ff
     # ('out of range for ^'), an ngspice error that voids the run.
-    pwl = f"0 0 {T_RISE:.6g} {V_START} {T_HOLD:.6g} {V_START} {t_up:.6g} {V_HIGH}"
-    t_end = t_up
-    if falling:
-        t_end = t_up + (V_HIGH - V_LOW) / RATE
-        pwl += f" {t_end:.6g} {V_LOW}"
-    pins = "\n".join(
-        f"RT{n} T{n} {'VOUT' if b else '0'} 10k" for n, b in zip((3, 2, 1, 0), bits))
-    return f"""* trim run: code {code:04b}, {'rising and falling' if falling else 'rising'} ramp
+    return f"""* {title}, code {code:04b}
 .include {header}
 .include {netlist}
 .include {ROOT / 'spice' / 'detector.sp'}
@@ -71,11 +163,26 @@ CPU WAKE 0 10p
 .control
 set num_threads=1
 option method=gear
-tran 0.5u {t_end:.6g} 0 0.5u uic
-write {raw} v(vout) v(wake) v(pu)
+tran {step:.6g} {t_end:.6g} 0 {step:.6g} uic
+write {raw} {saves}
 .endc
 .end
 """
+
+
+def hold_pwl() -> str:
+    return f"0 0 {T_RISE:.6g} {V_HOLD} {T_FLAGS_MAX:.6g} {V_HOLD}"
+
+
+def ramp_pwl(t_start: float, falling: bool) -> tuple[str, float, float]:
+    """The ramp run's PWL, the time at the top of the ramp and the end time."""
+    t_up = t_start + (V_HIGH - V_HOLD) / RATE
+    pwl = f"0 0 {T_RISE:.6g} {V_HOLD} {t_start:.6g} {V_HOLD} {t_up:.6g} {V_HIGH}"
+    t_end = t_up
+    if falling:
+        t_end = t_up + (V_HIGH - V_LOW) / RATE
+        pwl += f" {t_end:.6g} {V_LOW}"
+    return pwl, t_up, t_end
 
 
 class Runner:
@@ -86,34 +193,87 @@ class Runner:
         self.header_text = Path(env["SIGNOFF_HEADER"]).read_text()
         self.n = 0
         self.core_s = 0.0
+        self.starts: dict[tuple[float, float], tuple[float, float]] = {}
+        self.states: list[str] = []
 
-    def trips(self, code: int, temp: float, vpu: float, falling: bool) -> tuple[float, float | None]:
+    def _simulate(self, temp: float, vpu: float, code: int, pwl: str, t_end: float,
+                  step: float, title: str) -> dict[str, np.ndarray]:
         self.n += 1
         hdr = self.dir / f"trim_hdr_{self.n}.spice"
         hdr.write_text(header_at(self.header_text, temp, vpu))
         raw = self.dir / f"trim_{self.n}.raw"
         sp = self.dir / f"trim_{self.n}.sp"
-        sp.write_text(deck(hdr, self.netlist, code, falling, raw))
-        t0 = time.process_time()
+        sp.write_text(deck(hdr, self.netlist, code, pwl, t_end, step, raw, title))
         c0 = os.times()
         out = run_deck(sp, cwd=ROOT, timeout_s=600)
         c1 = os.times()
         self.core_s += (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
         (self.dir / f"trim_{self.n}.log").write_text(out)
         d = read_raw(raw)
+        if d["time"][-1] < t_end * (1 - 1e-6):
+            raise SimulationError(f"run {self.n}: the transient stopped at {d['time'][-1]:.4g} s "
+                                  f"of {t_end:.4g} s")
+        return d
+
+    def start(self, temp: float, vpu: float) -> tuple[float, float]:
+        """(flags high, ramp start) in seconds for this sample at `temp` and `vpu`, from a hold
+        run at V_HOLD up to T_FLAGS_MAX; cached, since every run of the sample draws alike."""
+        key = (temp, vpu)
+        if key not in self.starts:
+            d = self._simulate(temp, vpu, trim.CODE_MID, hold_pwl(), T_FLAGS_MAX, STEP_HOLD,
+                               f"hold run at {V_HOLD} V")
+            t = d["time"]
+            try:
+                t_flags = flags_high_from(t, d[PROBES["RDY"]], d[PROBES["EN"]])
+            except StartError as exc:
+                end = format_states("at the end of the hold", t[-1], states_at(d, t[-1]))
+                self.states.append(end)
+                raise StartError(f"run {self.n} ({temp:g} C): RDY and EN not high within "
+                                 f"{T_FLAGS_MAX * 1e6:.0f} us at VOUT {V_HOLD} V, run reached "
+                                 f"{t[-1] * 1e6:.0f} us: {exc}; {end}") from exc
+            self.starts[key] = (t_flags, ramp_start(t_flags))
+        return self.starts[key]
+
+    def trips(self, code: int, temp: float, vpu: float, falling: bool) -> tuple[float, float | None]:
+        t_flags, t_start = self.start(temp, vpu)
+        pwl, t_up, t_end = ramp_pwl(t_start, falling)
+        d = self._simulate(temp, vpu, code, pwl, t_end, STEP_RAMP,
+                           f"trim run, {'rising and falling' if falling else 'rising'} ramp")
         t, vout, wake = d["time"], d["v(vout)"], d["v(wake)"]
+        at_start = format_states("at the end of the hold", t_start, states_at(d, t_start))
+        at_top = format_states("at the top of the ramp", t_up, states_at(d, t_up))
+        self.states = [at_start, at_top]
+
+        # same draw as the hold run: both flags up by the ramp start
+        held = t <= t_start
+        try:
+            flags_high_from(t[held], d[PROBES["RDY"]][held], d[PROBES["EN"]][held])
+        except StartError as exc:
+            raise StartError(f"run {self.n}: flags high at {t_flags * 1e6:.0f} us in the hold "
+                             f"run but not by the ramp start here: {exc}; {at_start}") from exc
+
+        # defined start: WAKE released before the ramp
         half = 0.5 * vpu
-        # defined start: WAKE released (>= 0.9 VPU) at the end of the hold, before the ramp
-        w_start = trim.value_at(t, wake, T_HOLD)
+        w_start = trim.value_at(t, wake, t_start)
         if w_start < 0.9 * vpu:
             raise SimulationError(f"run {self.n}: WAKE = {w_start:.3f} V before the ramp, "
-                                  "not released: the comparator did not start pre-trip")
-        t_r = trim.crossing(t, wake, half, "falling", after=T_HOLD)
-        rise = trim.value_at(t, vout, t_r)
-        fall = None
-        if falling:
-            t_f = trim.crossing(t, wake, half, "rising", after=t_r)
-            fall = trim.value_at(t, vout, t_f)
+                                  f"not released; {at_start}")
+
+        try:
+            t_r = trim.crossing(t, wake, half, "falling", after=t_start)
+            rise = trim.value_at(t, vout, t_r)
+            fall = None
+            if falling:
+                t_f = trim.crossing(t, wake, half, "rising", after=t_r)
+                fall = trim.value_at(t, vout, t_f)
+        except trim.TrimError as exc:
+            raise trim.TrimError(f"run {self.n}, code {code:04b}: {exc}; {at_start}; "
+                                 f"{at_top}") from exc
+
+        for name, v in (("rising", rise), ("falling", fall)):
+            if v is not None and v - V_HOLD < HOLD_MARGIN:
+                raise SimulationError(f"run {self.n}: {name} trip {v:.4f} V is within "
+                                      f"{HOLD_MARGIN * 1e3:.0f} mV of the {V_HOLD} V hold")
         return rise, fall
 
 
