@@ -70,14 +70,20 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   crossing VREF's node; the comparator's offset (a few mV) made it negative (-1.7 us at tt). Fix:
   the delay is timed from the comparator's own near-static trip, taken on a 0.2 mV/us ramp first;
   the offset is printed beside it.
-- **Mismatch samples that never wake (open).** In the CI run's trim (30 fixed-seed samples a
-  corner) samples 6, 13 and 25 (and 8, 15 at ff_hot) never pulled WAKE low up to VOUT 1.2 V, and in
-  samples 5, 15 and 27 the trip sat 40 to 170 mV high with the hysteresis off or too large: 26, 24
-  and 23 of 30 samples met both rows at tt, ss_cold and ff_hot. The same samples fail at every
-  corner, so the cause is the draw, not the corner: the RDY flag compares a replica against a 7/8
-  copy of the reference current, and the enable path's margins are a few nA; both are candidates.
-  Next: a wider RDY ratio with larger, matched devices, and the enable and HYS paths checked
-  sample by sample.
+- **Mismatch samples that never wake (open).** The first threshold bench ramped VOUT at a fixed
+  150 us, so a draw whose RDY was slow tripped high or never. On the bench that waits for RDY and
+  EN (held at 0.80 V, 1 ms limit) the same draws turn out to be a static fault: in samples 2, 5, 6,
+  13, 23, 25, 26 and 27 at every corner (and 15 at ss_cold and ff_hot, 8 at ff_hot) RDY is low
+  after 1 ms at 0.80 V, so 22, 21 and 20 of 30 samples meet both trim rows at tt, ss_cold and ff_hot
+  (signoff sim trim --samples 30). Held to 5 ms (tt, samples 2, 23, 25, 27) the flags stay low. On
+  a ramp RDY rises anywhere from 0.83 to 1.17 V, in samples 6 and 13 not by 1.2 V, and in
+  samples 8, 15, 25 and 27 it rises during start-up and falls back 143 to 653 us later at a
+  constant 0.80 V. Cause: the replica's 7/8 current comparison is too close to balance for the
+  mismatch (its node Z sits at 0.6 to 0.7 V in the failing draws). Next: a wider RDY ratio with
+  larger, matched devices.
+- **Scratch runs drew another mismatch.** Rerunning a bench deck by hand gave the opposite result
+  (tt sample 6 asserted). Cause: signoff's .spiceinit sets ngbehavior=hsa, which changes how the
+  mismatch is drawn. Fix: scratch runs use that .spiceinit.
 
 ## rect and the match
 
