@@ -1,57 +1,77 @@
-"""Rectifier I-V bench (signoff command bench): python3 benches/rect_iv.py MODE
+"""Rectifier I-V and its load crossing (signoff command bench): python3 benches/rect_iv.py MODE
 
-MODE: m11 | m10 | m14 | 0dbm | phase. Whole rfwake instance (rect + npn overlay + limiter +
-detector + wire loads) behind the two L-matched 50 ohm ports; VOUT forced through 10 ohm as a
-staircase in ONE transient per phase (ngspice in pipe mode: stop, alter, resume), the crossing
-with the load line found and bisected to 5 mV by rfwake.iv (method and settling rule there).
-Runs from the project root; works and writes only in $SIGNOFF_DIR; exits non-zero on any
-simulation or measurement failure. Prints "name = number" lines for the figures only.
+MODE is m11, m10, m14, 0dbm or phase. With VOUT forced, the limiter and the detector see a DC
+VOUT, so we run them apart: one slow staircase of their own (rfwake.loadline) gives the load
+VOUT/RL + I(VOUT), and each forced point of the RF path (ports, match, rect, npn overlay, wire
+loads) is one batch ngspice run. Points are placed by rfwake.iv.find_crossing until settled points
+at most 5 mV apart bracket the crossing. Runs from the project root, writes only in $SIGNOFF_DIR,
+prints "name = number" lines and exits non-zero with the reason on stderr on any failure.
 """
 from __future__ import annotations
 
 import math
-import os
-import pty
-import re
 import resource
-import select
-import subprocess
 import sys
-import termios
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path.cwd()
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rfwake import decks, iv, ports, trim  # noqa: E402
-from rfwake.ngspice import SimulationError, parse_measures, signoff_env  # noqa: E402
+from rfwake import decks, iv, loadline, ports, trim  # noqa: E402
+from rfwake.ngspice import SimulationError, read_raw, run_deck, signoff_env  # noqa: E402
 
-F = ports.F_CARRIER
-T = 1.0 / F
-STEPS_PER_CYCLE = 40
-PRECHARGE_CYCLES = 600          # RF on at the start value before the first point's windows
-MAX_WINDOWS = 40                # 4000 cycles: a point not settled by then fails
-TIMEOUT_S = 900.0               # a run that takes longer fails (not a pass); at the present
-                                # speed (about 10 RF cycles a second with the detector) the
-                                # crossings do not finish within it: see signoff/pending
+T = 1.0 / ports.F_CARRIER
+# 80 steps a cycle: at 40 the 100-cycle means of a point at -11 dBm, 1.69 V (tt) scattered by
+# about 20 nA, never settling to its 9.5 nA within 3000 cycles, and read 5% below 80 steps;
+# 160 steps read 0.5% above 80
+STEPS_PER_CYCLE = 80
+# Runs of one point, each from the same start state; the first window of a run is dropped. The
+# longer run is judged after every JUDGE_CYCLES as if it had stopped there (ngspice repeats the
+# shorter run exactly), and the point is taken at the first settled end. A point that has not
+# settled at the end of the last run fails. A run does not go on from the end of the one
+# before: a restart from the rectifier's node voltages alone (the match's inductor current and
+# the coupling capacitors' charge are not carried) moved the 1.4 V point at -14 dBm by about
+# 200 nA, more than a run could relax (tt).
+RUN_CYCLES = (1200, 4800)
+JUDGE_CYCLES = 1200
+STATE_REACH = 0.15             # V, a new point starts from a point this near, scaled
+HOLD = 200e-6                  # s, first load sweep; the second (if needed) holds twice as long
+MAX_SWEEPS = 2
+RUN_TIMEOUT_S = 1800.0         # guard against a hung ngspice; reaching it fails the run
+
+
+@dataclass(frozen=True)
+class Mode:
+    p_dbm: float
+    phases: tuple
+    rl: float
+    starts: tuple              # V, first point of each phase
+    step: float                # V, longest step before the crossing is bracketed
+    sweep: tuple               # load staircase segments (first, last, step)
+
+
+SWEEP_1MEG = ((0.05, 0.80, 0.05), (0.80, 1.40, 0.02), (1.40, 2.00, 0.01))
+SWEEP_10K = ((0.05, 1.00, 0.025),)
 
 MODES = {
-    # mode: (total power dBm, [phase differences], RL ohm, start V, step V, lowest V)
-    "m11": (-11.0, [math.pi], 1e6, 1.5, 0.2, 0.0),
-    "m10": (-10.0, [math.pi], 10e3, 0.45, 0.1, 0.0),
-    "m14": (-14.0, [math.pi], 1e6, 1.1, 0.2, 0.0),
-    "0dbm": (0.0, [math.pi], 1e6, 1.6, 0.1, 0.0),
-    "phase": (-14.0, [math.pi, 0.75 * math.pi], 1e6, 0.9, 0.2, -0.3),
+    "m11": Mode(-11.0, (math.pi,), 1e6, (1.65,), 0.1, SWEEP_1MEG),
+    "m10": Mode(-10.0, (math.pi,), 10e3, (0.40,), 0.05, SWEEP_10K),
+    "m14": Mode(-14.0, (math.pi,), 1e6, (1.40,), 0.1, SWEEP_1MEG),
+    "0dbm": Mode(0.0, (math.pi,), 1e6, (1.75,), 0.05, SWEEP_1MEG),
+    "phase": Mode(-14.0, (math.pi, 0.75 * math.pi), 1e6, (1.40, 1.10), 0.1, SWEEP_1MEG),
 }
 
-# (body, n+ emitter) of every NMOS junction in the npn overlay, per stage k; the low rail of
-# stage 1 is VSS (0), of stage 2 R1, of stage 3 R2.
+# (body, n+) of every NMOS junction of the npn overlay, per stage k; the low rail of stage 1 is
+# VSS (0), of stage 2 R1, of stage 3 R2
 _RAIL = {1: "0", 2: "xdut.r1", 3: "xdut.r2"}
 _NPN = ("mn1d", "mn1s", "mn2d", "mn2s", "msn1d", "msn1s", "msn2d", "msn2s")
 
 
-def junctions():
+def junctions() -> list[tuple[str, str]]:
     out = []
     for k in (1, 2, 3):
         a, b, na, nb, vl = f"xdut.a{k}", f"xdut.b{k}", f"xdut.na{k}", f"xdut.nb{k}", _RAIL[k]
@@ -59,268 +79,249 @@ def junctions():
     return out
 
 
-def npn_ic_vectors():
+def state_nodes() -> list[str]:
+    """Every node that rect_initial_state sets: a forced point's end state."""
+    out = ["xdut.r1", "xdut.r2"]
+    for k in (1, 2, 3):
+        out += [f"xdut.a{k}", f"xdut.b{k}", f"xdut.na{k}", f"xdut.nb{k}",
+                f"xdut.xrect.xs{k}.pa", f"xdut.xrect.xs{k}.pb"]
+    return out
+
+
+def npn_ic_vectors() -> list[str]:
     return [f"@q.xdut.xnpn.xq{k}{n}.qsky130_fd_pr__npn_05v5_w1p00l1p00[ic]"
             for k in (1, 2, 3) for n in _NPN]
 
 
-def vname(node: str) -> str:
-    return "0" if node == "0" else f"v({node})"
+def save_lines() -> list[str]:
+    return ([".save i(vforce) " + " ".join(f"v({n})" for n in state_nodes())]
+            + [f".save {v}" for v in npn_ic_vectors()])
 
 
-def save_vectors() -> list[str]:
-    nodes = sorted({n for pair in junctions() for n in pair if n != "0"})
-    return ["i(vforce)"] + [f"v({n})" for n in nodes] + npn_ic_vectors()
+def point_deck(env: dict, p_dbm: float, phase: float, v: float, cycles: int, raw: Path,
+               state: dict | None) -> str:
+    if state is None:
+        circuit = decks.rf_path_circuit(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], p_dbm,
+                                        phase, v)
+    else:
+        circuit = decks.rf_path_circuit_from_state(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                                   p_dbm, phase, v, state)
+    step = T / STEPS_PER_CYCLE
+    return "\n".join([
+        f"* rect_iv point: {p_dbm:g} dBm, phase {phase:.6f} rad, VOUT {v:.5f} V "
+        "(generated by benches/rect_iv.py)",
+        *circuit,
+        *save_lines(),
+        ".control",
+        "set num_threads=1",
+        "option method=gear",
+        f"tran {step:.6g} {cycles * T:.12g} 0 {step:.6g}",
+        f"write {raw}",
+        ".endc",
+        ".end",
+    ]) + "\n"
 
 
-def save_commands(per_line: int = 8) -> list[str]:
-    """'save' commands for the vectors the bench reads, a few per line (short terminal lines).
-
-    They must follow the first 'delete all' and precede 'tran': 'delete all' removes saves as
-    well as stops, so a deck's .save line is gone by then. Without them ngspice saves node
-    voltages and branch currents only, and an @device[ic] in 'let' silently reads one number
-    (the device's present value), not a waveform: the cause of a former false zero collector
-    current.
-    """
-    v = save_vectors()
-    return ["save " + " ".join(v[i:i + per_line]) for i in range(0, len(v), per_line)]
+def vector(data: dict, name: str) -> np.ndarray:
+    """A saved vector by name; ngspice writes a device current as i(@...[ic])."""
+    for key in (name, f"i({name})"):
+        if key in data:
+            return data[key]
+    raise SimulationError(f"vector {name} is not in the raw file")
 
 
-def write_deck(path: Path, env: dict, p_dbm: float, phase: float, v0: float) -> None:
+def overlay_figures(data: dict, t0: float, t1: float) -> dict:
+    """Mean total npn collector current (nA) and the worst peak body-to-n+ forward bias (V)
+    over [t0, t1]. Every collector current must be a waveform as long as time: one that was
+    not saved would otherwise read as a single number."""
+    t = data.get("time")
+    if t is None or len(t) < 2:
+        raise SimulationError("the raw file has no time waveform")
+    total = np.zeros_like(t)
+    for name in npn_ic_vectors():
+        ic = vector(data, name)
+        if ic.ndim != 1 or len(ic) != len(t):
+            raise SimulationError(f"collector current {name} is not a waveform as long as time "
+                                  f"({np.size(ic)} values, {len(t)} time points)")
+        total = total + ic
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise SimulationError(f"window {t0:.6g} to {t1:.6g} s lies outside the waveform")
+    m = (t >= t0) & (t <= t1)
+    ic_mean = iv.window_means(t, total, t0, t1, (t1 - t0) / iv.WINDOW_CYCLES)[0]
+    peak = -math.inf
+    for body, nplus in junctions():
+        vb = vector(data, f"v({body})")[m]
+        ve = np.zeros(int(m.sum())) if nplus == "0" else vector(data, f"v({nplus})")[m]
+        peak = max(peak, float(np.max(vb - ve)))
+    return {"npn_ic_na": ic_mean * 1e9, "vbody_fwd_peak": peak}
+
+
+class RfPoints:
+    """Forced points of the RF path at one power and phase; each run is one batch deck."""
+
+    def __init__(self, env: dict, p_dbm: float, phase: float, rl: float, work: Path):
+        self.env, self.p_dbm, self.phase, self.rl, self.work = env, p_dbm, phase, rl, work
+        self.points: list[iv.Point] = []
+        self.states: dict[float, dict] = {}
+        self.cycles = 0
+        self.n = 0
+
+    def _start_state(self, v: float) -> dict | None:
+        # nearest earlier point, node voltages scaled to the new VOUT
+        if not self.states:
+            return None
+        v_near = min(self.states, key=lambda x: abs(x - v))
+        if abs(v_near - v) > STATE_REACH or v_near <= 0:
+            return None
+        return {node: x * v / v_near for node, x in self.states[v_near].items()}
+
+    def run(self, v: float) -> iv.Point:
+        state = self._start_state(v)
+        tol = iv.tolerance(v, self.rl)
+        for k, cycles in enumerate(RUN_CYCLES):
+            self.n += 1
+            raw = self.work / f"point{self.n:02d}.raw"
+            deck = self.work / f"point{self.n:02d}.sp"
+            deck.write_text(point_deck(self.env, self.p_dbm, self.phase, v, cycles, raw, state))
+            (self.work / f"point{self.n:02d}.log").write_text(
+                run_deck(deck, cwd=ROOT, timeout_s=RUN_TIMEOUT_S))
+            data = read_raw(raw)
+            t = data["time"]
+            t_end = cycles * T
+            if t[-1] < t_end * (1 - 1e-9):
+                raise SimulationError(f"point {v:.4f} V stopped at {t[-1]:.6g} s of {t_end:.6g} s")
+            t_end = min(t_end, float(t[-1]))
+            self.cycles += cycles
+            all_means = iv.window_means(t, vector(data, "i(vforce)"), 0.0, t_end, T)
+            ends = range(max(JUDGE_CYCLES, RUN_CYCLES[k - 1] + JUDGE_CYCLES if k else 0),
+                         cycles + 1, JUDGE_CYCLES)
+            for end in ends:
+                means = all_means[1:end // iv.WINDOW_CYCLES]
+                s = iv.judge_settling(means, tol)
+                with open(self.work / "points.txt", "a") as log:
+                    log.write(f"{v:.5f} V run {k + 1} to {end} cycles: "
+                              + " ".join(f"{m * 1e9:.2f}" for m in means[-6:])
+                              + f" nA; residual {s.residual * 1e9:.2f} nA, tolerance "
+                              f"{tol * 1e9:.2f} nA, {'settled' if s.settled else 'not settled'}\n")
+                if s.settled:
+                    t_stop = min(end * T, t_end)
+                    self.states[v] = {node: float(np.interp(t_stop, t, vector(data, f"v({node})")))
+                                      for node in state_nodes()}
+                    p = iv.Point(v=v, i=means[-1], residual=s.residual, windows=len(means),
+                                 extra={"raw": raw, "t0": t_stop - iv.WINDOW_CYCLES * T,
+                                        "t1": t_stop, "cycles": end})
+                    self.points.append(p)
+                    return p
+            raw.unlink()
+        raise iv.MeasurementError(
+            f"point {v:.4f} V not settled after runs of {', '.join(map(str, RUN_CYCLES))} cycles "
+            f"(residual {s.residual * 1e9:.2f} nA, tolerance {tol * 1e9:.2f} nA)")
+
+
+def load_sweep(env: dict, segments, hold: float, work: Path) -> loadline.LoadCurve:
+    steps = loadline.levels(segments)
+    raw = work / "load.raw"
+    deck = work / "load.sp"
+    t_end = len(steps) * hold
     lines = [
-        f"* rect_iv: {p_dbm} dBm, phase {phase:.6f} rad (generated by benches/rect_iv.py)",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'spice/rect_npn.sp'}",
-        f".include {ROOT / 'spice/rect_wires.sp'}",
-        f".include {ROOT / 'spice/rfwake.sp'}",
-        f".include {ROOT / 'benches/match.inc'}",
-        *decks.rf_ports(p_dbm, phase),
-        "Xdut RFP RFN VOUT 0 VREF T3 T2 T1 T0 WAKE rfwake",
-        "* VOUT: 100 pF; forced through 10 ohm (the load RL is the load line, applied in rfwake.iv)",
-        "CL VOUT 0 100p",
-        "RF VOUT VF 10",
-        f"VFORCE VF 0 DC {v0:.6f}",
-        *decks.host_side(float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VREF"]),
-                         float(env["SIGNOFF_RREF"]), trim.CODE_MID),
-        decks.rect_initial_state(v0),
-        "* no .save line: the bench's first 'delete all' would drop it (ngspice keeps save,",
-        "* stop and trace in one list); Staircase issues the saves after it (save_commands)",
-        ".options method=gear",
+        "* rect_iv load: limiter and detector, VOUT forced as a staircase "
+        "(generated by benches/rect_iv.py)",
+        *decks.load_circuit(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                            float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VREF"]),
+                            float(env["SIGNOFF_RREF"]), trim.CODE_MID, loadline.pwl(steps, hold)),
+        ".save i(vload)",
+        ".control",
+        "set num_threads=1",
+        "option method=gear",
+        f"tran 0.5u {t_end:.9g} 0 0.5u uic",
+        f"write {raw}",
+        ".endc",
         ".end",
     ]
-    path.write_text("\n".join(lines) + "\n")
+    deck.write_text("\n".join(lines) + "\n")
+    (work / "load.log").write_text(run_deck(deck, cwd=ROOT, timeout_s=RUN_TIMEOUT_S))
+    data = read_raw(raw)
+    # VLOAD's branch current flows into its + terminal: the drawn current is its negative
+    return loadline.LoadCurve(loadline.read_holds(data["time"], -vector(data, "i(vload)"),
+                                                  steps, hold))
 
 
-class Pipe:
-    """ngspice -p session on a pseudo-terminal (so its output is line-buffered); every command
-    batch ends with an echoed marker that is waited for. A deadline bounds the whole session."""
-
-    ERRORS = ("error", "failed", "timestep too small", "singular matrix", "no such vector")
-    _ESC = re.compile(r"\x1b\[[0-9;?]*[A-Za-z]")
-
-    def __init__(self, cwd: Path, log: Path, timeout_s: float):
-        self.timeout_s = timeout_s
-        self.deadline = time.monotonic() + timeout_s
-        self.n = 0
-        self.buf = ""
-        env = dict(os.environ, OMP_NUM_THREADS="1")
-        master, slave = pty.openpty()
-        attr = termios.tcgetattr(slave)
-        attr[3] &= ~termios.ECHO
-        termios.tcsetattr(slave, termios.TCSANOW, attr)
+def measure(mode: Mode, env: dict, work: Path):
+    """Crossings of every phase of the mode, sharing one load sweep (rerun once with longer
+    holds if a crossing needs a hold that did not settle)."""
+    runners = [RfPoints(env, mode.p_dbm, ph, mode.rl, work / f"phase{k}")
+               for k, ph in enumerate(mode.phases)]
+    for r in runners:
+        r.work.mkdir(parents=True, exist_ok=True)
+    hold = HOLD
+    for sweep in range(MAX_SWEEPS):
+        sweep_dir = work / f"load{sweep}"
+        sweep_dir.mkdir(parents=True, exist_ok=True)
+        curve = load_sweep(env, mode.sweep, hold, sweep_dir)
+        line = loadline.load_line(mode.rl, curve)
         try:
-            self.proc = subprocess.Popen(["ngspice", "-p"], cwd=str(cwd), env=env, stdin=slave,
-                                         stdout=slave, stderr=slave, close_fds=True)
-        except FileNotFoundError as exc:
-            raise SimulationError("ngspice is not installed") from exc
-        finally:
-            os.close(slave)
-        self.fd = master
-        self.log = open(log, "a")
-
-    def _lines(self):
-        while "\n" in self.buf:
-            line, self.buf = self.buf.split("\n", 1)
-            yield self._ESC.sub("", line).replace("\r", "")
-
-    def cmd(self, *commands: str) -> str:
-        self.n += 1
-        mark = f"MARK{self.n}END"
-        os.write(self.fd, ("\n".join(commands) + f"\necho {mark}\n").encode())
-        out = []
-        while True:
-            done = False
-            for line in self._lines():
-                self.log.write(line + "\n")
-                if line.strip() == mark:
-                    done = True
-                    break
-                out.append(line)
-            if done:
-                self.log.flush()
-                break
-            left = self.deadline - time.monotonic()
-            if left <= 0:
-                raise SimulationError(f"the transient took more than {self.timeout_s:.0f} s")
-            r, _, _ = select.select([self.fd], [], [], left)
-            if not r:
-                continue
-            try:
-                data = os.read(self.fd, 65536)
-            except OSError:
-                data = b""
-            if not data:
-                raise SimulationError("ngspice ended unexpectedly:\n" + "\n".join(out[-20:]))
-            self.buf += data.decode("latin-1")
-        for line in out:
-            low = line.lower()
-            if "ikr too small" in low or ("warning" in low and "singular" not in low):
-                continue
-            if any(e in low for e in self.ERRORS):
-                raise SimulationError(f"ngspice: {line.strip()}\n" + "\n".join(out[-20:]))
-        return "\n".join(out)
-
-    def close(self):
-        try:
-            os.write(self.fd, b"quit\n")
-            self.proc.wait(timeout=30)
-        except Exception:
-            self.proc.kill()
-            self.proc.wait()
-        os.close(self.fd)
-        self.log.close()
+            out = []
+            for r, v0 in zip(runners, mode.starts):
+                c = iv.find_crossing(r.run, line, v0, mode.step, v_max=curve.v_high,
+                                     v_min=curve.v_low, points=r.points)
+                out.append(c)
+            return out, runners, curve
+        except loadline.UnsettledLoad:
+            if sweep == MAX_SWEEPS - 1:
+                raise
+            hold *= 2
 
 
-class Staircase:
-    """One transient: pre-charge, then forced-VOUT points, each window 100 RF cycles."""
-
-    def __init__(self, pipe: Pipe, rl: float, v0: float):
-        self.p, self.rl = pipe, rl
-        self.t = 0.0
-        self.cycles = 0
-        self.first = True
-        step = T / STEPS_PER_CYCLE
-        self._advance(PRECHARGE_CYCLES, start=f"tran {step:.6g} 1e-3 0 {step:.6g}")
-        self.v = v0
-
-    def _advance(self, cycles: int, start: str | None = None):
-        t_next = self.t + cycles * T
-        cmds = ["delete all", f"stop when time > {t_next:.12g}"]
-        if start:
-            cmds += save_commands() + [start]
-        else:
-            cmds.append("resume")
-        self.p.cmd(*cmds)
-        self.t = t_next
-        self.cycles += cycles
-
-    def run_point(self, v: float) -> iv.Point:
-        self.p.cmd(f"alter vforce dc = {v:.6f}")
-        # the first window after a step holds the 100 pF step charge: run it, never judge it
-        self._advance(iv.WINDOW_CYCLES)
-        means = []
-        tol = iv.tolerance(v, self.rl)
-        for w in range(MAX_WINDOWS):
-            t0 = self.t
-            self._advance(iv.WINDOW_CYCLES)
-            out = self.p.cmd(f"meas tran m_q integ i(vforce) from={t0:.12g} to={self.t:.12g}")
-            q = parse_measures(out, ["m_q"])["m_q"]
-            means.append(q / (iv.WINDOW_CYCLES * T))
-            s = iv.judge_settling(means, tol)
-            if s.settled:
-                return iv.Point(v=v, i=means[-1], residual=s.residual, windows=len(means),
-                                extra={"t0": t0, "t1": self.t})
-        raise iv.MeasurementError(
-            f"point {v:.4f} V not settled after {MAX_WINDOWS} windows (residual "
-            f"{s.residual:.3e} A, tol {tol:.3e} A)")
-
-    def figures_at(self, p: iv.Point) -> dict:
-        """npn collector current (mean) and worst body forward bias (peak) over p's last window."""
-        t0, t1 = p.extra["t0"], p.extra["t1"]
-        ic = " + ".join(npn_ic_vectors())
-        # the sum must be a waveform as long as time: a vector that was not saved would make
-        # it a single number (see save_commands), and that is a failure, never a figure
-        cmds = [f"let ic_tot = {ic}",
-                "let n_ic = length(ic_tot)", "let n_time = length(time)",
-                "print n_ic n_time",
-                f"meas tran m_ic avg ic_tot from={t0:.12g} to={t1:.12g}"]
-        names = ["m_ic"]
-        for j, (b, e) in enumerate(junctions()):
-            cmds.append(f"let fb{j} = {vname(b)} - {vname(e)}")
-            cmds.append(f"meas tran m_fb{j} max fb{j} from={t0:.12g} to={t1:.12g}")
-            names.append(f"m_fb{j}")
-        out = self.p.cmd(*cmds)
-        cnt = parse_measures(out, ["n_ic", "n_time"])
-        if cnt["n_time"] < 2 or cnt["n_ic"] != cnt["n_time"]:
-            raise SimulationError(
-                f"npn collector current is not a waveform ({cnt['n_ic']:.0f} values, "
-                f"{cnt['n_time']:.0f} time points): a collector current vector was not saved")
-        vals = parse_measures(out, names)
-        return {"npn_ic_na": vals["m_ic"] * 1e9,
-                "vbody_fwd_peak": max(vals[n] for n in names[1:])}
-
-
-def crossing(env: dict, p_dbm: float, phase: float, rl: float, v0: float, step: float,
-             v_min: float, tag: str):
-    run_dir = Path(env["SIGNOFF_DIR"]) / f"run_{tag}"
-    run_dir.mkdir(parents=True, exist_ok=True)
-    deck = run_dir / "rect_iv.sp"
-    write_deck(deck, env, p_dbm, phase, v0)
-    pipe = Pipe(ROOT, run_dir / "ngspice.log", timeout_s=TIMEOUT_S)
-    try:
-        pipe.cmd("set num_threads=1", f"source {deck}")
-        st = Staircase(pipe, rl, v0)
-        c = iv.find_crossing(st.run_point, rl, v0, step, v_max=2.2, v_min=v_min)
-        fig = st.figures_at(c.nearest)
-        near = c.nearest
-        fig["settle_pct"] = 100.0 * near.residual / (abs(near.v) / rl)
-        fig["settle_mv"] = 1e3 * iv.crossing_error(c, rl)
-        fig["points"] = len(c.points)
-        fig["rf_cycles"] = st.cycles
-        return c, fig
-    finally:
-        pipe.close()
+def figures(c: iv.Crossing, r: RfPoints, curve: loadline.LoadCurve, rl: float) -> dict:
+    near = c.nearest
+    fig = overlay_figures(read_raw(near.extra["raw"]), near.extra["t0"], near.extra["t1"])
+    fig["settle_pct"] = 100.0 * near.residual / (abs(near.v) / rl)
+    fig["points"] = len(c.points)
+    fig["rf_cycles"] = r.cycles
+    fig["i_load_ua"] = curve.current(c.v) * 1e6
+    return fig
 
 
 def main(argv: list[str]) -> int:
     if len(argv) != 2 or argv[1] not in MODES:
         print("usage: rect_iv.py m11|m10|m14|0dbm|phase", file=sys.stderr)
         return 2
-    mode = argv[1]
-    env = signoff_env()
+    name = argv[1]
+    mode = MODES[name]
     t_cpu = time.process_time()
-    p_dbm, phases, rl, v0, step, v_min = MODES[mode]
-    results = []
     try:
-        for k, ph in enumerate(phases):
-            results.append(crossing(env, p_dbm, ph, rl, v0 if k == 0 else 0.6, step, v_min,
-                                    f"{mode}_{k}"))
+        env = signoff_env()
+        work = Path(env["SIGNOFF_DIR"]) / f"rect_iv_{name}"
+        crossings, runners, curve = measure(mode, env, work)
+        figs = [figures(c, r, curve, mode.rl) for c, r in zip(crossings, runners)]
     except (SimulationError, iv.MeasurementError) as exc:
-        print(f"rect_iv {mode} failed: {exc}", file=sys.stderr)
+        print(f"rect_iv {name} failed: {exc}", file=sys.stderr)
         return 1
     child = resource.getrusage(resource.RUSAGE_CHILDREN)
     core_s = time.process_time() - t_cpu + child.ru_utime + child.ru_stime
-    c, fig = results[0]
-    if mode == "phase":
-        c2, fig2 = results[1]
-        print(f"vout_pi = {c.v:.4f}")
-        print(f"vout_3pi4 = {c2.v:.4f}")
+
+    c, fig = crossings[0], figs[0]
+    if name == "phase":
+        c2, fig2 = crossings[1], figs[1]
         if c.v <= 0:
             print("rect_iv phase failed: VOUT at pi is not positive", file=sys.stderr)
             return 1
+        print(f"vout_pi = {c.v:.4f}")
+        print(f"vout_3pi4 = {c2.v:.4f}")
         print(f"ratio = {c2.v / c.v:.4f}")
-        fig = {k: (max(fig[k], fig2[k]) if k in ("npn_ic_na", "vbody_fwd_peak", "settle_pct",
-                                                 "settle_mv")
-                   else fig[k] + fig2[k]) for k in fig}
+        print(f"i_load_3pi4_ua = {fig2['i_load_ua']:.4f}")
+        for key in ("npn_ic_na", "vbody_fwd_peak", "settle_pct"):
+            fig[key] = max(fig[key], fig2[key])
+        for key in ("points", "rf_cycles"):
+            fig[key] += fig2[key]
     else:
         print(f"vout = {c.v:.4f}")
-        if mode == "m10":
-            print(f"pce_pct = {100.0 * iv.pce(c.v, rl, ports.dbm_to_w(p_dbm)):.3f}")
+        if name == "m10":
+            print(f"pce_pct = {100.0 * iv.pce(c.v, mode.rl, ports.dbm_to_w(mode.p_dbm)):.3f}")
+    print(f"i_load_ua = {fig['i_load_ua']:.4f}")
     print(f"npn_ic_na = {fig['npn_ic_na']:.4f}")
     print(f"vbody_fwd_peak = {fig['vbody_fwd_peak']:.4f}")
     print(f"settle_pct = {fig['settle_pct']:.4f}")
-    print(f"settle_mv = {fig['settle_mv']:.4f}")
     print(f"points = {fig['points']}")
     print(f"rf_cycles = {fig['rf_cycles']}")
     print(f"core_s = {core_s:.1f}")

@@ -85,3 +85,37 @@ def rf_path_circuit(header: str, netlist: str, p_total_dbm: float, phase_rad: fl
         f"VFORCE VF 0 DC {v_force:.6f}",
         rect_initial_state(v_force),
     ]
+
+
+def rect_state_ic(voltages: dict[str, float]) -> str:
+    """.ic line from node voltages by name (for instance 'xdut.a1'), to start a forced point from
+    the end state of a nearby one."""
+    if not voltages:
+        raise ValueError("no node voltages for the .ic line")
+    return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in voltages.items())
+
+
+def rf_path_circuit_from_state(header: str, netlist: str, p_total_dbm: float, phase_rad: float,
+                               v_force: float, voltages: dict[str, float]) -> list[str]:
+    """rf_path_circuit with the rectifier started from the given node voltages instead of the
+    k/3 estimate."""
+    lines = rf_path_circuit(header, netlist, p_total_dbm, phase_rad, v_force)
+    if not lines[-1].startswith(".ic "):
+        raise ValueError("rf_path_circuit no longer ends with its .ic line")
+    return lines[:-1] + [rect_state_ic(voltages)]
+
+
+def load_circuit(header: str, netlist: str, vpu: float, vref: float, rref: float, code: int,
+                 pwl: str) -> list[str]:
+    """The limiter and the detector on VOUT, with the host side, VOUT forced through 10 ohm by
+    VLOAD with the given PWL points. Instance names as in spice/rfwake.sp. No analysis lines."""
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice/detector.sp'}",
+        "Xlim VOUT 0 limiter",
+        "Xdet VOUT 0 VREF T3 T2 T1 T0 WAKE detector",
+        f"VLOAD VS 0 PWL({pwl})",
+        "RS VS VOUT 10",
+        *host_side(vpu, vref, rref, code),
+    ]

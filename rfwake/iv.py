@@ -1,26 +1,22 @@
-"""Forced-VOUT I-V measurement of the rectifier and its load-line crossing.
+"""Forced-VOUT I-V measurement of the rectifier and its crossing with the load.
 
-Method (the architecture, bench conditions; design-review finding F8), with a settling rule
-stricter than F8's adjacent-window rule:
-- VOUT is forced by a bench source through 10 ohm as a staircase in ONE transient, each point
-  starting from the last one's settled state.
-- The output current of a point is the charge integrated over whole windows of 100 RF cycles,
-  divided by the window's duration.
-- A point is settled when (a) the last two window means differ by less than
-  tol = 0.5% of VOUT/RL + 1 nA, and (b) the remaining error of the tail, extrapolated from three
-  spaced windows as an exponential (its time constant estimated from them), is below tol too.
-  A point that does not settle within a fixed number of windows fails the run. The crossing's
-  VOUT error bound from the bracket points' residuals (crossing_error) is printed beside it.
-- The crossing with the load line VOUT/RL is bracketed by points on both sides, then bisected
-  to 5 mV; the final bracket holds one point just below and one just above the crossing. A
-  crossing that the points do not bracket is a failure, never an extrapolation.
-- Efficiency pce = VOUT^2 / (RL * Pin), Pin the total available power.
+We force VOUT from a bench source through 10 ohm and take the rectifier's output current as the
+charge over whole windows of 100 RF cycles divided by the window's duration. A point is settled
+when (a) the last two window means differ by less than tol = 0.5% of VOUT/RL + 1 nA, and (b) the
+tail still left, extrapolated as an exponential from three spaced windows, is below tol too. A
+point that does not settle within the bench's count limit fails the run.
+
+The load is VOUT/RL plus the current that the limiter and the detector draw at that VOUT
+(LoadLine). The crossing is bracketed by settled points on both sides, at most 5 mV apart, and
+solved inside the bracket with the rectifier current taken as linear between the two points. A
+crossing that the points do not bracket is a failure, never an extrapolation. Efficiency is
+pce = VOUT^2 / (RL * Pin), Pin the total available power.
 """
 from __future__ import annotations
 
 import math
 from dataclasses import dataclass, field
-from typing import Callable, Sequence
+from typing import Callable, Sequence, Union
 
 import numpy as np
 
@@ -128,16 +124,6 @@ class Crossing:
         return self.below
 
 
-def crossing_error(c: Crossing, rl: float) -> float:
-    """Bound on the crossing's VOUT error, V, from its bracket points' settling residuals:
-    the larger residual over the net current's slope across the bracket."""
-    n_lo, n_hi = net_current(c.below, rl), net_current(c.above, rl)
-    dv = c.above.v - c.below.v
-    if dv <= 0 or n_lo <= n_hi:
-        raise MeasurementError("the bracket is not ordered: below must carry the larger net current")
-    slope = (n_lo - n_hi) / dv
-    return max(c.below.residual, c.above.residual) / slope
-
 
 def window_means(t, i, t0: float, t1: float, period: float) -> list[float]:
     """Mean of `i` over each whole window of WINDOW_CYCLES periods from t0 up to t1: the charge
@@ -160,85 +146,236 @@ def window_means(t, i, t0: float, t1: float, period: float) -> list[float]:
     return list(np.diff(edges_q) / w)
 
 
-def net_current(p: Point, rl: float) -> float:
-    """Rectifier current minus the load-line current at the point's VOUT."""
-    return p.i - p.v / rl
 
+@dataclass(frozen=True)
+class LoadLine:
+    """VOUT/RL plus an optional extra current drawn at VOUT (the limiter and the detector).
 
-def crossing_from_points(points: Sequence[Point], rl: float) -> Crossing:
-    """The load-line crossing from settled points: net current > 0 below it, < 0 above it.
-
-    The points are sorted by VOUT; the crossing is the linear interpolation between the
-    adjacent pair whose net current goes from positive to non-positive. No such pair (the
-    crossing lies outside the points) is a failure.
+    `extra` gives the current the measurement relies on and raises MeasurementError where it has
+    none; `guess`, when given, is a more tolerant version used only to choose the next point.
     """
-    if rl <= 0 or not math.isfinite(rl):
-        raise MeasurementError("load must be positive")
+    rl: float
+    extra: Callable[[float], float] | None = None
+    guess: Callable[[float], float] | None = None
+    v_low: float = -math.inf           # V, range the extra current covers
+    v_high: float = math.inf
+
+    def __post_init__(self):
+        if not (self.rl > 0 and math.isfinite(self.rl)):
+            raise MeasurementError(f"load must be positive, got {self.rl}")
+
+    def current(self, v: float) -> float:
+        i = v / self.rl
+        if self.extra is not None:
+            i += self.extra(v)
+        if not math.isfinite(i):
+            raise MeasurementError(f"load current at {v:.4f} V is not finite")
+        return i
+
+    def estimate(self, v: float) -> float:
+        if self.guess is None:
+            return self.current(v)
+        return v / self.rl + self.guess(v)
+
+
+LoadLike = Union[float, LoadLine]
+
+
+def as_load(load: LoadLike) -> LoadLine:
+    if isinstance(load, LoadLine):
+        return load
+    return LoadLine(rl=float(load))
+
+
+def net_current(p: Point, load: LoadLike) -> float:
+    """Rectifier current minus the load current at the point's VOUT."""
+    return p.i - as_load(load).current(p.v)
+
+
+def crossing_error(c: Crossing, load: LoadLike) -> float:
+    """Bound on the crossing's VOUT error, V, from its bracket points' settling residuals:
+    the larger residual over the net current's slope across the bracket."""
+    n_lo, n_hi = net_current(c.below, load), net_current(c.above, load)
+    dv = c.above.v - c.below.v
+    if dv <= 0 or n_lo <= n_hi:
+        raise MeasurementError("the bracket is not ordered: below must carry the larger net current")
+    slope = (n_lo - n_hi) / dv
+    return max(c.below.residual, c.above.residual) / slope
+
+
+def _solve_in_bracket(lo: Point, hi: Point, load: LoadLine) -> float:
+    # rectifier current linear between the two points, the load as it is
+    def f(v):
+        i_rect = lo.i + (hi.i - lo.i) * (v - lo.v) / (hi.v - lo.v)
+        return i_rect - load.current(v)
+
+    a, b = lo.v, hi.v
+    fa = f(a)
+    if not (fa > 0.0 and f(b) <= 0.0):
+        raise MeasurementError(f"points at {a:.4f} V and {b:.4f} V do not bracket the crossing")
+    for _ in range(80):
+        m = 0.5 * (a + b)
+        if f(m) > 0.0:
+            a = m
+        else:
+            b = m
+        if b - a < 1e-12:
+            break
+    return 0.5 * (a + b)
+
+
+def bracket(points: Sequence[Point], load: LoadLike) -> tuple[Point, Point] | None:
+    """The adjacent pair of points (by VOUT) whose net current goes from positive to
+    non-positive; None when there is none. More than one such pair is a failure (the net
+    current must fall through one crossing)."""
+    load = as_load(load)
     pts = sorted(points, key=lambda p: p.v)
-    if len(pts) < 2:
-        raise MeasurementError("a crossing needs at least two points")
     for p in pts:
         if not (math.isfinite(p.v) and math.isfinite(p.i)):
             raise MeasurementError(f"point with a non-finite value: {p}")
-    for lo, hi in zip(pts, pts[1:]):
-        n_lo, n_hi = net_current(lo, rl), net_current(hi, rl)
-        if n_lo > 0.0 and n_hi <= 0.0:
-            v = lo.v + (hi.v - lo.v) * n_lo / (n_lo - n_hi)
-            return Crossing(v=v, below=lo, above=hi, points=tuple(points))
-    raise MeasurementError(
-        f"no load-line crossing between {pts[0].v:.4f} V and {pts[-1].v:.4f} V")
+    pairs = [(lo, hi) for lo, hi in zip(pts, pts[1:])
+             if net_current(lo, load) > 0.0 and net_current(hi, load) <= 0.0]
+    if len(pairs) > 1:
+        raise MeasurementError("the net current crosses zero more than once: "
+                               + ", ".join(f"{lo.v:.4f}-{hi.v:.4f} V" for lo, hi in pairs))
+    return pairs[0] if pairs else None
+
+
+def crossing_from_points(points: Sequence[Point], load: LoadLike) -> Crossing:
+    """The load crossing from settled points: net current > 0 below it, <= 0 above it.
+
+    The crossing lies between the adjacent pair of points whose net current changes sign, with
+    the rectifier current linear between them and the load taken as it is (exact for a resistor).
+    No such pair (the crossing lies outside the points) is a failure.
+    """
+    load = as_load(load)
+    if len(points) < 2:
+        raise MeasurementError("a crossing needs at least two points")
+    pair = bracket(points, load)
+    if pair is None:
+        pts = sorted(points, key=lambda p: p.v)
+        raise MeasurementError(
+            f"no load crossing between {pts[0].v:.4f} V and {pts[-1].v:.4f} V")
+    lo, hi = pair
+    return Crossing(v=_solve_in_bracket(lo, hi, load), below=lo, above=hi, points=tuple(points))
 
 
 # A point simulator: force VOUT to v, run windows until settled or the limit, return the Point.
 PointRunner = Callable[[float], Point]
 
 
-def find_crossing(run_point: PointRunner, rl: float, v_start: float, step: float,
-                  v_max: float = 2.2, v_min: float = 0.0,
-                  resolution: float = RESOLUTION, max_points: int = 24) -> Crossing:
-    """Staircase, then bisection, of forced-VOUT points (each one runs from the last's state).
+def _estimate(points: Sequence[Point], load: LoadLine, lo_v: float, hi_v: float,
+              near: float) -> float | None:
+    """VOUT where a straight-line rectifier current meets the load, searched on [lo_v, hi_v];
+    the root nearest `near` when there are several; None when there is none. One point: a
+    constant current. Two or more: the line through the two given points."""
+    if len(points) == 1 or abs(points[1].v - points[0].v) < 1e-12:
+        a, b = points[0].i, 0.0
+    else:
+        p, q = points[0], points[1]
+        b = (q.i - p.i) / (q.v - p.v)
+        a = p.i - b * p.v
+    n = max(2, int(math.ceil((hi_v - lo_v) / 0.002)))
+    grid = [lo_v + (hi_v - lo_v) * k / n for k in range(n + 1)]
+    f = [a + b * v - load.estimate(v) for v in grid]
+    roots = []
+    for k in range(n):
+        if (f[k] > 0.0) != (f[k + 1] > 0.0):
+            x0, x1, f0 = grid[k], grid[k + 1], f[k]
+            for _ in range(40):
+                xm = 0.5 * (x0 + x1)
+                fm = a + b * xm - load.estimate(xm)
+                if (fm > 0.0) == (f0 > 0.0):
+                    x0, f0 = xm, fm
+                else:
+                    x1 = xm
+            roots.append(0.5 * (x0 + x1))
+    if not roots:
+        return None
+    return min(roots, key=lambda r: abs(r - near))
 
-    From v_start the staircase steps up (net current > 0) or down (net <= 0) by `step` until a
-    point lies past the crossing; beyond v_max or v_min with no sign change, it fails. Then the
-    bracket is bisected until it is at most `resolution` wide. run_point must raise
-    MeasurementError for a point that does not settle.
+
+def find_crossing(run_point: PointRunner, load: LoadLike, v_start: float, step: float,
+                  v_max: float = 2.2, v_min: float = 0.0,
+                  resolution: float = RESOLUTION, max_points: int = 16,
+                  points: Sequence[Point] = ()) -> Crossing:
+    """Forced-VOUT points until a bracket of settled points at most `resolution` wide holds
+    the crossing.
+
+    Each next point comes from a secant step: the rectifier current as a straight line through
+    the two points that bracket the crossing (or the two nearest it before there is a bracket,
+    a constant after the first point) meets the load. Inside a bracket the points go 1/4 of the
+    resolution either side of that estimate, so that two good steps close it; a step that
+    shrinks the bracket by less than half is followed by a bisection. Before there is a
+    bracket, steps are at most `step` long and stay within [v_min, v_max] and the load's range;
+    reaching an edge with no sign change fails. `points` already run are used first.
+    run_point must raise MeasurementError for a point that does not settle.
     """
+    load = as_load(load)
     if step <= 0 or resolution <= 0:
         raise MeasurementError("step and resolution must be positive")
-    if not (v_min <= v_start <= v_max):
-        raise MeasurementError(f"start {v_start} V outside [{v_min}, {v_max}] V")
-    points: list[Point] = []
+    lo_edge, hi_edge = max(v_min, load.v_low), min(v_max, load.v_high)
+    if not (lo_edge <= v_start <= hi_edge):
+        raise MeasurementError(f"start {v_start} V outside [{lo_edge}, {hi_edge}] V")
+    pts: list[Point] = list(points)
+    h = 0.25 * resolution
+    tiny = 1e-9
 
     def run(v: float) -> Point:
-        if len(points) >= max_points:
-            raise MeasurementError(f"more than {max_points} points without a 5 mV bracket")
+        if len(pts) >= max_points:
+            raise MeasurementError(f"more than {max_points} points without a "
+                                   f"{resolution * 1e3:.0f} mV bracket")
         p = run_point(v)
-        points.append(p)
+        pts.append(p)
         return p
 
-    p = run(v_start)
-    direction = 1.0 if net_current(p, rl) > 0 else -1.0
-    prev = p
+    if not pts:
+        run(v_start)
+    misses = 0                       # secant steps in a row that landed on the wrong side
     while True:
-        v_next = prev.v + direction * step
-        if v_next > v_max + 1e-12 or v_next < v_min - 1e-12:
-            edge = v_max if direction > 0 else v_min
-            if abs(prev.v - edge) > 1e-12:
-                v_next = edge
+        pair = bracket(pts, load)
+        if pair is not None:
+            lo, hi = pair
+            if hi.v - lo.v <= resolution + 1e-12:
+                c = crossing_from_points([lo, hi], load)
+                return Crossing(v=c.v, below=lo, above=hi, points=tuple(pts))
+            est = None if misses >= 2 else _estimate([lo, hi], load, lo.v, hi.v,
+                                                      0.5 * (lo.v + hi.v))
+            expect_above = None
+            if est is not None and est - h > lo.v + h + tiny:
+                v_next, expect_above = est - h, False
+            elif est is not None and est + h < hi.v - h - tiny:
+                v_next, expect_above = est + h, True
             else:
-                raise MeasurementError(
-                    f"no load-line crossing between {v_min} V and {v_max} V (points: "
-                    + ", ".join(f"{q.v:.3f}" for q in points) + ")")
-        q = run(v_next)
-        if (net_current(q, rl) > 0) != (net_current(prev, rl) > 0):
-            break
-        prev = q
-    lo, hi = (prev, q) if direction > 0 else (q, prev)
-    while hi.v - lo.v > resolution + 1e-12:
-        mid = run(0.5 * (lo.v + hi.v))
-        if net_current(mid, rl) > 0:
-            lo = mid
+                v_next = 0.5 * (lo.v + hi.v)
+            q = run(v_next)
+            if expect_above is None:
+                misses = 0
+            elif (net_current(q, load) <= 0.0) != expect_above:
+                misses += 1
+            else:
+                misses = 0
+            continue
+
+        # no bracket yet: every point on one side of the crossing
+        signs = {net_current(q, load) <= 0.0 for q in pts}
+        if len(signs) > 1:
+            raise MeasurementError("the net current rises with VOUT: no single crossing")
+        above = signs.pop()
+        base = min(pts, key=lambda p: p.v) if above else max(pts, key=lambda p: p.v)
+        direction = -1.0 if above else 1.0
+        edge = lo_edge if above else hi_edge
+        if abs(base.v - edge) < 1e-12:
+            raise MeasurementError(
+                f"no load crossing between {lo_edge:.4f} V and {hi_edge:.4f} V (points: "
+                + ", ".join(f"{q.v:.4f}" for q in sorted(pts, key=lambda q: q.v)) + ")")
+        near = sorted(pts, key=lambda p: abs(p.v - base.v))[:2]
+        span = (edge, base.v) if above else (base.v, edge)
+        est = _estimate(near, load, span[0], span[1], base.v)
+        if est is None or direction * (est - base.v) <= 0.0:
+            v_next = base.v + direction * step
         else:
-            hi = mid
-    c = crossing_from_points([lo, hi], rl)
-    return Crossing(v=c.v, below=lo, above=hi, points=tuple(points))
+            v_next = est + direction * 2.0 * h
+            v_next = base.v + direction * min(max(direction * (v_next - base.v), 2.0 * h), step)
+        v_next = min(max(v_next, lo_edge), hi_edge)
+        run(v_next)

@@ -8,6 +8,10 @@
 *   main NMOS  W 4 um x 0.29 um   = 1.16 um^2
 *   sub NMOS   W 0.84 um x 0.29 um = 0.2436 um^2
 * Ports: VSS R1 R2 and, per stage k, Ak Bk NAk NBk DNWk (the same nets as rect's ports).
+* Two junctions are counted twice. The npn's emitter-base junction (n+ to p-well) sits beside the
+* MOSFET's own source and drain junction diodes (AS, AD), and its base-collector junction (p-well
+* to deep n-well) beside rect's pw2dn diode. Both copies conduct when forward-biased, so the
+* simulated rectifier errs towards loss (its output current reads low).
 .subckt rect_npn VSS R1 R2
 + A1 B1 NA1 NB1 DNW1
 + A2 B2 NA2 NB2 DNW2

@@ -159,3 +159,59 @@ def test_window_means_known_answer():
         iv.window_means(t, i, 0.0, 400 * period, period)        # past the waveform
     with pytest.raises(iv.MeasurementError):
         iv.window_means(t, np.full_like(t, np.nan), 0.0, 300 * period, period)
+
+
+def test_two_sign_changes_fail():
+    rl = 1e6
+    pts = [iv.Point(1.0, 2e-6, 0.0, 5), iv.Point(1.1, 0.5e-6, 0.0, 5),
+           iv.Point(1.2, 3e-6, 0.0, 5), iv.Point(1.3, 0.1e-6, 0.0, 5)]
+    with pytest.raises(iv.MeasurementError):
+        iv.crossing_from_points(pts, rl)
+
+
+def test_net_current_rising_fails():
+    # rectifier current rising faster than the load: net goes from <= 0 to > 0
+    calls = []
+
+    def run(v):
+        calls.append(v)
+        return iv.Point(v=v, i=(v - 1.0) * 20e-6 + 1e-6, residual=0.0, windows=5)
+    with pytest.raises(iv.MeasurementError):
+        iv.find_crossing(run, 1e6, 0.9, 0.1, v_max=1.2, v_min=0.8)
+
+
+@pytest.mark.parametrize("near", [0.5, 1.5])
+def test_estimate_takes_the_root_nearest(near):
+    # constant 1 uA against a load with two crossings, 0.4 V and 1.6 V
+    load = iv.LoadLine(rl=1e12, extra=lambda v: 1e-6 + 1e-6 * (v - 0.4) * (v - 1.6))
+    est = iv._estimate([iv.Point(1.0, 1e-6, 0.0, 5)], load, 0.0, 2.0, near)
+    assert est == pytest.approx(0.4 if near < 1.0 else 1.6, abs=1e-5)
+
+
+def test_find_crossing_with_a_poor_model_still_closes():
+    # a rectifier with a kink: the secant model misses, bisection takes over
+    rl = 1e6
+
+    def rect(v):
+        return 5e-6 if v < 1.42 else 5e-6 - (v - 1.42) * 400e-6
+
+    calls = []
+
+    def run(v):
+        calls.append(v)
+        return iv.Point(v=v, i=rect(v), residual=0.0, windows=5)
+    c = iv.find_crossing(run, rl, 1.0, 0.3, v_max=2.0)
+    want = 1.42 + (5e-6 - 1.43e-6) / 401e-6
+    assert c.below.v < want < c.above.v and c.above.v - c.below.v <= 0.005 + 1e-12
+    assert c.v == pytest.approx(want, abs=5e-3)
+    assert len(calls) <= 16
+
+
+def test_load_line_adds_the_extra_current():
+    load = iv.LoadLine(rl=1e6, extra=lambda v: 0.25e-6)
+    assert load.current(1.5) == pytest.approx(1.75e-6)
+    p = iv.Point(1.5, 2.0e-6, 0.0, 5)
+    assert iv.net_current(p, load) == pytest.approx(0.25e-6)
+    assert iv.net_current(p, 1e6) == pytest.approx(0.5e-6)
+    with pytest.raises(iv.MeasurementError):
+        iv.LoadLine(rl=-1.0)

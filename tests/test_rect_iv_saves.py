@@ -1,84 +1,112 @@
-"""benches/rect_iv.py: the vectors it reads are saved after 'delete all' and before 'tran', and a
-collector current that is not a waveform fails instead of reading as zero."""
+"""benches/rect_iv.py: the point deck saves what the bench reads, and the overlay figures fail on a
+collector current that is not a waveform."""
 import importlib.util
+import math
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from rfwake import iv
 from rfwake.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
+ENV = {"SIGNOFF_HEADER": "/kit/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
 
 
 def _bench():
     spec = importlib.util.spec_from_file_location("rect_iv", ROOT / "benches" / "rect_iv.py")
     mod = importlib.util.module_from_spec(spec)
+    sys.modules["rect_iv"] = mod          # dataclasses look their module up by name
     spec.loader.exec_module(mod)
     return mod
 
 
-class FakePipe:
-    """Records command batches; answers figures_at's batch with the given text."""
-
-    def __init__(self, answer=""):
-        self.batches, self.answer = [], answer
-
-    def cmd(self, *commands):
-        self.batches.append(list(commands))
-        return self.answer
+def _saved(deck):
+    out = []
+    for line in deck.splitlines():
+        if line.lower().startswith(".save"):
+            out += line.split()[1:]
+    return out
 
 
-def test_every_collector_vector_is_saved_between_delete_and_tran():
+def test_point_deck_saves_every_vector_read():
     m = _bench()
-    pipe = FakePipe()
-    m.Staircase(pipe, 1e6, 1.5)
-    first = pipe.batches[0]
-    saved = " ".join(c for c in first if c.startswith("save "))
-    for v in m.npn_ic_vectors():
-        assert v in saved.split()
+    deck = m.point_deck(ENV, -11.0, math.pi, 1.5, 600, Path("/tmp/p.raw"), None)
+    saved = _saved(deck)
     assert len(m.npn_ic_vectors()) == 24
-    i_del = first.index("delete all")
-    i_tran = next(i for i, c in enumerate(first) if c.startswith("tran "))
-    i_saves = [i for i, c in enumerate(first) if c.startswith("save ")]
-    assert i_del < min(i_saves) and max(i_saves) < i_tran
-    assert all(len(c) < 1000 for c in first)
+    for v in m.npn_ic_vectors():
+        assert v in saved
+    assert "i(vforce)" in saved
+    nodes = {n for pair in m.junctions() for n in pair if n != "0"} | set(m.state_nodes())
+    for n in nodes:
+        assert f"v({n})" in saved
+    assert "set num_threads=1" in deck
+    assert " uic" not in deck
+    # the batch run: one transient of 600 cycles at 80 steps a cycle, then the raw file
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    step, stop = float(tran.split()[1]), float(tran.split()[2])
+    assert stop == pytest.approx(600 / 954e6, rel=1e-9)
+    assert step == pytest.approx(1 / 954e6 / 80, rel=1e-5)
+    assert "write /tmp/p.raw" in deck
 
 
-def _answer(n_ic, n_time, m_ic="1.0e-07", descending=False):
-    lines = [f"n_ic = {n_ic}", f"n_time = {n_time}", f"m_ic = {m_ic}"]
-    fb = [0.1 + 0.01 * j for j in range(18)]
-    if descending:
-        fb.reverse()
-    lines += [f"m_fb{j} = {x:.3f}" for j, x in enumerate(fb)]
-    return "\n".join(lines)
-
-
-def _point():
-    return iv.Point(v=1.5, i=0.0, residual=0.0, windows=1, extra={"t0": 0.0, "t1": 1e-7})
-
-
-def test_single_value_collector_current_fails():
+def test_point_deck_from_state_uses_it():
     m = _bench()
-    st = m.Staircase.__new__(m.Staircase)
-    st.p = FakePipe(_answer("1.000000e+00", "1.764000e+04", "0.000000e+00"))
+    state = {n: 0.1 * k for k, n in enumerate(m.state_nodes())}
+    deck = m.point_deck(ENV, -11.0, math.pi, 1.5, 600, Path("/tmp/p.raw"), state)
+    ic = [line for line in deck.splitlines() if line.startswith(".ic ")]
+    assert len(ic) == 1
+    assert "v(xdut.xrect.xs3.pb)=1.900000" in ic[0] and "v(xdut.r1)=0.000000" in ic[0]
+
+
+def _raw(n=401, ic_len=None, drop=None, peak=None):
+    m = _bench()
+    t = np.linspace(0.0, 200e-9, n)
+    d = {"time": t}
+    for k, name in enumerate(m.npn_ic_vectors()):
+        if name == drop:
+            continue
+        length = n if ic_len is None else ic_len
+        d[f"i({name})"] = np.full(length, 1e-9 * (1 + k % 2))   # 12 at 1 nA, 12 at 2 nA
+    for node in {x for pair in m.junctions() for x in pair if x != "0"}:
+        d[f"v({node})"] = np.zeros(n)
+    if peak:
+        for node, value in peak.items():
+            d[f"v({node})"] = np.where(t > 150e-9, value, 0.0)
+    return d
+
+
+def test_collector_current_read_in_na():
+    m = _bench()
+    fig = m.overlay_figures(_raw(), 100e-9, 200e-9)
+    assert fig["npn_ic_na"] == pytest.approx(36.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("ic_len", [1, 400])
+def test_collector_current_not_a_waveform_fails(ic_len):
+    m = _bench()
     with pytest.raises(SimulationError):
-        st.figures_at(_point())
+        m.overlay_figures(_raw(ic_len=ic_len), 100e-9, 200e-9)
 
 
-@pytest.mark.parametrize("descending", [False, True])
-def test_waveform_collector_current_is_read_in_na_and_worst_bias_picked(descending):
+def test_collector_current_missing_fails():
     m = _bench()
-    st = m.Staircase.__new__(m.Staircase)
-    st.p = FakePipe(_answer("1.764000e+04", "1.764000e+04", "1.325e-07", descending))
-    fig = st.figures_at(_point())
-    assert fig["npn_ic_na"] == pytest.approx(132.5)
-    assert fig["vbody_fwd_peak"] == pytest.approx(0.27)
-
-
-def test_missing_count_line_fails():
-    m = _bench()
-    st = m.Staircase.__new__(m.Staircase)
-    st.p = FakePipe("\n".join(_answer("1.764000e+04", "1.764000e+04").splitlines()[1:]))
     with pytest.raises(SimulationError):
-        st.figures_at(_point())
+        m.overlay_figures(_raw(drop=m.npn_ic_vectors()[5]), 100e-9, 200e-9)
+
+
+@pytest.mark.parametrize("order", [(0.31, 0.52), (0.52, 0.31)])
+def test_worst_body_bias_picked_in_either_order(order):
+    m = _bench()
+    # body nb1 over n+ a1, and body na2 over n+ b2 (R1 at 0 here)
+    fig = m.overlay_figures(_raw(peak={"xdut.nb1": order[0], "xdut.na2": order[1]}),
+                            100e-9, 200e-9)
+    assert fig["vbody_fwd_peak"] == pytest.approx(0.52)
+
+
+def test_body_bias_is_body_minus_nplus():
+    m = _bench()
+    # n+ above the body: reverse bias, the peak is the zero of the other junctions, not 0.4
+    fig = m.overlay_figures(_raw(peak={"xdut.a1": 0.4}), 100e-9, 200e-9)
+    assert fig["vbody_fwd_peak"] == pytest.approx(0.0)
