@@ -25,10 +25,10 @@ from rfwake import decks, iv, loadline, ports, trim  # noqa: E402
 from rfwake.ngspice import SimulationError, read_raw, run_deck, signoff_env  # noqa: E402
 
 T = 1.0 / ports.F_CARRIER
-# 80 steps a cycle: at 40 the 100-cycle means of a point at -11 dBm, 1.69 V (tt) scattered by
-# about 20 nA, never settling to its 9.5 nA within 3000 cycles, and read 5% below 80 steps;
-# 160 steps read 0.5% above 80
-STEPS_PER_CYCLE = 80
+# 160 steps a cycle. At -11 dBm, VOUT 1.65 V (tt) the 100-cycle means scattered by about 25 nA
+# over 4800 cycles at 80 steps and never met the 9.25 nA tolerance; at 160 they stay within
+# 4 nA and settle within 1200 cycles. 40 steps read 5% below 80, and 80 read 0.5% below 160.
+STEPS_PER_CYCLE = 160
 # Runs of one point, each from the same start state; the first window of a run is dropped. The
 # longer run is judged after every JUDGE_CYCLES as if it had stopped there (ngspice repeats the
 # shorter run exactly), and the point is taken at the first settled end. A point that has not
@@ -55,7 +55,10 @@ class Mode:
 
 
 SWEEP_1MEG = ((0.05, 0.80, 0.05), (0.80, 1.40, 0.02), (1.40, 2.00, 0.01))
-SWEEP_10K = ((0.05, 1.00, 0.025),)
+# 10 kohm: the crossing lies near 0.3 V, below the detector's reference start-up, where a rising
+# staircase found its current still creeping after 400 us (25 nA at 0.4 V, tt). Stepping down
+# from 1.0 V gives the started detector's steady current.
+SWEEP_10K = ((1.00, 0.05, 0.025),)
 
 MODES = {
     "m11": Mode(-11.0, (math.pi,), 1e6, (1.65,), 0.1, SWEEP_1MEG),
@@ -156,6 +159,19 @@ def overlay_figures(data: dict, t0: float, t1: float) -> dict:
     return {"npn_ic_na": ic_mean * 1e9, "vbody_fwd_peak": peak}
 
 
+def end_state(data: dict, t_stop: float) -> dict:
+    """Mean of every rectifier node over the last RF cycle before t_stop. The start of a run has
+    the sources at zero and the coupling capacitors charged to the nodes' .ic values, so it needs
+    DC levels: instantaneous values, taken mid-swing, stopped a -10 dBm run at its first
+    nanosecond (time step too small)."""
+    t = data["time"]
+    out = {}
+    for node in state_nodes():
+        out[node] = iv.window_means(t, vector(data, f"v({node})"), t_stop - T, t_stop,
+                                    T / iv.WINDOW_CYCLES)[0]
+    return out
+
+
 class RfPoints:
     """Forced points of the RF path at one power and phase; each run is one batch deck."""
 
@@ -205,8 +221,7 @@ class RfPoints:
                               f"{tol * 1e9:.2f} nA, {'settled' if s.settled else 'not settled'}\n")
                 if s.settled:
                     t_stop = min(end * T, t_end)
-                    self.states[v] = {node: float(np.interp(t_stop, t, vector(data, f"v({node})")))
-                                      for node in state_nodes()}
+                    self.states[v] = end_state(data, t_stop)
                     p = iv.Point(v=v, i=means[-1], residual=s.residual, windows=len(means),
                                  extra={"raw": raw, "t0": t_stop - iv.WINDOW_CYCLES * T,
                                         "t1": t_stop, "cycles": end})
@@ -218,7 +233,7 @@ class RfPoints:
             f"(residual {s.residual * 1e9:.2f} nA, tolerance {tol * 1e9:.2f} nA)")
 
 
-def load_sweep(env: dict, segments, hold: float, work: Path) -> loadline.LoadCurve:
+def load_sweep(env: dict, segments, hold: float, rl: float, work: Path) -> loadline.LoadCurve:
     steps = loadline.levels(segments)
     raw = work / "load.raw"
     deck = work / "load.sp"
@@ -243,7 +258,7 @@ def load_sweep(env: dict, segments, hold: float, work: Path) -> loadline.LoadCur
     data = read_raw(raw)
     # VLOAD's branch current flows into its + terminal: the drawn current is its negative
     return loadline.LoadCurve(loadline.read_holds(data["time"], -vector(data, "i(vload)"),
-                                                  steps, hold))
+                                                  steps, hold, rl))
 
 
 def measure(mode: Mode, env: dict, work: Path):
@@ -257,7 +272,7 @@ def measure(mode: Mode, env: dict, work: Path):
     for sweep in range(MAX_SWEEPS):
         sweep_dir = work / f"load{sweep}"
         sweep_dir.mkdir(parents=True, exist_ok=True)
-        curve = load_sweep(env, mode.sweep, hold, sweep_dir)
+        curve = load_sweep(env, mode.sweep, hold, mode.rl, sweep_dir)
         line = loadline.load_line(mode.rl, curve)
         try:
             out = []
@@ -279,6 +294,10 @@ def figures(c: iv.Crossing, r: RfPoints, curve: loadline.LoadCurve, rl: float) -
     fig["points"] = len(c.points)
     fig["rf_cycles"] = r.cycles
     fig["i_load_ua"] = curve.current(c.v) * 1e6
+    # the other points' waveforms are not needed any more (about 25 MB each)
+    for p in r.points:
+        if p is not near and p.extra["raw"].exists():
+            p.extra["raw"].unlink()
     return fig
 
 

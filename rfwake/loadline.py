@@ -3,7 +3,7 @@
 We force VOUT as a staircase of holds in one transient from uic (an operating point of the
 kit's res_xhigh_po can overflow). Each hold is cut into windows; the first ones hold the step
 and the limiter gate's fast response and are dropped, the rest are judged with the rectifier's
-settling rule against 0.5% of the hold's own current + 1 nA. Between holds the current is
+settling rule (the tolerance is in read_holds). Between holds the current is
 interpolated linearly in its logarithm, which follows the limiter's exponential clamp.
 """
 from __future__ import annotations
@@ -26,16 +26,20 @@ class UnsettledLoad(iv.MeasurementError):
 
 
 def levels(segments: Sequence[tuple[float, float, float]]) -> list[float]:
-    """Hold levels from (first, last, step) segments, in order, without repeats."""
+    """Hold levels from (first, last, step) segments in the order given, without repeats; a
+    segment with first above last steps down."""
     out: list[float] = []
     for first, last, step in segments:
-        if step <= 0 or last < first:
+        if step <= 0:
             raise ValueError(f"bad staircase segment {(first, last, step)}")
-        n = int(round((last - first) / step))
+        n = int(round(abs(last - first) / step))
+        sign = 1.0 if last >= first else -1.0
         for k in range(n + 1):
-            v = round(first + k * step, 6)
-            if not out or v > out[-1] + 1e-9:
+            v = round(first + sign * k * step, 6)
+            if not out or abs(v - out[-1]) > 1e-9:
                 out.append(v)
+    if len(set(out)) != len(out):
+        raise ValueError("the staircase visits a level twice")
     return out
 
 
@@ -57,8 +61,14 @@ class Hold:
     settled: bool
 
 
-def read_holds(t, i_load, levels_v: Sequence[float], hold: float) -> list[Hold]:
-    """Judge each hold of the staircase from the drawn current i_load(t)."""
+def read_holds(t, i_load, levels_v: Sequence[float], hold: float,
+               rl: float | None = None) -> list[Hold]:
+    """Judge each hold of the staircase from the drawn current i_load(t).
+
+    A hold's tolerance is 0.5% of its own current + 1 nA, or, when rl is given and it is larger,
+    the rectifier points' tolerance at that VOUT (0.5% of VOUT/RL + 1 nA): a hold needs no
+    closer reading than the load line it is added to.
+    """
     t = np.asarray(t, dtype=float)
     if len(levels_v) < 2:
         raise iv.MeasurementError("a load sweep needs at least two holds")
@@ -74,22 +84,27 @@ def read_holds(t, i_load, levels_v: Sequence[float], hold: float) -> list[Hold]:
         means = iv.window_means(t, i_load, t0, t1, window / iv.WINDOW_CYCLES)
         if len(means) < WINDOWS_PER_HOLD - WINDOWS_DROPPED - 1:
             raise iv.MeasurementError(f"hold at {v:.4f} V has only {len(means)} windows")
-        s = iv.judge_settling(means, iv.current_tolerance(means[-1]))
+        tol = iv.current_tolerance(means[-1])
+        if rl is not None:
+            tol = max(tol, iv.tolerance(v, rl))
+        s = iv.judge_settling(means, tol)
         out.append(Hold(v=float(v), i=float(means[-1]), residual=s.residual, settled=s.settled))
     return out
 
 
 class LoadCurve:
-    """Current drawn against VOUT from settled holds (strictly increasing levels)."""
+    """Current drawn against VOUT from settled holds (in any order, each level once)."""
 
     def __init__(self, holds: Sequence[Hold]):
+        holds = sorted(holds, key=lambda h: h.v) if all(math.isfinite(h.v) for h in holds) \
+            else list(holds)
         if len(holds) < 2:
             raise iv.MeasurementError("a load sweep needs at least two holds")
         for h in holds:
             if not (math.isfinite(h.v) and math.isfinite(h.i)):
                 raise iv.MeasurementError(f"load hold with a non-finite value: {h}")
         if any(b.v <= a.v for a, b in zip(holds, holds[1:])):
-            raise iv.MeasurementError("load hold levels are not strictly increasing")
+            raise iv.MeasurementError("a load hold level is repeated")
         self.holds = list(holds)
         self.v = np.array([h.v for h in holds])
         self.v_low, self.v_high = float(self.v[0]), float(self.v[-1])

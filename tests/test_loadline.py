@@ -120,8 +120,8 @@ def test_garbled_holds_fail():
     good = [loadline.Hold(1.0, 1e-7, 0.0, True), loadline.Hold(1.1, 2e-7, 0.0, True)]
     with pytest.raises(iv.MeasurementError):
         loadline.LoadCurve(good[:1])
-    with pytest.raises(iv.MeasurementError):
-        loadline.LoadCurve(list(reversed(good)))
+    assert loadline.LoadCurve(list(reversed(good))).current(1.05) == \
+        loadline.LoadCurve(good).current(1.05)
     with pytest.raises(iv.MeasurementError):
         loadline.LoadCurve([good[0], loadline.Hold(1.1, float("nan"), 0.0, True)])
     with pytest.raises(iv.MeasurementError):
@@ -174,3 +174,25 @@ def test_pwl_staircase():
     text = loadline.pwl([0.5, 0.6], 100e-6)
     assert text.split() == ["0", "0", "1e-06", "0.500000", "0.0001", "0.500000",
                             "0.000101", "0.600000", "0.0002", "0.600000"]
+
+
+def test_hold_tolerance_follows_the_load_line():
+    # a 25 nA detector current relaxing from 225 nA with 50 us: residual about 4.2 nA at the
+    # 0.4 V hold, above its own 1.1 nA and the 1 Mohm load line's 3 nA, below 10 kohm's 201 nA
+    hold = 200e-6
+    t = np.linspace(0.0, 2 * hold, 4001)
+    i = 25e-9 + 200e-9 * np.exp(-(t % hold) / 50e-6) * (t >= hold)
+    h = loadline.read_holds(t, i, [0.375, 0.4], hold)[1]
+    assert h.residual == pytest.approx(4.19e-9, rel=0.01)
+    assert not h.settled
+    assert loadline.read_holds(t, i, [0.375, 0.4], hold, rl=10e3)[1].settled
+    assert not loadline.read_holds(t, i, [0.375, 0.4], hold, rl=1e6)[1].settled
+
+
+def test_levels_step_down_and_up():
+    assert loadline.levels(((1.0, 0.9, 0.05),)) == [1.0, 0.95, 0.9]
+    assert loadline.levels(((0.8, 0.9, 0.05), (0.9, 1.0, 0.1))) == [0.8, 0.85, 0.9, 1.0]
+    with pytest.raises(ValueError):
+        loadline.levels(((0.8, 1.0, 0.1), (1.0, 0.8, 0.1)))
+    with pytest.raises(ValueError):
+        loadline.levels(((0.8, 1.0, 0.0),))

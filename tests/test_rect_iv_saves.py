@@ -43,11 +43,11 @@ def test_point_deck_saves_every_vector_read():
         assert f"v({n})" in saved
     assert "set num_threads=1" in deck
     assert " uic" not in deck
-    # the batch run: one transient of 600 cycles at 80 steps a cycle, then the raw file
+    # the batch run: one transient of 600 cycles at 160 steps a cycle, then the raw file
     tran = next(line for line in deck.splitlines() if line.startswith("tran "))
     step, stop = float(tran.split()[1]), float(tran.split()[2])
     assert stop == pytest.approx(600 / 954e6, rel=1e-9)
-    assert step == pytest.approx(1 / 954e6 / 80, rel=1e-5)
+    assert step == pytest.approx(1 / 954e6 / 160, rel=1e-5)
     assert "write /tmp/p.raw" in deck
 
 
@@ -110,3 +110,17 @@ def test_body_bias_is_body_minus_nplus():
     # n+ above the body: reverse bias, the peak is the zero of the other junctions, not 0.4
     fig = m.overlay_figures(_raw(peak={"xdut.a1": 0.4}), 100e-9, 200e-9)
     assert fig["vbody_fwd_peak"] == pytest.approx(0.0)
+
+
+def test_end_state_is_the_last_cycle_mean():
+    m = _bench()
+    period = 1 / 954e6
+    t = np.linspace(0.0, 10 * period, 10 * 80 + 1)
+    data = {"time": t}
+    for k, node in enumerate(m.state_nodes()):
+        # DC level 0.1 k V under a 0.3 V swing at the carrier
+        data[f"v({node})"] = 0.1 * k + 0.3 * np.sin(2 * np.pi * t / period + 1.0)
+    state = m.end_state(data, 10 * period)
+    assert set(state) == set(m.state_nodes())
+    for k, node in enumerate(m.state_nodes()):
+        assert state[node] == pytest.approx(0.1 * k, abs=1e-4)
