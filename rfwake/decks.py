@@ -108,7 +108,7 @@ def rf_path_circuit_from_state(header: str, netlist: str, p_total_dbm: float, ph
 def load_circuit(header: str, netlist: str, vpu: float, vref: float, rref: float, code: int,
                  pwl: str) -> list[str]:
     """The limiter and the detector on VOUT, with the host side, VOUT forced through 10 ohm by
-    VLOAD with the given PWL points. Instance names as in spice/rfwake.sp. No analysis lines."""
+    VLOAD with the given PWL points. No analysis lines."""
     return [
         f".include {header}",
         f".include {netlist}",
