@@ -178,6 +178,7 @@ class RfPoints:
     def __init__(self, env: dict, p_dbm: float, phase: float, rl: float, work: Path):
         self.env, self.p_dbm, self.phase, self.rl, self.work = env, p_dbm, phase, rl, work
         self.points: list[iv.Point] = []
+        self.line: iv.LoadLine | None = None
         self.states: dict[float, dict] = {}
         self.cycles = 0
         self.n = 0
@@ -191,9 +192,15 @@ class RfPoints:
             return None
         return {node: x * v / v_near for node, x in self.states[v_near].items()}
 
+    def tolerance(self, v: float, i_rect: float) -> float:
+        # Near the crossing the rectifier current equals the load, so 0.5% of either is the
+        # load-line rule there. Away from it, the larger current keeps the tolerance above the
+        # window means' own scatter, and the point is needed for its sign only.
+        load = self.line.estimate(v) if self.line is not None else v / self.rl
+        return iv.current_tolerance(max(abs(i_rect), load))
+
     def run(self, v: float) -> iv.Point:
         state = self._start_state(v)
-        tol = iv.tolerance(v, self.rl)
         for k, cycles in enumerate(RUN_CYCLES):
             self.n += 1
             raw = self.work / f"point{self.n:02d}.raw"
@@ -213,6 +220,7 @@ class RfPoints:
                          cycles + 1, JUDGE_CYCLES)
             for end in ends:
                 means = all_means[1:end // iv.WINDOW_CYCLES]
+                tol = self.tolerance(v, means[-1])
                 s = iv.judge_settling(means, tol)
                 with open(self.work / "points.txt", "a") as log:
                     log.write(f"{v:.5f} V run {k + 1} to {end} cycles: "
@@ -277,6 +285,7 @@ def measure(mode: Mode, env: dict, work: Path):
         try:
             out = []
             for r, v0 in zip(runners, mode.starts):
+                r.line = line
                 c = iv.find_crossing(r.run, line, v0, mode.step, v_max=curve.v_high,
                                      v_min=curve.v_low, points=r.points)
                 out.append(c)
@@ -290,7 +299,7 @@ def measure(mode: Mode, env: dict, work: Path):
 def figures(c: iv.Crossing, r: RfPoints, curve: loadline.LoadCurve, rl: float) -> dict:
     near = c.nearest
     fig = overlay_figures(read_raw(near.extra["raw"]), near.extra["t0"], near.extra["t1"])
-    fig["settle_pct"] = 100.0 * near.residual / (abs(near.v) / rl)
+    fig["settle_pct"] = 100.0 * near.residual / (abs(near.v) / rl + curve.current(near.v))
     fig["points"] = len(c.points)
     fig["rf_cycles"] = r.cycles
     fig["i_load_ua"] = curve.current(c.v) * 1e6

@@ -70,8 +70,8 @@ def judge_settling(means: Sequence[float], tol: float, spacing: int = 2,
     Three windows spaced by `spacing` (a, b, c: the last, and `spacing` and 2*`spacing` before it)
     fit an exponential I(t) = I_inf + k exp(-t/tau): r = (c - b) / (b - a) = exp(-spacing/tau),
     and the error still left after c is |c - b| r / (1 - r). A ratio >= 1 (not converging) gives an
-    infinite tail; a sign change of the differences (no exponential trend left, noise level) takes
-    the larger difference as the tail.
+    infinite tail, unless both differences lie inside the tolerance; then, as for a sign change of
+    the differences (no exponential trend left, noise level), the larger difference is the tail.
     """
     if tol <= 0 or not math.isfinite(tol):
         raise MeasurementError(f"tolerance must be positive, got {tol}")
@@ -89,11 +89,15 @@ def judge_settling(means: Sequence[float], tol: float, spacing: int = 2,
         tail = 0.0
     elif d1 != 0.0 and d2 / d1 > 0.0:
         r = d2 / d1
-        if r >= 1.0:
-            tail, tau = math.inf, math.inf
-        else:
+        if r < 1.0:
             tail = abs(d2) * r / (1.0 - r)
             tau = -spacing / math.log(r)
+        elif max(abs(d1), abs(d2)) < tol:
+            # a ratio >= 1 of two changes that are both inside the tolerance is the window
+            # means' own scatter (about 0.1% in a forced RF point), not a growing trend
+            tail = max(abs(d1), abs(d2))
+        else:
+            tail, tau = math.inf, math.inf
     else:
         tail = max(abs(d1), abs(d2))
     residual = max(adjacent, tail)

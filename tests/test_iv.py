@@ -114,6 +114,13 @@ def test_settling_rules_edges():
     growing = [1e-6 + 1e-10 * 2 ** k for k in range(6)]
     assert not iv.judge_settling(growing, tol).settled
     assert math.isinf(iv.judge_settling(growing, tol).tail)
+    # scatter: two spaced changes of one sign, the later larger, both inside the tolerance
+    # (window means of a settled point at about 86 uA, nA)
+    scatter = [x * 1e-9 for x in (86235.2, 86230.0, 86244.1, 86238.0, 86229.5, 86251.0)]
+    s = iv.judge_settling(scatter, 30e-9)
+    assert s.settled and s.tail == pytest.approx(13.0e-9, rel=1e-3)
+    # the same changes beyond the tolerance stay a growing trend
+    assert math.isinf(iv.judge_settling(scatter, 10e-9).tail)
     # rising or falling approach judged alike (sign of the step swapped)
     up = [5e-9 * (1 - 0.5 ** k) for k in range(1, 8)]
     down = [-x for x in up]
