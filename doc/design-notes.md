@@ -122,7 +122,7 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   fails unless the summed vector is a waveform as long as time (tests/test_rect_iv_saves.py).
   Measured then (tt, -11 dBm, VOUT forced to 1.45 V, 400 cycles): 132.5 nA, body forward bias
   0.682 V peak.
-- **Points in the clamp region never settle (open).** rect_m11 at tt stepped 1.5, 1.7, 1.9 V and
+- **Points in the clamp region never settled.** rect_m11 at tt stepped 1.5, 1.7, 1.9 V and
   failed at 1.9 V: the limiter's gate node relaxes with a time constant of about 33 us (31,000 RF
   cycles), so no point in the clamp region meets the settling rule within 40 windows. Settled
   points: 17.5 uA at 1.5 V and 14.5 uA at 1.7 V against load lines of 1.5 and 1.7 uA, so the
@@ -131,7 +131,8 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   taken out: at 1.9 V it judged +8.6 uA decided after 5 windows, while the current went on to fall
   to -1.5 mA as the gate node charged. A tail far slower than the observed windows cannot be seen
   by extrapolation from them. Next: a limiter whose gate settles within a few microseconds, or
-  points in the clamp region started from the limiter's own DC state.
+  points in the clamp region started from the limiter's own DC state. Fixed by the method below: the limiter is no longer in
+  the RF transient.
 - **F1 against efficiency (open).** Smaller Csp lowers the DTMOS gate swing and with it the body
   bias and the npn current, and the -10 dBm current with them (scratch runs, rect + overlay +
   match, VOUT forced, 800 cycles): Csp 0.5 pF: 853 nA at ff_hot, 0.65 V, 13.9% at tt; Csp 6 um x
@@ -144,6 +145,35 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
 - **A shunt capacitor divider on the gate nodes.** 0.2 pF MIM from the NMOS sub-circuit nodes to
   their low rail, to cut the gate swing, detuned the match (about 0.4 pF more per port): the ports
   fell to 0.19 V and the -11 dBm current at 1.45 V to about zero. Fix: a smaller Csp instead.
+
+- **Rectifier benches that never finished.** With the limiter and detector attached the whole
+  circuit ran at about 10 RF cycles a second, and the limiter's gate node never let a clamp-region
+  point settle. Fix: the RF transient holds only the RF path (spice/rf_path.sp), one batch run a
+  forced point, and the limiter and detector current goes on the load line from a staircase of
+  their own in the same bench, interpolated in log current between holds (10 mV steps in the
+  clamp err by at most 0.8 mV against 5 mV steps, tt).
+- **Window means scatter at coarse time steps.** At 40 and 80 steps a cycle the 100-cycle means of a
+  -11 dBm point at 1.65 V scattered by about 25 nA and never settled, and 40 steps read 5% below
+  80. Cause: a weakly restored differential mode, whose node levels (A1 - B1 from -27 to +51 mV
+  over 6,000 cycles) wander. Tighter reltol and method=trap did not help. Fix: 160 steps a cycle,
+  which reads 0.5% above 80.
+- **Tolerance below the scatter.** Even at 160 steps the means scatter by 10 to 30 nA (30 to 100 nA
+  at 0 dBm), while the tolerance was 0.5% of VOUT/RL + 1 nA (about 9 nA at 1 Mohm), so clamp-region
+  points failed at random. Cause: at 1 Mohm the load line there is mostly limiter current, which
+  VOUT/RL leaves out, and far from the crossing the rectifier carries several times the load. Fix:
+  0.5% of the larger of the point's own current and the load there (both equal at the crossing),
+  and two spaced changes of one sign that both lie inside the tolerance count as scatter, not as a
+  growing trend. Every point then settled in its first 1,200 cycles (rect_0dbm tt, rect_m14 tt,
+  rect_m11 ss_cold).
+- **Start states from other runs.** Continuing a point from the previous run's end voltages moved
+  the -14 dBm, 1.4 V point by about 200 nA, because the match's inductor current and the coupling
+  capacitors' charge are not carried; instantaneous end values as .ic stopped a -10 dBm run at
+  once (timestep too small). Fix: a point that needs more cycles is rerun from the same start, and
+  a new point starts from the cycle means of the nearest settled point's rectifier nodes, scaled
+  to its VOUT.
+- **Creeping load hold at 10 kohm.** A rising staircase left the 0.40 V hold creeping (the
+  reference still starting below about 0.5 V). Fix: the 10 kohm load staircase steps down from
+  1.0 V.
 
 ## limiter_ac with the detector as load
 
