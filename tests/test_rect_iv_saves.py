@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from rfwake import iv
 from rfwake.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -124,3 +125,25 @@ def test_end_state_is_the_last_cycle_mean():
     assert set(state) == set(m.state_nodes())
     for k, node in enumerate(m.state_nodes()):
         assert state[node] == pytest.approx(0.1 * k, abs=1e-4)
+
+
+def _points_with_load(load_a):
+    r = _bench().RfPoints({}, -11.0, math.pi, 1e6, Path("."))
+    r.line = iv.LoadLine(rl=1e6, extra=lambda v: load_a, guess=lambda v: load_a)
+    return r
+
+
+@pytest.mark.parametrize("i_rect, load_a, expected", [
+    (16e-6, 14.3e-6, 0.005 * 16e-6 + 1e-9),               # own current the larger
+    (1e-6, 14.3e-6, 0.005 * (1.65e-6 + 14.3e-6) + 1e-9),  # the load the larger
+])
+def test_point_tolerance_takes_the_larger_current(i_rect, load_a, expected):
+    r = _points_with_load(load_a)
+    assert r.tolerance(1.65, i_rect) == pytest.approx(expected, rel=1e-9)
+    # a negative point current counts by its size
+    assert r.tolerance(1.65, -i_rect) == pytest.approx(expected, rel=1e-9)
+
+
+def test_point_tolerance_without_a_load_line_is_vout_over_rl():
+    r = _bench().RfPoints({}, -11.0, math.pi, 1e6, Path("."))
+    assert r.tolerance(1.5, 0.0) == pytest.approx(0.005 * 1.5e-6 + 1e-9, rel=1e-9)
