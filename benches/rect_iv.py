@@ -13,6 +13,7 @@ import math
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -36,7 +37,7 @@ STEPS_PER_CYCLE = 160
 # before: a restart from the rectifier's node voltages alone (the match's inductor current and
 # the coupling capacitors' charge are not carried) moved the 1.4 V point at -14 dBm by about
 # 200 nA, more than a run could relax (tt).
-RUN_CYCLES = (1200, 4800)
+RUN_CYCLES = (1200, 2400, 4800)
 JUDGE_CYCLES = 1200
 STATE_REACH = 0.15             # V, a new point starts from a point this near, scaled
 HOLD = 200e-6                  # s, first load sweep; the second (if needed) holds twice as long
@@ -63,9 +64,9 @@ SWEEP_10K = ((1.00, 0.05, 0.025),)
 MODES = {
     "m11": Mode(-11.0, (math.pi,), 1e6, (1.65,), 0.1, SWEEP_1MEG),
     "m10": Mode(-10.0, (math.pi,), 10e3, (0.40,), 0.05, SWEEP_10K),
-    "m14": Mode(-14.0, (math.pi,), 1e6, (1.40,), 0.1, SWEEP_1MEG),
+    "m14": Mode(-14.0, (math.pi,), 1e6, (1.60,), 0.1, SWEEP_1MEG),
     "0dbm": Mode(0.0, (math.pi,), 1e6, (1.75,), 0.05, SWEEP_1MEG),
-    "phase": Mode(-14.0, (math.pi, 0.75 * math.pi), 1e6, (1.40, 1.10), 0.1, SWEEP_1MEG),
+    "phase": Mode(-14.0, (math.pi, 0.75 * math.pi), 1e6, (1.60, 1.55), 0.1, SWEEP_1MEG),
 }
 
 # (body, n+) of every NMOS junction of the npn overlay, per stage k; the low rail of stage 1 is
@@ -282,14 +283,19 @@ def measure(mode: Mode, env: dict, work: Path):
         sweep_dir.mkdir(parents=True, exist_ok=True)
         curve = load_sweep(env, mode.sweep, hold, mode.rl, sweep_dir)
         line = loadline.load_line(mode.rl, curve)
+        for r in runners:
+            r.line = line
+
+        # the phases are independent, so their crossings run side by side (one ngspice each)
+        def cross(r: RfPoints, v0: float) -> iv.Crossing:
+            return iv.find_crossing(r.run, line, v0, mode.step, v_max=curve.v_high,
+                                    v_min=curve.v_low, points=r.points)
+
+        with ThreadPoolExecutor(max_workers=len(runners)) as pool:
+            jobs = [pool.submit(cross, r, v0) for r, v0 in zip(runners, mode.starts)]
+            wait(jobs)
         try:
-            out = []
-            for r, v0 in zip(runners, mode.starts):
-                r.line = line
-                c = iv.find_crossing(r.run, line, v0, mode.step, v_max=curve.v_high,
-                                     v_min=curve.v_low, points=r.points)
-                out.append(c)
-            return out, runners, curve
+            return [job.result() for job in jobs], runners, curve
         except loadline.UnsettledLoad:
             if sweep == MAX_SWEEPS - 1:
                 raise

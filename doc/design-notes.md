@@ -232,3 +232,13 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
 - **Slow 0 dBm points below 1 V (open).** A forced 0 dBm point at 0.6 V, ss_cold, ran at under
   two RF cycles a second and was stopped, while points from 1.2 to 1.8 V took 14 to 24 s. The
   cause was not found, so the Norton line is extrapolated below 1.2 V.
+
+## CI time
+
+- **A long tail in the rectifier benches.** The first whole sign-off run with the rebuilt benches
+  took 27.5 minutes on 8 cores for 110 core-minutes of work, because rect_phase ran its two
+  crossings one after the other (13 points, 1,646 core-seconds) and started its 3pi/4 search at
+  1.10 V, five steps below the crossing at 1.59 V. A first point far from the .ic start state also
+  needs 2,400 to 4,800 cycles instead of 1,200. Fix: the two phases run side by side, the -14 dBm
+  searches start at 1.60 and 1.55 V, and a point that needs more cycles is rerun at 2,400 before
+  4,800.
