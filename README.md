@@ -31,12 +31,12 @@ project's own rows from the design review (doc/design_review.rst).
 | function_typical, function: WAKE time from trip - 10 mV, -11 dBm, phase pi, 1 Mohm | <= 10 us | 0.424 us | 0.530 us | 0.367 us | met |
 | vout_m11dbm: VOUT at -11 dBm, 1 Mohm and the detector | >= 1.10 V | 1.690 V | 1.782 V | 1.563 V | met |
 | pce_m10dbm: efficiency at -10 dBm into 10 kohm | >= 20% | 10.5% (0.324 V) | 6.7% (0.259 V) | 11.4% (0.338 V) | missed |
-| phase_ratio_m14dbm: VOUT at 3pi/4 over VOUT at pi, -14 dBm | >= 0.60 | PHASE_TT | | | PHASE_STATE |
+| phase_ratio_m14dbm: VOUT at 3pi/4 over VOUT at pi, -14 dBm | >= 0.60 | 0.955 (1.592 V over 1.668 V) | | | met |
 | vout_max_0dbm: VOUT at 0 dBm, 1 Mohm | <= 1.90 V | 1.709 V | 1.803 V | 1.584 V | met |
-| vout_m14dbm (stretch): VOUT at -14 dBm, 1 Mohm | >= 1.0 V | 1.668 V | M14_SS | 1.542 V | met (stretch) |
+| vout_m14dbm (stretch): VOUT at -14 dBm, 1 Mohm | >= 1.0 V | 1.668 V | 1.657 V | 1.542 V | met (stretch) |
 | trip_rise_trimmed: rising trip after trim, 30 samples | 0.96 to 1.04 V | 22 of 30, in 0.996 to 1.004 V | 21 of 30, in 0.996 to 1.003 V | 20 of 30, in 0.997 to 1.004 V | missed |
 | hysteresis, 30 samples | 50 to 120 mV | 22 of 30, in 75.7 to 94.6 mV | 21 of 30, in 72.5 to 96.1 mV | 20 of 30, in 75.4 to 89.1 mV | missed |
-| trip_rise_untrimmed_sigma (stretch) | reported | 11.8 mV (22 samples) | 11.9 mV (21) | 12.1 mV (20) | reported |
+| trip_rise_untrimmed_sigma (stretch) | reported | not measured (8 samples give no value); 11.8 mV over the other 22 | 11.9 mV over 21 | 12.1 mV over 20 | not measured |
 | idle_current: detector and limiter at 1.2 V | <= 0.6 uA | 0.236 uA | | | met |
 | iref_startup: VOUT at 90% of the reference current, worse of 1 s and 1 ms ramps | <= 0.9 V | 0.787 V | 0.853 V | 0.728 V | met |
 | limiter_phase_margin | >= 45 deg | 70.4 deg | 72.7 deg | 69.5 deg | met |
@@ -58,16 +58,33 @@ The -11 dBm and 0 dBm crossings lie where the limiter clamps: at -11 dBm the lim
 draw 14.4, 10.0 and 15.2 uA there, against 1.7 uA into 1 Mohm, so the rectifier could give more
 than the clamp lets VOUT show. In the trim rows every failing sample fails the same way: RDY is not
 high within 1 ms at VOUT 0.80 V (doc/design-notes.md, detector), so its thresholds are not
-measured. The untrimmed spread is over the samples that did measure.
+measured, and signoff reports no untrimmed spread. The spreads in the table are the sample standard
+deviation of vtrip_untrimmed over the samples that did print it, read from the same run's logs.
 
-Each bench prints its core time. In the CI run, at tt, ss_cold and ff_hot (seconds):
+Each bench prints its core time (core_s: CPU seconds of the bench and its ngspice runs; for a
+plain deck, ngspice's analysis time). In the CI run, at tt, ss_cold and ff_hot (seconds):
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-BENCH_ROWS
+| rect_m11 | 229 | 386 | 259 |
+| rect_m10 | 223 | 215 | 173 |
+| rect_m14 | 330 | 982 | 279 |
+| rect_0dbm | 216 | 280 | 312 |
+| rect_phase (tt only, its two crossings side by side) | 1380 | | |
+| trim, mean of the samples that measured | 11.6 | 14.1 | 15.2 |
+| frontend | 92 | 135 | 85 |
+| nofalse | 15.8 | 15.9 | 12.7 |
+| burst_overshoot | 11.5 | 11.2 | 10.4 |
+| startup | 3.0 | 5.5 | 6.1 |
+| comp_ramp | 4.4 | 4.1 | 4.1 |
+| limiter_dc | 1.4 | 1.2 | 1.4 |
+| idle (tt only) | 0.5 | | |
+| limiter_ac | 0.02 | 0.02 | 0.02 |
 
-CI wall time: CI_WALL on 8 cores, against the 30 minute aim (design-review F11). The whole list of
-what is unmet or not built is signoff/pending, which CI prints.
+CI wall time: 1247 s (21 minutes) for `make test` on 8 cores, against the 30 minute aim
+(design-review F11); the whole sign-off took 110 core-minutes, and rect_phase and rect_m14 at
+ss_cold set the end. The whole list of what is unmet or not built is signoff/pending, which CI
+prints.
 
 ## Commands
 
