@@ -38,7 +38,7 @@ reason for none, and the test or run that covers it. A run named here is a bench
        the static clamp.
      - project row
      - 5.4 pF MIM feed-forward from VOUT to the clamp gate.
-     - burst_overshoot, row burst_peak
+     - burst_overshoot, row burst_peak (met, 1.802 V at ss_cold)
    * - F4
      - pfet_01v8 needs about 0.8 V of VSG at nA, which leaves no headroom at the 0.84 V falling
        trip.
@@ -88,7 +88,7 @@ reason for none, and the test or run that covers it. A run named here is a bench
      - schedule
      - Few forced points, trim stepped only around a computed code, short fault benches, core_s
        printed by every bench.
-     - CI log (per-bench core_s), README
+     - CI log (per-bench core_s), README (21 minutes in the last CI run)
    * - C1
      - The adjacent-window settling test accepts a point that is still drifting slowly.
      - binding rows
@@ -108,7 +108,8 @@ reason for none, and the test or run that covers it. A run named here is a bench
      - RF transient of the RF path alone (``spice/rf_path.sp``), one batch run a forced point, and
        the limiter and detector current on the load line from their own run at the same corner and
        sample.
-     - rect_m11, rect_m10, rect_m14, rect_0dbm, rect_phase at every corner
+     - rect_m11, rect_m10, rect_m14, rect_0dbm, rect_phase at every corner, each printing its
+       figure in the CI run
    * - R2
      - The tank is steep: 60 fF less on each gate node halves the current at one point.
      - extracted rows
@@ -119,7 +120,7 @@ reason for none, and the test or run that covers it. A run named here is a bench
      - Efficiency at -10 dBm is about 14% against 20%, and retuning the match does not move it.
      - binding row
      - None yet. A power budget at that point and the largest loss first.
-     - rect_m10; open
+     - rect_m10 (10.5%, 6.7% and 11.4% at tt, ss_cold, ff_hot); open
    * - R4
      - The plan's F1 bounds contradict body = gate, since the body bias is the gate drive.
      - plan
@@ -137,7 +138,8 @@ reason for none, and the test or run that covers it. A run named here is a bench
      - binding rows
      - Read again on the threshold bench that waits for RDY and EN (R10); the draws that still
        fail are circuit faults.
-     - trim, 30 samples at three corners
+     - trim, 30 samples at three corners: 22, 21 and 20 meet both rows; every failing draw has
+       RDY low after 1 ms at 0.80 V, a static fault of RDY's replica comparison; open
    * - R7
      - The review table must be ``doc/design_review.rst``.
      - specification
@@ -166,7 +168,7 @@ reason for none, and the test or run that covers it. A run named here is a bench
      - schedule
      - frontend starts from the settled states of short runs of its own; the burst becomes a
        limiter and detector deck driven by the rectifier's Norton equivalent.
-     - frontend, burst_overshoot (core_s)
+     - frontend (85 to 135 core-seconds a corner), burst_overshoot (about 11)
    * - R12
      - A swap of trim segments cannot fail a row, since production trim absorbs it.
      - fault plan
