@@ -111,7 +111,10 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   about 14% (30.9 uA at 0.45 V, scratch run at tt, against 45 uA for 20%); main devices at twice the
   width with the match retuned for 1.1 kohm: still about 32 uA at 0.45 V. Cause: conduction starts
   only near Vp 0.33 V, and the stage-3 p-well to deep n-well (VOUT) junction clamps the gate swing
-  (with the deep n-wells tied to 2 V the same point gave 61 uA).
+  (with the deep n-wells tied to 2 V the same point gave 61 uA). On the rebuilt bench (RF path
+  alone, load line with the limiter and detector) the unchanged design reads 10.5%, 6.7% and
+  11.4% at tt, ss_cold and ff_hot (rect_m10 in the CI run), lower than the former bench's 14%
+  estimate at tt, which took its first point at 0.45 V.
 - **Body forward bias (open).** About 0.58 V at -11 dBm, tt, against the 0.45 V bound of
   design-review F1; about 140 nA flows into the deep n-wells at VOUT 1.45 V (0 V sources on the
   ties, scratch run).
