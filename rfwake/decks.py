@@ -108,13 +108,17 @@ def rf_path_circuit_from_state(header: str, netlist: str, p_total_dbm: float, ph
 def load_circuit(header: str, netlist: str, vpu: float, vref: float, rref: float, code: int,
                  pwl: str) -> list[str]:
     """The limiter and the detector on VOUT, with the host side, VOUT forced through 10 ohm by
-    VLOAD with the given PWL points. No analysis lines."""
+    VLOAD with the given PWL points. Instance names match spice/rfwake.sp (xdut.xlim, xdut.xdet),
+    so a state taken here starts the whole circuit. No analysis lines."""
     return [
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice/detector.sp'}",
-        "Xlim VOUT 0 limiter",
-        "Xdet VOUT 0 VREF T3 T2 T1 T0 WAKE detector",
+        ".subckt load_path VOUT VSS VREF T3 T2 T1 T0 WAKE",
+        "Xlim VOUT VSS limiter",
+        "Xdet VOUT VSS VREF T3 T2 T1 T0 WAKE detector",
+        ".ends load_path",
+        "Xdut VOUT 0 VREF T3 T2 T1 T0 WAKE load_path",
         f"VLOAD VS 0 PWL({pwl})",
         "RS VS VOUT 10",
         *host_side(vpu, vref, rref, code),
