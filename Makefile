@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff frontend lock pending clean
+.PHONY: all test pytest signoff frontend crossings lock pending clean
 
 all: test
 
@@ -30,6 +30,15 @@ test: pytest pending signoff
 
 frontend:
 	$(SIGNOFF) sim signoff/rfwake.toml frontend --corner tt
+
+# Corner crossings, outside CI: each block's shortest bench once at the combinations of process,
+# temperature, supply and passives that the three sign-off corners leave out.
+CROSS_CONFIG := signoff/crossings/crossings.toml
+CROSS_CORNERS := ss_cold_highvdd,ff_hot_lowvdd,ss_cold_passives_low,ff_hot_passives_high
+CROSS_BENCHES := rect_m11 rect_m10 limiter_dc limiter_ac idle startup comp_ramp nofalse trim frontend burst_overshoot
+
+crossings:
+	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build .pytest_cache
