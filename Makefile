@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff frontend crossings lock pending clean
+.PHONY: all test pytest signoff frontend crossings norton lock pending clean
 
 all: test
 
@@ -39,6 +39,14 @@ CROSS_BENCHES := rect_m11 rect_m10 limiter_dc limiter_ac idle startup comp_ramp 
 
 crossings:
 	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) --out build/crossings
+
+# The rectifier's Norton equivalent at -10 dBm for benches/cold_start.py, outside CI: forced
+# VOUT points of the RF path at each corner and the least-squares line through them.
+NORTON_CONFIG := benches/norton_fit.toml
+NORTON_VOUTS := 0.3,0.6,0.9,1.2
+
+norton:
+	$(SIGNOFF) sim $(NORTON_CONFIG) norton --corner tt,ss_cold,ff_hot -D power=-10 -D vouts=$(NORTON_VOUTS) -j $(JOBS) --out build/norton
 
 clean:
 	rm -rf build .pytest_cache
