@@ -11,11 +11,11 @@
 * Stability and bursts: XCF feeds VOUT forward to G. Without it the G pole (RG with the clamp gate)
 * sits far below the loop's crossing with 100 pF on VOUT and the phase margin is negative (-41 deg
 * at 100 uA with 2 fF in its place); with it the loop crosses where G follows VOUT capacitively
-* (benches/limiter_ac.sp at tt: 70 deg at 1 uA, 93 to 99 deg from 10 uA to 1 mA), and a fast VOUT
+* (benches/limiter_ac.sp at tt: 55 deg at 1 uA, 93 to 99 deg from 10 uA to 1 mA), and a fast VOUT
 * edge (0 dBm burst, F3) turns the clamp on at once, so VOUT does not overshoot.
-* Side effects: G relaxes with RG*(CF + Cgate), about 33 us (estimated), after a VOUT step; and while
-* VOUT rises fast above about 0.6 V the clamp conducts and slows the rise (a 4 V, 8 kohm source on
-* 100 pF reached 1.0 V 8.5 us after it started, tt).
+* Side effects: G relaxes with RG*(CF + Cgate), about 17 us (estimated), after a VOUT step; and while
+* VOUT rises faster than about 35 mV/us above about 0.6 V the clamp conducts and holds the rise to
+* that rate (cold start at -10 dBm: 37 mV/us from 0.8 to 1.2 V, tt; benches/cold_start.py).
 * res_xhigh_po's temperature coefficient is not modelled by ngspice; a 10% change of RG moves the
 * onset by only about 7 mV (2nVt ln 1.1).
 .subckt limiter VOUT VSS
@@ -45,8 +45,10 @@ XRG8 R7 VSS VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
 * rectifier's 0 dBm design current) at VOUT <= 1.85 V: 1.82 V measured; L = 0.5 (not minimum) for a
 * lower leakage at 1.2 V and 70 C.
 XMC VOUT G VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=10 as=14.5 ad=14.5 ps=15.8 pd=5.8
-* Feed-forward CF = 5.4 pF (3 x 30 um x 30 um MIM), many times the clamp's gate capacitance (about
-* 0.2 pF estimated from W*L*Cox), so G follows VOUT at high frequency; 1.8 pF left only 46 deg at 1 uA.
+* Feed-forward CF = 2.7 pF (3 x 21.2 um x 21.2 um MIM), many times the clamp's gate capacitance
+* (about 0.2 pF estimated from W*L*Cox), so G follows VOUT at high frequency. 5.4 pF gave 70 deg at
+* 1 uA but held a cold VOUT's rise to 19 mV/us and let the clamp take 511 pC before the trip (tt);
+* 2.7 pF keeps 55 deg, doubles that rate and cuts the charge to 220 pC; 1.8 pF left only 46 deg.
 * Top plate (c0) on G, bottom plate on VOUT, the low-impedance side.
-XCF G VOUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=3
+XCF G VOUT sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2 m=3
 .ends limiter
