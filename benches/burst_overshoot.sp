@@ -9,8 +9,9 @@ burst_overshoot: 0 dBm burst from VOUT = 0, limiter and detector driven by the r
 *   VOUT 1.5 V: 110.11 uA (2000 cycles, 135 nA)
 *   VOUT 1.8 V:  96.92 uA (1000 cycles, 115 nA)
 * and the least-squares line through them, I = ISC - VOUT / RN: ISC = 164.5 uA, RN = 26.9 kohm
-* (open circuit 4.43 V; the points lie within 1.4 uA of the line). A point at 0.6 V ran under two RF
-* cycles a second and was stopped, so the line is extrapolated below 1.2 V.
+* (open circuit 4.43 V; the points lie within 1.4 uA of the line). Below 1.2 V the line is
+* extrapolated: at 0.6 V it gives 142.2 uA against 131.64 uA forced (make norton's bench, 0 dBm,
+* ss_cold, 1200 cycles), so VOUT rises a little faster here than behind the rectifier.
 * The run stops at 150 us. If VOUT still rises by 1 mV or more over the last 5 us, the peak was not
 * reached: vpeak_at_end = 1 is printed and vpeak is not.
 .include spice/detector.sp

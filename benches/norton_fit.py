@@ -1,12 +1,4 @@
-"""Norton equivalent of the RF path at one power and corner: python3 benches/norton_fit.py P_DBM VOUTS
-
-Run through signoff (benches/norton_fit.toml, `make norton`), outside CI. VOUTS is a
-comma-separated list of forced levels (V). Each level is one batch run of the RF path (ports,
-L-matches, rect, npn overlay, wire loads) with VOUT forced through 10 ohm, judged every 1200 RF
-cycles on 100-cycle window means as the rectifier benches are. A level whose run needs more than
-POINT_LIMIT time points a cycle is stopped there by ngspice, printed as stopped and left out.
-The line I = ISC - VOUT / RN is then fitted to the settled currents by least squares.
-"""
+"""Norton equivalent of the RF path at one power and corner: python3 benches/norton_fit.py P_DBM VOUTS"""
 from __future__ import annotations
 
 import math
@@ -25,9 +17,8 @@ T = 1.0 / ports.F_CARRIER
 STEPS_PER_CYCLE = 160
 RUN_CYCLES = (1200, 2400, 4800)
 JUDGE_CYCLES = 1200
-# ngspice stops a run after this many accepted time points a cycle (nominal: STEPS_PER_CYCLE).
-# A forced 0 dBm point at 0.6 V, ss_cold, ran at under two RF cycles a second while its
-# neighbours ran at about 60; a count stops such a level on any machine.
+# ngspice stops a run after this many accepted time points a cycle (nominal: STEPS_PER_CYCLE), so a
+# level whose time step collapses is stopped by a count and left out, the same on every machine.
 POINT_LIMIT = 3 * STEPS_PER_CYCLE
 RUN_TIMEOUT_S = 1800.0         # guard against a hung ngspice; reaching it fails the fit
 

@@ -1,5 +1,4 @@
-"""Readings of the cold-start run: when VOUT crosses a level, when WAKE asserts, and how fast VOUT
-rises through a band. Every reading fails on a waveform that never gets there."""
+"""Readings of the cold-start run."""
 from __future__ import annotations
 
 import math
@@ -55,7 +54,10 @@ def wake_time(t, wake, vpu: float) -> float:
         raise ColdStartError(f"pull-up voltage must be positive, got {vpu}")
     if wake[0] < 0.9 * vpu:
         raise ColdStartError(f"WAKE starts at {wake[0]:.3f} V, below 0.9 VPU")
-    return first_crossing(t, wake, 0.5 * vpu, rising=False)
+    try:
+        return first_crossing(t, wake, 0.5 * vpu, rising=False)
+    except ColdStartError as exc:
+        raise ColdStartError(f"WAKE never falls through 0.5 VPU ({0.5 * vpu:.3f} V)") from exc
 
 
 def rise_rate(t, vout, low: float, high: float) -> float:

@@ -1,6 +1,4 @@
-"""Norton equivalent of the rectifier seen from VOUT: I = ISC - VOUT / RN, fitted by least squares
-to settled forced points of the RF path. The burst and cold-start benches drive the limiter and
-detector from it instead of running the RF transient."""
+"""Norton equivalent of the rectifier seen from VOUT, fitted to forced points of the RF path."""
 from __future__ import annotations
 
 import math
