@@ -18,11 +18,44 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   the sense branches at the onset.
 - **Unstable loop.** Without feed-forward the clamp gate's pole lay far below the loop's crossing:
   phase margin -41 deg at 100 uA and 28 deg at 1 uA (limiter_ac). Fix: a 5.4 pF MIM from VOUT to
-  the clamp gate (1.8 pF gave only 46 deg at 1 uA).
+  the clamp gate (1.8 pF gave only 46 deg at 1 uA), later reduced to 2.7 pF (below).
 - **Onset spread with temperature (open).** The onset (0.2 uA) is 1.49 V at ff_hot against 1.75 V at
   ss_cold (limiter_dc), mostly from temperature (about -3.3 mV/K). It is placed so that the full
   clamp current stays below 1.85 V at ss_cold; at ff_hot it draws 36 nA at 1.4 V, which the -11 dBm
   row must carry.
+
+- **Feed-forward against a cold start.** With CF = 5.4 pF the clamp conducted whenever VOUT rose
+  faster than about 17 mV/us. From VOUT = 0 at -10 dBm it took 511 pC of the harvested charge
+  before the trip, five times the 100 pC that the 100 pF itself needs, and VOUT crept at
+  18.7 mV/us from 0.8 to 1.2 V, so the trip came 20.8 us after the start (cold_start, tt). Cause:
+  CF dV/dt into the 5.9 Mohm RG lifts the clamp gate past its threshold for any rise faster than
+  about 0.55 V / (RG CF). The feed-forward cannot go, because the loop needs it. With 2 fF in its
+  place VOUT reached 1.67 V in 6 us and then swung between 0.73 and 1.88 V for the rest of the
+  150 us run, and RDY never rose (cold_start, tt, scratch copy of the limiter). Fix: CF = 2.7 pF.
+
+We kept the feed-forward and chose its size from the runs below. Every figure is from the
+schematic at tt / ss_cold / ff_hot (`signoff sim signoff/rfwake.toml limiter_ac cold_start
+burst_overshoot`). The 2.7 pF row is the committed limiter, and the other rows are scratch copies
+with only XCF changed.
+
+| CF | phase margin, deg | trip after start, us | rise 0.8 to 1.2 V, mV/us | limiter charge to the trip, pC | WAKE after start, us | burst peak, ss_cold |
+|---|---|---|---|---|---|---|
+| 5.4 pF | 70.4 / 72.7 / 69.5 | 20.8 / 24.2 / 18.9 | 18.7 / 15.2 / 22.9 | 511 / 474 / 465 | 72.2 / 101.3 / 55.4 | 1.802 V |
+| 3.6 pF | 61.5 / 63.7 / 61.4 | 14.2 / 16.5 / 12.9 | 28.0 / 22.7 / 34.2 | 316 / 291 / 285 | 66.0 / 92.8 / 50.1 | 1.802 V |
+| 2.7 pF | 55.0 / 56.8 / 55.8 | 10.9 / 12.8 / 10.0 | 37.2 / 29.9 / 45.4 | 220 / 202 / 196 | 61.9 / 87.6 / 46.7 | 1.802 V |
+| 1.8 pF | 46.3 / 46.9 / 48.9 | 7.7 / 9.0 / 7.0 | 55.4 / 44.5 / 67.9 | 123 / 112 / 108 | 56.1 / 79.9 / 42.4 | 1.812 V |
+
+At 2.7 pF the cold VOUT reaches the trip twice as fast and the clamp wastes less than half the
+charge, while the phase margin stays 10 deg above the 45 deg row. 0.2 pF more on the clamp gate, an
+allowance for its wiring, costs about 1.5 deg (54.1 deg at ff_hot, scratch copy). 1.8 pF leaves
+under 2 deg for that wiring. The burst peak hardly moves because a 0 dBm rise is fast enough to
+turn the clamp on with any of these values. The DC clamp (limiter_dc) does not depend on CF and
+reads as before: 0.90 / 0.15 / 5.47 nA at 1.2 V, 1.732 / 1.821 / 1.617 V at 0.5 mA and a knee of
+92.6 / 75.8 / 124.0 mV.
+
+Note that WAKE follows RDY in every row, not the trip. WAKE comes 35 to 77 us after the trip,
+about 1 us after RDY rises, with VOUT already at the clamp, so going from 5.4 to 2.7 pF moves WAKE
+by only 9 to 14 us (cold start, below).
 
 ## detector
 
@@ -188,6 +221,9 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   is the comparator's and the margin read -112 deg. The bench stays the limiter alone; the row is
   listed in signoff/pending with the reason.
 
+- With CF = 2.7 pF the limiter alone reads 55.0, 56.8 and 55.8 deg at tt, ss_cold and ff_hot,
+  each at 1 uA, the least of the four clamp currents (signoff sim limiter_ac).
+
 ## frontend
 
 - **WAKE disabled at the release.** The first whole-circuit run started every node at zero with
@@ -232,9 +268,67 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   RF path at 1.2, 1.5 and 1.8 V). VOUT does not overshoot: the feed-forward turns the clamp on as
   VOUT rises, and the peak is 1.710, 1.802 and 1.590 V at tt, ss_cold and ff_hot
   (signoff sim burst_overshoot).
-- **Slow 0 dBm points below 1 V (open).** A forced 0 dBm point at 0.6 V, ss_cold, ran at under
-  two RF cycles a second and was stopped, while points from 1.2 to 1.8 V took 14 to 24 s. The
-  cause was not found, so the Norton line is extrapolated below 1.2 V.
+- **Slow 0 dBm points below 1 V.** A forced 0 dBm point at 0.6 V, ss_cold, ran at under two RF
+  cycles a second in a scratch bench and was stopped, while points from 1.2 to 1.8 V took 14 to
+  24 s. The cause was not found. On the fit bench (benches/norton_fit.py, which starts each level
+  from its own .ic) the same point settled in 1,200 cycles at 131.64 uA, so the slow run is not
+  reproduced there (`signoff sim benches/norton_fit.toml norton --corner ss_cold -D power=0 -D
+  vouts=0.6,1.2,1.5`, 197 core-seconds for the three levels). The burst line is still the one
+  through 1.2 to 1.8 V, where the peak is set. At 0.6 V it gives 142.2 uA, 8% above the forced
+  point, so the bench's early rise is a little faster than behind the rectifier. The fit bench
+  now stops any level whose run needs more than three times the nominal time points a cycle, and
+  leaves it out.
+- **Peak with CF = 2.7 pF.** 1.712, 1.802 and 1.594 V at tt, ss_cold and ff_hot, against 1.710,
+  1.802 and 1.590 V with 5.4 pF in the CI run (signoff sim burst_overshoot).
+
+## cold start
+
+The cold-start bench (benches/cold_start.py) drives the limiter and the detector on 100 pF and
+1 Mohm from VOUT = 0, every node at 0 V, through the rectifier's Norton equivalent at -10 dBm,
+phase pi. ISC and RN are typed into the bench for each corner, and the bench fails at any other
+corner. They come from `make norton`, which forces the RF path (ports, L-matches, rect, npn
+overlay, wire loads) at VOUT 0.3, 0.6, 0.9 and 1.2 V and fits a least-squares line. The trip is
+the moment VTAP rises through VREF at the mid code, which puts VOUT within 3 mV of 1.00 V at every
+corner.
+
+| corner | forced points, uA (0.3 / 0.6 / 0.9 / 1.2 V) | ISC | RN | worst residual | core-seconds |
+|---|---|---|---|---|---|
+| tt | 32.51 / 31.88 / 30.64 / 28.40 | 34.25 uA | 221.2 kohm | 0.46 uA | 305 |
+| ss_cold | 25.72 / 26.15 / 25.02 / 23.33 | 27.13 uA | 361.6 kohm | 0.68 uA | 589 |
+| ff_hot | 34.13 / 32.82 / 31.09 / 27.98 | 36.55 uA | 148.6 kohm | 0.59 uA | 289 |
+
+These are schematic runs (`signoff sim benches/norton_fit.toml norton --corner C -D power=-10 -D
+vouts=0.3,0.6,0.9,1.2`). Every level settled within
+2,400 cycles and none was stopped. Above 1.2 V the line is extrapolated and probably reads high,
+because the current falls faster with each step (by 0.6, 1.2 and 2.2 uA a 0.3 V step at tt). That
+only touches VOUT's approach to the clamp, after the trip.
+
+With CF = 2.7 pF (`signoff sim signoff/rfwake.toml cold_start --corner tt,ss_cold,ff_hot`, 22 to
+27 core-seconds a corner):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trip after the start (t_trip_us) | 10.9 us | 12.8 us | 10.0 us |
+| VOUT rise from 0.8 to 1.2 V (rise_mv_us) | 37.2 mV/us | 29.9 mV/us | 45.4 mV/us |
+| limiter charge up to the trip (q_lim_pc) | 220 pC | 202 pC | 196 pC |
+| RDY high (t_rdy_us, VOUT then) | 61.1 us, 1.692 V | 86.5 us, 1.786 V | 45.6 us, 1.565 V |
+| trip to WAKE (t_trip_wake_us) | 51.0 us | 74.8 us | 36.8 us |
+| WAKE after the start (t_wake_us), stretch row at most 50 us | 61.9 us | 87.6 us | 46.7 us |
+
+VOUT rises at the full drive (about 0.3 V/us) up to 0.54 to 0.63 V, where the feed-forward turns
+the clamp on, and then creeps at the rate in the table until it reaches the clamp level. The
+window of the rise rate, 0.8 to 1.2 V, lies inside that creep at every corner.
+
+Cold start at the three corners (doc/cold_start.png, made from the runs above by `python3
+benches/plot_cold_start.py OUT doc/cold_start.png`, OUT being that signoff sim's --out folder):
+
+![Cold start](cold_start.png)
+
+- **WAKE waits for RDY (open, detector).** The stretch row of 50 us is missed at tt and ss_cold
+  because WAKE follows RDY, which rises 36 to 74 us after the trip with VOUT already clamped,
+  22 to 45 us after VOUT came within 10 mV of its final level. Cause: RDY's replica node (about
+  1.5 pF charged from half a unit, detector notes) is slow even at a constant VOUT of 1.7 V. The
+  limiter cannot fix this. Even with the trip at 7.7 us (CF 1.8 pF) WAKE came at 56.1 us at tt.
 
 ## CI time
 
