@@ -25,7 +25,7 @@ C_LOAD = 100e-12
 R_LOAD = 1e6
 T_END = 150e-6
 
-# VOUT window of the rise rate. From 0.54 to 0.63 V up (ff_hot to ss_cold) a fast rise couples the
+# VOUT window of the rise rate. From 0.52 to 0.62 V up (ff_hot to ss_cold) a fast rise couples the
 # clamp gate through the feed-forward capacitor past the clamp's threshold, and the clamp takes most
 # of the drive until VOUT nears its static clamp level. The window holds every trimmed trip.
 V_LOW, V_HIGH = 0.8, 1.2

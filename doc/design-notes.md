@@ -18,11 +18,11 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   the sense branches at the onset.
 - **Unstable loop.** Without feed-forward the clamp gate's pole lay far below the loop's crossing:
   phase margin -41 deg at 100 uA and 28 deg at 1 uA (limiter_ac). Fix: a 5.4 pF MIM from VOUT to
-  the clamp gate (1.8 pF gave only 46 deg at 1 uA), later reduced to 2.7 pF (below).
+  the clamp gate (1.8 pF gave only 46 deg at 1 uA), later reduced to 3.6 pF (below).
 - **Onset spread with temperature (open).** The onset (0.2 uA) is 1.49 V at ff_hot against 1.75 V at
   ss_cold (limiter_dc), mostly from temperature (about -3.3 mV/K). It is placed so that the full
-  clamp current stays below 1.85 V at ss_cold; at ff_hot it draws 36 nA at 1.4 V, which the -11 dBm
-  row must carry.
+  clamp current stays below 1.85 V at ss_cold; at ff_hot it draws 42 nA at 1.4 V (mirror gain 7),
+  which the -11 dBm row must carry.
 
 - **Feed-forward against a cold start.** With CF = 5.4 pF the clamp conducted whenever VOUT rose
   faster than about 17 mV/us. From VOUT = 0 at -10 dBm it took 511 pC of the harvested charge
@@ -31,31 +31,44 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   CF dV/dt into the 5.9 Mohm RG lifts the clamp gate past its threshold for any rise faster than
   about 0.55 V / (RG CF). The feed-forward cannot go, because the loop needs it. With 2 fF in its
   place VOUT reached 1.67 V in 6 us and then swung between 0.73 and 1.88 V for the rest of the
-  150 us run, and RDY never rose (cold_start, tt, scratch copy of the limiter). Fix: CF = 2.7 pF.
+  150 us run, and RDY never rose (cold_start, tt, scratch copy of the limiter). Fix: CF = 3.6 pF,
+  with the mirror gain at 7 (next item).
+- **Clamp level with the passives low.** At ss, 0 C with the resistors and capacitors at their low
+  corner (the crossing ss_cold_passives_low) the clamp reached 0.5 mA only at 1.861 V, over the
+  1.85 V of limiter_v_clamp, and with CF = 2.7 pF the phase margin there fell to 48.1 deg
+  (`signoff sim signoff/crossings/crossings.toml limiter_dc limiter_ac --samples 0`). Cause: a low
+  RG needs more sense current for the same gate voltage, so VOUT sits higher, and the MIM corner
+  lowers CF. A wider clamp does not help, since G sets the current at the top of the knee (70 um
+  instead of 50 um moved it by 5 mV). Fix: mirror gain 7 instead of 6, which gives 1.840 V there.
+  The extra gain costs about 3 deg of margin, so CF went back up from 2.7 to 3.6 pF (51.3 deg).
 
 We kept the feed-forward and chose its size from the runs below. Every figure is from the
 schematic at tt / ss_cold / ff_hot (`signoff sim signoff/rfwake.toml limiter_ac cold_start
-burst_overshoot`). The 2.7 pF row is the committed limiter, and the other rows are scratch copies
-with only XCF changed.
+burst_overshoot`), and the margin with the passives low from the crossings configuration. The
+last row is the committed limiter, and the other rows are scratch copies with only XCF (and XM3's
+count) changed.
 
-| CF | phase margin, deg | trip after start, us | rise 0.8 to 1.2 V, mV/us | limiter charge to the trip, pC | WAKE after start, us | burst peak, ss_cold |
-|---|---|---|---|---|---|---|
-| 5.4 pF | 70.4 / 72.7 / 69.5 | 20.8 / 24.2 / 18.9 | 18.7 / 15.2 / 22.9 | 511 / 474 / 465 | 72.2 / 101.3 / 55.4 | 1.802 V |
-| 3.6 pF | 61.5 / 63.7 / 61.4 | 14.2 / 16.5 / 12.9 | 28.0 / 22.7 / 34.2 | 316 / 291 / 285 | 66.0 / 92.8 / 50.1 | 1.802 V |
-| 2.7 pF | 55.0 / 56.8 / 55.8 | 10.9 / 12.8 / 10.0 | 37.2 / 29.9 / 45.4 | 220 / 202 / 196 | 61.9 / 87.6 / 46.7 | 1.802 V |
-| 1.8 pF | 46.3 / 46.9 / 48.9 | 7.7 / 9.0 / 7.0 | 55.4 / 44.5 / 67.9 | 123 / 112 / 108 | 56.1 / 79.9 / 42.4 | 1.812 V |
+| CF, mirror gain | phase margin, deg | margin, passives low | trip after start, us | rise 0.8 to 1.2 V, mV/us | limiter charge to the trip, pC | WAKE after start, us | burst peak, ss_cold |
+|---|---|---|---|---|---|---|---|
+| 5.4 pF, 6 | 70.4 / 72.7 / 69.5 | 63.1 | 20.8 / 24.2 / 18.9 | 18.7 / 15.2 / 22.9 | 511 / 474 / 465 | 72.2 / 101.3 / 55.4 | 1.802 V |
+| 3.6 pF, 6 | 61.5 / 63.7 / 61.4 | 54.2 | 14.2 / 16.5 / 12.9 | 28.0 / 22.7 / 34.2 | 316 / 291 / 285 | 66.0 / 92.8 / 50.1 | 1.802 V |
+| 2.7 pF, 6 | 55.0 / 56.8 / 55.8 | 48.1 | 10.9 / 12.8 / 10.0 | 37.2 / 29.9 / 45.4 | 220 / 202 / 196 | 61.9 / 87.6 / 46.7 | 1.802 V |
+| 1.8 pF, 6 | 46.3 / 46.9 / 48.9 | | 7.7 / 9.0 / 7.0 | 55.4 / 44.5 / 67.9 | 123 / 112 / 108 | 56.1 / 79.9 / 42.4 | 1.812 V |
+| 2.7 pF, 7 | 52.4 / 54.4 / 53.0 | 44.7 | | | | | |
+| 3.6 pF, 7 | 59.5 / 62.0 / 59.1 | 51.3 | 14.2 / 16.5 / 12.9 | 28.0 / 22.7 / 34.2 | 316 / 291 / 285 | 65.6 / 92.3 / 49.6 | 1.784 V |
 
-At 2.7 pF the cold VOUT reaches the trip twice as fast and the clamp wastes less than half the
-charge, while the phase margin stays 10 deg above the 45 deg row. 0.2 pF more on the clamp gate, an
-allowance for its wiring, costs about 1.5 deg (54.1 deg at ff_hot, scratch copy). 1.8 pF leaves
-under 2 deg for that wiring. The burst peak hardly moves because a 0 dBm rise is fast enough to
-turn the clamp on with any of these values. The DC clamp (limiter_dc) does not depend on CF and
-reads as before: 0.90 / 0.15 / 5.47 nA at 1.2 V, 1.732 / 1.821 / 1.617 V at 0.5 mA and a knee of
-92.6 / 75.8 / 124.0 mV.
+With 3.6 pF and gain 7 the cold VOUT reaches the trip about a third sooner than with the first cut
+and the clamp takes 40% less of the charge, while the phase margin stays at least 6 deg above the
+45 deg row at every corner and crossing. 0.2 pF more on the clamp gate, an allowance for its
+wiring, cost about 1.5 deg at 2.7 pF (scratch copy). The burst peak hardly moves, because a 0 dBm
+rise turns the clamp on with any of these values. The gain moved the DC clamp down by 19 to 23 mV
+(limiter_dc at tt / ss_cold / ff_hot): 1.02 / 0.16 / 6.24 nA at 1.2 V, 1.712 / 1.802 / 1.594 V at
+0.5 mA and a knee of 89.8 / 73.4 / 120.3 mV. At the four crossings every limiter row and the burst
+peak are met (1.840 V at 0.5 mA and 1.825 V peak with the passives low).
 
 Note that WAKE follows RDY in every row, not the trip. WAKE comes 35 to 77 us after the trip,
-about 1 us after RDY rises, with VOUT already at the clamp, so going from 5.4 to 2.7 pF moves WAKE
-by only 9 to 14 us (cold start, below).
+about 1 us after RDY rises, with VOUT already at the clamp, so the change from the first cut moves
+WAKE by only 6 to 9 us (cold start, below).
 
 ## detector
 
@@ -221,8 +234,8 @@ by only 9 to 14 us (cold start, below).
   is the comparator's and the margin read -112 deg. The bench stays the limiter alone; the row is
   listed in signoff/pending with the reason.
 
-- With CF = 2.7 pF the limiter alone reads 55.0, 56.8 and 55.8 deg at tt, ss_cold and ff_hot,
-  each at 1 uA, the least of the four clamp currents (signoff sim limiter_ac).
+- With CF = 3.6 pF and mirror gain 7 the limiter alone reads 59.5, 62.0 and 59.1 deg at tt,
+  ss_cold and ff_hot, each at 1 uA, the least of the four clamp currents (signoff sim limiter_ac).
 
 ## frontend
 
@@ -278,8 +291,9 @@ by only 9 to 14 us (cold start, below).
   point, so the bench's early rise is a little faster than behind the rectifier. The fit bench
   now stops any level whose run needs more than three times the nominal time points a cycle, and
   leaves it out.
-- **Peak with CF = 2.7 pF.** 1.712, 1.802 and 1.594 V at tt, ss_cold and ff_hot, against 1.710,
-  1.802 and 1.590 V with 5.4 pF in the CI run (signoff sim burst_overshoot).
+- **Peak with CF = 3.6 pF and mirror gain 7.** 1.692, 1.784 and 1.572 V at tt, ss_cold and
+  ff_hot, against 1.710, 1.802 and 1.590 V with the first cut in the CI run (signoff sim
+  burst_overshoot). The lower clamp level sets the peak, since VOUT does not overshoot.
 
 ## cold start
 
@@ -303,19 +317,19 @@ vouts=0.3,0.6,0.9,1.2`). Every level settled within
 because the current falls faster with each step (by 0.6, 1.2 and 2.2 uA a 0.3 V step at tt). That
 only touches VOUT's approach to the clamp, after the trip.
 
-With CF = 2.7 pF (`signoff sim signoff/rfwake.toml cold_start --corner tt,ss_cold,ff_hot`, 22 to
-27 core-seconds a corner):
+With CF = 3.6 pF and mirror gain 7 (`signoff sim signoff/rfwake.toml cold_start --corner
+tt,ss_cold,ff_hot`, about 19 core-seconds a corner):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trip after the start (t_trip_us) | 10.9 us | 12.8 us | 10.0 us |
-| VOUT rise from 0.8 to 1.2 V (rise_mv_us) | 37.2 mV/us | 29.9 mV/us | 45.4 mV/us |
-| limiter charge up to the trip (q_lim_pc) | 220 pC | 202 pC | 196 pC |
-| RDY high (t_rdy_us, VOUT then) | 61.1 us, 1.692 V | 86.5 us, 1.786 V | 45.6 us, 1.565 V |
-| trip to WAKE (t_trip_wake_us) | 51.0 us | 74.8 us | 36.8 us |
-| WAKE after the start (t_wake_us), stretch row at most 50 us | 61.9 us | 87.6 us | 46.7 us |
+| trip after the start (t_trip_us) | 14.2 us | 16.5 us | 12.9 us |
+| VOUT rise from 0.8 to 1.2 V (rise_mv_us) | 28.0 mV/us | 22.7 mV/us | 34.2 mV/us |
+| limiter charge up to the trip (q_lim_pc) | 316 pC | 291 pC | 285 pC |
+| RDY high (t_rdy_us, VOUT then) | 64.7 us, 1.673 V | 91.3 us, 1.768 V | 48.5 us, 1.544 V |
+| trip to WAKE (t_trip_wake_us) | 51.4 us | 75.8 us | 36.7 us |
+| WAKE after the start (t_wake_us), stretch row at most 50 us | 65.6 us | 92.3 us | 49.6 us |
 
-VOUT rises at the full drive (about 0.3 V/us) up to 0.54 to 0.63 V, where the feed-forward turns
+VOUT rises at the full drive (about 0.3 V/us) up to 0.52 to 0.62 V, where the feed-forward turns
 the clamp on, and then creeps at the rate in the table until it reaches the clamp level. The
 window of the rise rate, 0.8 to 1.2 V, lies inside that creep at every corner.
 
@@ -325,8 +339,8 @@ benches/plot_cold_start.py OUT doc/cold_start.png`, OUT being that signoff sim's
 ![Cold start](cold_start.png)
 
 - **WAKE waits for RDY (open, detector).** The stretch row of 50 us is missed at tt and ss_cold
-  because WAKE follows RDY, which rises 36 to 74 us after the trip with VOUT already clamped,
-  22 to 45 us after VOUT came within 10 mV of its final level. Cause: RDY's replica node (about
+  because WAKE follows RDY, which rises 36 to 75 us after the trip with VOUT already clamped,
+  18 to 38 us after VOUT came within 10 mV of its final level. Cause: RDY's replica node (about
   1.5 pF charged from half a unit, detector notes) is slow even at a constant VOUT of 1.7 V. The
   limiter cannot fix this. Even with the trip at 7.7 us (CF 1.8 pF) WAKE came at 56.1 us at tt.
 
