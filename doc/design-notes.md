@@ -64,7 +64,10 @@ wiring, cost about 1.5 deg at 2.7 pF (scratch copy). The burst peak hardly moves
 rise turns the clamp on with any of these values. The gain moved the DC clamp down by 19 to 23 mV
 (limiter_dc at tt / ss_cold / ff_hot): 1.02 / 0.16 / 6.24 nA at 1.2 V, 1.712 / 1.802 / 1.594 V at
 0.5 mA and a knee of 89.8 / 73.4 / 120.3 mV. At the four crossings every limiter row and the burst
-peak are met (1.840 V at 0.5 mA and 1.825 V peak with the passives low).
+peak are met (1.840 V at 0.5 mA and 1.825 V peak with the passives low). Since the clamp moved, the
+rectifier rows that sit on it move too: vout_max_0dbm at ss_cold reads 1.785 V against 1.803 V
+(rect_0dbm, 256 core-seconds) and vout_m11dbm at ff_hot 1.543 V against 1.563 V (rect_m11,
+388 core-seconds), both with the rectifier of the CI run.
 
 Note that WAKE follows RDY in every row, not the trip. WAKE comes 35 to 77 us after the trip,
 about 1 us after RDY rises, with VOUT already at the clamp, so the change from the first cut moves
