@@ -3,9 +3,10 @@
 * Ports: VOUT VSS NB RDY
 *   NB  : gate of the NMOS unit sink (W 2 L 8); one unit is about 12 nA at tt (11.5 nA ss_cold,
 *         16.3 nA ff_hot), flat within about 3 % from VOUT 0.8 to 1.9 V at every corner.
-*   RDY : VOUT-rail level, high once the core is at >= 90 % of its current (see the flag below).
-* Supply current (DC, tt): 57.3 nA at VOUT 1.9 V, 55.5 nA at 1.2 V (3 units in the core, half a
-* unit for the cascode bias, about one unit for the flag, the start-up's sink current).
+*   RDY : VOUT-rail level, high once a replica of the core's NG branch has headroom (see the flag
+*         below). It no longer marks 90 % of the core's current.
+* Supply current (DC, tt): 62.0 nA at VOUT 1.9 V, 60.1 nA at 1.2 V (3 units in the core, half a
+* unit for the cascode bias, about two units for the flag, the start-up's sink current).
 * Headroom at VOUT 0.84 V, ss_cold (DC operating point of this cell alone), top to bottom:
 *   M1 branch: VDS(MP1) 0.16 + VDS(MQ1) 0.28 + VGS(M1) 0.41                          = 0.84 V
 *   M2 branch: VSG(MP2) 0.53 (MP2 0.16 + MQ2 0.38) + VDS(MC) 0.15 + VDS(M2) 0.11 + VX 0.05 = 0.84 V
@@ -68,52 +69,55 @@ XSL  S   VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 m=10 as=5.8 ad=
 XCS  S   VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XMSA NB  S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMSB NG  S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* ---- ready flag RDY (F5): a headroom replica of the core's tightest branch and a current
-* comparator. The NG branch (MP3, MQ3, the MD stack) is the one that starves first at low VOUT
-* (the core is at 90 % where VOUT is about VNG + 0.15 V, at every corner). The replica is that branch
-* at half a unit (MRP W 2 L 8, MRQ W 4 L 4, gate PC) into MDR, a stack of twelve diode-connected
-* lvt NMOS (W 0.42, 12 x L 18 = 216 um): six times MD's length at half MD's current, three times
-* its current density, so Y sits above NG and the replica starves at a higher VOUT than the core.
-* MZN (the same stack, gates at Y) mirrors the replica's current into Z against MZP/MZQ, a copy of
-* 0.44 unit (W 1.75): Z is pulled low (RDY high) only while the replica carries more than 7/8 of its
-* half unit. DC sweeps of this cell: RDY rises at VOUT 0.695 V with the core at 92.9 % of its
-* 1.9 V current (tt), 0.725 V and 91.5 % (ss_cold), 0.705 V and 92.3 % (ff_hot).
-* On the startup bench's 1 s ramp RDY rises at 0.699 / 0.724 / 0.703 V. On its 1 ms ramp it lags:
-* 0.844 V tt, 0.949 V ss_cold, 0.776 V ff_hot, because the two stacks' 1.5 pF of gate on Y charge
-* from half a unit (the 0.78 V budget on a 1 ms ramp is missed at tt and ss_cold).
+* ---- ready flag RDY (F5): a headroom replica of the core's NG branch and a current comparator.
+* The replica is that branch at one unit (MRP W 8 L 16, MRQ W 8 L 4, gate PC) into MDR, a stack of
+* twelve diode-connected lvt NMOS (W 0.42, 12 x L 7.5 = 90 um, 2.5 times MD's current density), so
+* Y sits above NG. MZN (the same stack, gates at Y) mirrors the replica's current into Z against
+* MZP/MZQ, a 7/8 copy (W 7): Z is pulled low (RDY high) while the replica carries more than 7/8 of
+* its unit.
+* MRP and MZP are L 16 so that their threshold mismatch (about 1 mV each) stays well inside the 1/8
+* margin. With the former half-unit pair (W 2 and W 1.75, L 8) a 5 mV difference left RDY low at
+* VOUT 0.80 V in 5 of 30 draws. The price: with the L 16 pair the flag rises well before the core
+* reaches 90 % (startup bench, 1 s ramp: RDY at 0.60 / 0.64 / 0.59 V at tt / ss_cold / ff_hot, the
+* reference's 90 % at 0.69 / 0.73 / 0.71 V). An L 8 pair (W 4, W 3.5) rose with the core at 91 % at
+* tt on a 10 ms ramp, but matches only 1.4 times better than the old pair. The reference's own current spreads from
+* 0.3 to 33 nA over the 30 draws at tt, so no replica offset marks 90 % and is also high by 0.80 V
+* in every draw.
+* On the 1 ms ramp RDY rises at 0.650 / 0.745 / 0.605 V: Y carries about 0.3 pF of gate, charged
+* from one unit. The former stacks put 1.5 pF on Y from half a unit, and RDY rose at 0.84 to 0.95 V.
 * With the loop off (S low) MZU holds Z at VOUT and MZS opens the pull-down: RDY low. CZ (to
 * VOUT) holds Z high through a fast VOUT edge. Z sits within 0.18 V of a rail in both states; the
 * inverter's NMOS is a standard-Vt nfet_01v8 so that Z's low level (0.13 to 0.18 V) leaves it off.
-XMRP RP   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMRQ Y    PC  RP  VOUT sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XRD0  Y    Y RD1  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XRD1  RD1  Y RD2  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XRD2  RD2  Y RD3  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XRD3  RD3  Y RD4  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XRD4  RD4  Y RD5  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XRD5  RD5  Y RD6  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XRD6  RD6  Y RD7  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XRD7  RD7  Y RD8  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XRD8  RD8  Y RD9  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XRD9  RD9  Y RD10 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XRD10 RD10 Y RD11 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XRD11 RD11 Y VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMZP ZP   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1.75 L=8 nf=1 as=0.51 ad=0.51 ps=4.08 pd=4.08
-XMZQ Z    PC  ZP  VOUT sky130_fd_pr__pfet_01v8_lvt W=3.5 L=4 nf=1 as=1.02 ad=1.02 ps=7.58 pd=7.58
+XMRP RP   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=16 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMRQ Y    PC  RP  VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XRD0  Y    Y RD1  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD1  RD1  Y RD2  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD2  RD2  Y RD3  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD3  RD3  Y RD4  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD4  RD4  Y RD5  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD5  RD5  Y RD6  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD6  RD6  Y RD7  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD7  RD7  Y RD8  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD8  RD8  Y RD9  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD9  RD9  Y RD10 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD10 RD10 Y RD11 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRD11 RD11 Y VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMZP ZP   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=7 L=16 nf=1 as=2.03 ad=2.03 ps=14.58 pd=14.58
+XMZQ Z    PC  ZP  VOUT sky130_fd_pr__pfet_01v8_lvt W=7 L=4 nf=1 as=2.03 ad=2.03 ps=14.58 pd=14.58
 XMZU Z    S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMZS Z    S   ZS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XZN0  ZS   Y ZN1  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XZN1  ZN1  Y ZN2  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XZN2  ZN2  Y ZN3  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XZN3  ZN3  Y ZN4  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XZN4  ZN4  Y ZN5  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XZN5  ZN5  Y ZN6  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XZN6  ZN6  Y ZN7  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XZN7  ZN7  Y ZN8  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XZN8  ZN8  Y ZN9  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XZN9  ZN9  Y ZN10 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XZN10 ZN10 Y ZN11 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XZN11 ZN11 Y VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=18 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN0  ZS   Y ZN1  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN1  ZN1  Y ZN2  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN2  ZN2  Y ZN3  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN3  ZN3  Y ZN4  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN4  ZN4  Y ZN5  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN5  ZN5  Y ZN6  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN6  ZN6  Y ZN7  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN7  ZN7  Y ZN8  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN8  ZN8  Y ZN9  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN9  ZN9  Y ZN10 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN10 ZN10 Y ZN11 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XZN11 ZN11 Y VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XCZ  VOUT Z   sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XI1P RDY  Z   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XI1N RDY  Z   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
