@@ -32,10 +32,10 @@ RATE = 1e3              # V/s: 1 mV/us
 T_RISE = 20e-6          # power-up ramp from 0 V to V_HOLD
 
 # start check
-# The flags must be high by 1 ms, the length of the F5 ramp. In the 30-sample runs every draw
-# that got there had both up by 140 us (47 to 137 us over the three corners), and the draws held
-# to 5 ms whose flags were low at 1 ms stayed low. The hold run always goes the whole 1 ms,
-# because RDY can rise and then fall back at a constant VOUT (seen as late as 653 us).
+# The flags must be high by 1 ms, the length of the F5 ramp. In the 30-sample runs every draw has
+# both up by 64 us (27 to 63 us over the three corners). The hold run always goes the whole 1 ms,
+# because the former ready flag could rise and then fall back at a constant VOUT (as late as
+# 653 us).
 T_FLAGS_MAX = 1e-3
 FLAG_LEVEL = 0.9 * V_HOLD
 T_SETTLE = 20e-6        # after both flags are high, before the ramp

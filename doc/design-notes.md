@@ -52,11 +52,13 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   within about 3% from 0.8 to 1.9 V.
 - **RDY threshold.** Comparing one PMOS unit with 0.8 of an NMOS unit raised RDY as soon as the loop
   conducted at all; a single NMOS threshold on PG moved the wrong way over corners (0.34 V tt,
-  0.92 V ss_cold). Fix: a replica of the branch that starves first (MR's gate branch) at three
-  times its current density, compared with a 7/8 copy. Open: on the 1 ms ramp RDY rises at 0.844 V
-  (tt) and 0.949 V (ss_cold) against the 0.78 V budget; the replica's node carries about 1.5 pF
-  charged from half a unit. A one-unit replica was four times faster but rose at 88% of the current
-  at ss_cold and took the cell to 65 nA at 1.2 V (over 60 nA).
+  0.92 V ss_cold). Fix: a replica of the branch that starves first (MR's gate branch) at a higher
+  current density, compared with a 7/8 copy.
+- **RDY late on the 1 ms ramp.** The half-unit replica rose at 0.844 V (tt) and 0.949 V (ss_cold)
+  against the 0.78 V budget (startup, rdy_by_078). Cause: its two stacks put about 1.5 pF of gate on
+  Y, charged from half a unit. Fix: the replica carries one unit into stacks of 90 um instead of
+  216 um (2.5 times MD's current density instead of 3), so Y carries about 0.3 pF from twice the
+  current. RDY now rises at 0.650, 0.745 and 0.605 V at tt, ss_cold and ff_hot (startup).
 - **RDY crowbar at ff_hot.** The replica's output low level drifted to 0.2 to 0.6 V, so 0.5 uA ran
   through the RDY inverter at 1.9 V. Fix: MZU L 4 and a standard-VT NMOS in that inverter.
 - **False wake at ff_hot.** The comparator's second-stage PMOS leakage beat its one-unit sink while
@@ -70,17 +72,59 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   crossing VREF's node; the comparator's offset (a few mV) made it negative (-1.7 us at tt). Fix:
   the delay is timed from the comparator's own near-static trip, taken on a 0.2 mV/us ramp first;
   the offset is printed beside it.
-- **Mismatch samples that never wake (open).** The first threshold bench ramped VOUT at a fixed
-  150 us, so a draw whose RDY was slow tripped high or never. On the bench that waits for RDY and
-  EN (held at 0.80 V, 1 ms limit) the same draws turn out to be a static fault: in samples 2, 5, 6,
-  13, 23, 25, 26 and 27 at every corner (and 15 at ss_cold and ff_hot, 8 at ff_hot) RDY is low
-  after 1 ms at 0.80 V, so 22, 21 and 20 of 30 samples meet both trim rows at tt, ss_cold and ff_hot
-  (signoff sim trim --samples 30). Held to 5 ms (tt, samples 2, 23, 25, 27) the flags stay low. On
-  a ramp RDY rises anywhere from 0.83 to 1.17 V, in samples 6 and 13 not by 1.2 V, and in
-  samples 8, 15, 25 and 27 it rises during start-up and falls back 143 to 653 us later at a
-  constant 0.80 V. Cause: the replica's 7/8 current comparison is too close to balance for the
-  mismatch (its node Z sits at 0.6 to 0.7 V in the failing draws). Next: a wider RDY ratio with
-  larger, matched devices.
+- **Mismatch samples that never wake.** On the threshold bench that waits for RDY and EN (held at
+  0.80 V, 1 ms limit), draws 2, 5, 6, 13, 23, 25, 26 and 27 failed at every corner, 15 also at
+  ss_cold and ff_hot, 8 also at ff_hot, so 22, 21 and 20 of 30 met both trim rows. Each failing
+  draw printed the same state at the end of the hold at tt: RDY 0.000, NE 0.800, EN 0.000, D 0.000,
+  HYS 0.800 (trim, --samples 30, tt). Two causes, read from the replica's nodes in a 0.80 V hold
+  at tt and from each device's drawn threshold shift (ngspice `show`, against a run without
+  mismatch):
+  - The 7/8 comparison. MRP (the replica's PMOS) drew a higher threshold magnitude than MZP (the
+    7/8 copy), so the replica's unit fell short of the copy and Z stayed high although the replica
+    had headroom (Y 23 to 75 mV below RP). With W 2 and W 1.75 at L 8 the pair's difference has a
+    sigma of 4 mV, and about 5 mV (12.5%) flips the flag.
+  - A starved replica. MP2, the core's PMOS diode, drew a higher threshold magnitude, which raises
+    the loop's current two to three times, so NG and Y sat 50 to 100 mV higher and the replica ran
+    out of headroom at 0.80 V (RP within 10 mV of Y).
+
+  The fix is in the flag alone. MRP and MZP are now W 8 and W 7 at L 16 (a sigma of 1.4 mV for
+  their difference) and carry one unit and 7/8 of one, and the stacks are shorter (previous
+  bullet), which puts Y lower. Resizing keeps each device's draw (the core's current per draw moved
+  by less than 0.1 nA), so the table compares the same draws. Afterwards every one of the 30 draws
+  meets both trim rows at every corner (trim, --samples 30, each corner); the flags are high 30 to
+  37 us, 38 to 63 us and 27 to 30 us after the start at tt, ss_cold and ff_hot.
+
+  | draw | unit current at tt | MRP weaker than MZP by | MP2 threshold shift | Z, Y, RP at 0.80 V before (V) | cause | after: trip (V) at tt / ss_cold / ff_hot | after: hysteresis (mV) |
+  |---|---|---|---|---|---|---|---|
+  | 2 | 24.8 nA | 5.2 mV | +3.8 mV | 0.688, 0.698, 0.705 | both | 0.9991 / 1.0003 / 0.9990 | 78.9 / 74.2 / 78.7 |
+  | 5 | 30.3 nA | 5.4 mV | +4.1 mV | 0.714, 0.716, 0.721 | both | 0.9987 / 1.0001 / 0.9985 | 76.4 / 70.3 / 75.9 |
+  | 6 | 13.7 nA | 5.9 mV | +1.2 mV | 0.677, 0.640, 0.667 | ratio | 1.0031 / 0.9961 / 1.0029 | 82.5 / 79.0 / 82.0 |
+  | 8 (ff_hot) | 0.84 nA | 5.5 mV | -2.3 mV | 0.153, 0.486, 0.670 at tt | ratio | 1.0039 / 0.9966 / 1.0033 | 92.8 / 90.2 / 87.8 |
+  | 13 | 14.8 nA | 8.9 mV | -1.1 mV | 0.696, 0.635, 0.658 | ratio | 1.0025 / 1.0032 / 1.0024 | 81.8 / 78.6 / 81.5 |
+  | 15 (ss_cold, ff_hot) | 11.8 nA | 4.5 mV | +1.6 mV | 0.392, 0.622, 0.656 at tt | ratio | 0.9995 / 1.0000 / 0.9996 | 82.3 / 81.4 / 82.0 |
+  | 23 | 28.2 nA | 1.1 mV | +4.8 mV | 0.651, 0.708, 0.714 | starved | 0.9995 / 1.0007 / 0.9994 | 81.6 / 73.3 / 81.3 |
+  | 25 | 7.9 nA | 5.9 mV | -0.5 mV | 0.686, 0.578, 0.653 | ratio | 0.9969 / 0.9976 / 0.9968 | 83.0 / 82.1 / 82.2 |
+  | 26 | 33.0 nA | 2.3 mV | +5.1 mV | 0.707, 0.724, 0.729 | starved | 1.0000 / 1.0017 / 0.9999 | 82.0 / 70.8 / 81.7 |
+  | 27 | 16.4 nA | 4.3 mV | +0.2 mV | 0.633, 0.657, 0.676 | both | 1.0002 / 1.0008 / 1.0002 | 84.4 / 82.7 / 84.2 |
+
+  The unit current is MP1's at VOUT 1.9 V on a 10 ms ramp (nominal draw 12.3 nA); a positive MP2
+  shift is a higher threshold magnitude. The nominal draw sits at Z 0.144, Y 0.628, RP 0.660 V.
+- **RDY no longer marks 90 % of the reference (open).** With the L 16 pair the flag rises well
+  before the core reaches 90 % of its current: on the 1 s ramp at 0.60, 0.64 and 0.59 V against
+  0.69, 0.73 and 0.71 V for the reference (startup). An L 8 pair (W 4, W 3.5) rose with the core
+  at 91 % at tt in a scratch run, but matches only 1.4 times better than the old pair. The cause of
+  the difference was not isolated. The comparator stays released on every ramp
+  (no_false_wake and no_false_wake_powerup met at every corner, and WAKE stayed above 0.99 VPU in
+  the draws whose flag rose lowest, 29, 16 and 17, on 1 ms and 10 ms ramps at each corner in
+  scratch runs).
+- **Reference current spread over mismatch (open).** The unit current ranges from 0.34 to 33 nA over
+  the 30 draws at tt. A fit over the draws moves NG by 18.8 mV per mV of MP2's threshold shift
+  (r = 0.88), and by 9 to 12 mV per mV for M1, MP3 and MD. We read this as MR's conductance
+  following NG nearly as fast as NG follows the current, which amplifies every offset in VX. In
+  scratch runs larger PMOS mirrors narrowed the spread (1.1 to 26 nA with W 16 L 8) but pushed the
+  90 % point of MP1's current on the 1 ms ramp to 0.91 to 0.92 V at tt (W 16 L 8, or W 8 L 16),
+  over the iref_startup limit, and M1 and M2 at L 16 moved the nominal current by 30 %. A reference
+  whose MR works in strong inversion would fix it, and that is a change of architecture.
 - **Scratch runs drew another mismatch.** Rerunning a bench deck by hand gave the opposite result
   (tt sample 6 asserted). Cause: signoff's .spiceinit sets ngbehavior=hsa, which changes how the
   mismatch is drawn. Fix: scratch runs use that .spiceinit.
