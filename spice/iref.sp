@@ -57,7 +57,7 @@ XMNB PC  NB  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 as=0.29 ad=0.29 ps
 * at-VOUT sink was too strong: 4 x (0.42/20) nfet_01v8 draws 35 nA at VOUT 0.8 V and 0.8 uA at
 * 1.9 V (tt), so no feasible length gives sub-nA at 0.8 V with a bounded draw at 1.9 V.
 * Held start (VOUT held at 0.9 V, the loop and S set to the off state): within 10 % of the final
-* current after 0.63 ms (tt), 7.1 ms (ss_cold, the sink's 6 pA discharging S), 15 us (ff_hot).
+* current after 0.91 ms (tt), 7.7 ms (ss_cold, the sink's 6 pA discharging S), 15 us (ff_hot).
 XMS2 S   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XSK1 S   S   SK1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XSK2 SK1 SK1 SK2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42

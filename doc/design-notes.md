@@ -42,7 +42,7 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   alone was too weak near VOUT (held start at ss_cold not started after 20 ms). Fix: a wide NMOS
   held off (a leakage sink) beside a six-diode stack and a MIM capacitor on the sense node; two
   injectors, into NB and into MR's gate node. Held at 0.9 V from the off state it now starts at
-  every corner (627 us tt, 7.1 ms ss_cold, 15 us ff_hot: startup).
+  every corner (905 us tt, 7.7 ms ss_cold, 15 us ff_hot: startup, with the one-unit ready flag on PG).
 - **Loop with only a zero-current state.** With MD's W/L at least MR's the loop cannot run. Fix:
   MR's W/L larger than MD's by more than 1/0.83.
 - **Line regulation.** The first reference moved about 15% from VOUT 0.9 to 1.9 V (channel-length
@@ -93,6 +93,9 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   by less than 0.1 nA), so the table compares the same draws. Afterwards every one of the 30 draws
   meets both trim rows at every corner (trim, --samples 30, each corner); the flags are high 30 to
   37 us, 38 to 63 us and 27 to 30 us after the start at tt, ss_cold and ff_hot.
+  The cost: the pair hangs about 240 um^2 more gate on PG, so the reference reaches 90 % on the
+  1 ms ramp later, at 0.864, 0.881 and 0.815 V instead of 0.787, 0.853 and 0.728 V (iref_startup,
+  limit 0.9 V), and iref draws 60.1 nA at VOUT 1.2 V (was 55.5 nA) against the plan's 60 nA.
 
   | draw | unit current at tt | MRP weaker than MZP by | MP2 threshold shift | Z, Y, RP at 0.80 V before (V) | cause | after: trip (V) at tt / ss_cold / ff_hot | after: hysteresis (mV) |
   |---|---|---|---|---|---|---|---|
