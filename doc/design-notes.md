@@ -93,9 +93,12 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   by less than 0.1 nA), so the table compares the same draws. Afterwards every one of the 30 draws
   meets both trim rows at every corner (trim, --samples 30, each corner); the flags are high 30 to
   37 us, 38 to 63 us and 27 to 30 us after the start at tt, ss_cold and ff_hot.
-  The cost: the pair hangs about 240 um^2 more gate on PG, so the reference reaches 90 % on the
-  1 ms ramp later, at 0.864, 0.881 and 0.815 V instead of 0.787, 0.853 and 0.728 V (iref_startup,
-  limit 0.9 V), and iref draws 60.1 nA at VOUT 1.2 V (was 55.5 nA) against the plan's 60 nA.
+  The cost is in start-up margin and current. iref_startup reads iref's whole supply current, of
+  which the flag is now about 1.5 units and reaches its value late on the 1 ms ramp. That figure
+  moved from 0.787, 0.853 and 0.728 V to 0.864, 0.881 and 0.815 V (limit 0.9 V), and to 0.897 V at
+  the ss_cold_passives_low crossing (was 0.863 V). MP1's own current reaches 90 % no later than
+  before (0.785 V against 0.816 V at ss, 0 C, in scratch runs). iref draws 60.1 nA at VOUT 1.2 V
+  (was 55.5 nA) against the plan's 60 nA.
 
   | draw | unit current at tt | MRP weaker than MZP by | MP2 threshold shift | Z, Y, RP at 0.80 V before (V) | cause | after: trip (V) at tt / ss_cold / ff_hot | after: hysteresis (mV) |
   |---|---|---|---|---|---|---|---|
