@@ -92,7 +92,10 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   bullet), which puts Y lower. Resizing keeps each device's draw (the core's current per draw moved
   by less than 0.1 nA), so the table compares the same draws. Afterwards every one of the 30 draws
   meets both trim rows at every corner (trim, --samples 30, each corner); the flags are high 30 to
-  37 us, 38 to 63 us and 27 to 30 us after the start at tt, ss_cold and ff_hot.
+  37 us, 38 to 63 us and 27 to 30 us after the start at tt, ss_cold and ff_hot. The margin is
+  thin in the high-current draws: on a 10 ms ramp at ss, 0 C (scratch runs, MIM at nominal) the
+  latest of the 30 draws raised RDY at 0.785 V (draw 5, then 26 at 0.781 V), 15 mV under the
+  bench's 0.80 V hold.
   The cost is in start-up margin and current. iref_startup reads iref's whole supply current, of
   which the flag is now about 1.5 units and reaches its value late on the 1 ms ramp. That figure
   moved from 0.787, 0.853 and 0.728 V to 0.864, 0.881 and 0.815 V (limit 0.9 V), and to 0.897 V at
