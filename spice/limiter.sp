@@ -50,7 +50,7 @@ XMC VOUT G VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=10 as=14.5 ad=14.5 ps=1
 * Feed-forward CF = 3.6 pF (2 x 30 um x 30 um MIM), many times the clamp's gate capacitance (about
 * 0.2 pF estimated from W*L*Cox), so G follows VOUT at high frequency. 5.4 pF held a cold VOUT's
 * rise to 19 mV/us and let the clamp take 511 pC before the trip (tt); 3.6 pF gives 28 mV/us and
-* 316 pC, and keeps 51 deg with ss and the passives low, where 2.7 pF with gain 7 left 45 deg.
+* 312 pC, and keeps 51 deg with ss and the passives low, where 2.7 pF with gain 7 left 45 deg.
 * Top plate (c0) on G, bottom plate on VOUT, the low-impedance side.
 XCF G VOUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=2
 .ends limiter

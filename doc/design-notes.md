@@ -69,9 +69,12 @@ rectifier rows that sit on it move too: vout_max_0dbm at ss_cold reads 1.785 V a
 (rect_0dbm, 256 core-seconds) and vout_m11dbm at ff_hot 1.543 V against 1.563 V (rect_m11,
 388 core-seconds), both with the rectifier of the CI run.
 
-Note that WAKE follows RDY in every row, not the trip. WAKE comes 35 to 77 us after the trip,
-about 1 us after RDY rises, with VOUT already at the clamp, so the change from the first cut moves
-WAKE by only 6 to 9 us (cold start, below).
+The WAKE column was taken with the former ready flag, which held WAKE until 35 to 77 us after
+the trip. With the one-unit ready flag (detector) RDY rises at VOUT 0.92 to 1.23 V, so WAKE comes
+with the later of RDY and the trip, and the feed-forward's creep sets both. WAKE then comes at
+21.5 / 27.1 / 19.6 us with 5.4 pF and gain 6, 17.0 / 23.1 / 14.0 us with 3.6 pF and gain 7, and
+15.7 / 20.6 / 13.2 us with 2.7 pF and gain 6 (cold_start, scratch copies for the first and last).
+The committed limiter wakes the host 4.5 to 5.6 us sooner than the first cut.
 
 ## detector
 
@@ -348,7 +351,7 @@ WAKE by only 6 to 9 us (cold start, below).
   now stops any level whose run needs more than three times the nominal time points a cycle, and
   leaves it out.
 - **Peak with CF = 3.6 pF and mirror gain 7.** 1.692, 1.784 and 1.572 V at tt, ss_cold and
-  ff_hot, against 1.710, 1.802 and 1.590 V with the first cut in the CI run (signoff sim
+  ff_hot (the same to 0.1 mV with the one-unit ready flag), against 1.710, 1.802 and 1.590 V with the first cut in the CI run (signoff sim
   burst_overshoot). The lower clamp level sets the peak, since VOUT does not overshoot.
 
 ## cold start
@@ -368,22 +371,22 @@ corner.
 | ff_hot | 34.13 / 32.82 / 31.09 / 27.98 | 36.55 uA | 148.6 kohm | 0.59 uA | 289 |
 
 These are schematic runs (`signoff sim benches/norton_fit.toml norton --corner C -D power=-10 -D
-vouts=0.3,0.6,0.9,1.2`). Every level settled within
-2,400 cycles and none was stopped. Above 1.2 V the line is extrapolated and probably reads high,
-because the current falls faster with each step (by 0.6, 1.2 and 2.2 uA a 0.3 V step at tt). That
-only touches VOUT's approach to the clamp, after the trip.
+vouts=0.3,0.6,0.9,1.2`). Every level settled within 2,400 cycles and none was stopped. Above
+1.2 V the line is extrapolated and probably reads high, because the current falls faster with
+each step (by 0.6, 1.2 and 2.2 uA a 0.3 V step at tt). That only touches VOUT's approach to the
+clamp, after the trip.
 
-With CF = 3.6 pF and mirror gain 7 (`signoff sim signoff/rfwake.toml cold_start --corner
-tt,ss_cold,ff_hot`, about 19 core-seconds a corner):
+With CF = 3.6 pF, mirror gain 7 and the one-unit ready flag (`signoff sim signoff/rfwake.toml
+cold_start --corner tt,ss_cold,ff_hot`, 19 to 32 core-seconds a corner):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trip after the start (t_trip_us) | 14.2 us | 16.5 us | 12.9 us |
-| VOUT rise from 0.8 to 1.2 V (rise_mv_us) | 28.0 mV/us | 22.7 mV/us | 34.2 mV/us |
-| limiter charge up to the trip (q_lim_pc) | 316 pC | 291 pC | 285 pC |
-| RDY high (t_rdy_us, VOUT then) | 64.7 us, 1.673 V | 91.3 us, 1.768 V | 48.5 us, 1.544 V |
-| trip to WAKE (t_trip_wake_us) | 51.4 us | 75.8 us | 36.7 us |
-| WAKE after the start (t_wake_us), stretch row at most 50 us | 65.6 us | 92.3 us | 49.6 us |
+| trip after the start (t_trip_us) | 14.2 us | 16.5 us | 13.0 us |
+| VOUT rise from 0.8 to 1.2 V (rise_mv_us) | 28.1 mV/us | 22.7 mV/us | 34.3 mV/us |
+| limiter charge up to the trip (q_lim_pc) | 312 pC | 288 pC | 282 pC |
+| RDY high (t_rdy_us, VOUT then) | 16.8 us, 1.074 V | 22.8 us, 1.142 V | 13.9 us, 1.033 V |
+| trip to WAKE (t_trip_wake_us) | 2.8 us | 6.5 us | 1.1 us |
+| WAKE after the start (t_wake_us), stretch row at most 50 us | 17.0 us | 23.1 us | 14.0 us |
 
 VOUT rises at the full drive (about 0.3 V/us) up to 0.52 to 0.62 V, where the feed-forward turns
 the clamp on, and then creeps at the rate in the table until it reaches the clamp level. The
@@ -394,11 +397,12 @@ benches/plot_cold_start.py OUT doc/cold_start.png`, OUT being that signoff sim's
 
 ![Cold start](cold_start.png)
 
-- **WAKE waits for RDY (open, detector).** The stretch row of 50 us is missed at tt and ss_cold
-  because WAKE follows RDY, which rises 36 to 75 us after the trip with VOUT already clamped,
-  18 to 38 us after VOUT came within 10 mV of its final level. Cause: RDY's replica node (about
-  1.5 pF charged from half a unit, detector notes) is slow even at a constant VOUT of 1.7 V. The
-  limiter cannot fix this. Even with the trip at 7.7 us (CF 1.8 pF) WAKE came at 56.1 us at tt.
+- **WAKE waited for RDY.** With the former ready flag the stretch row of 50 us was missed at tt
+  and ss_cold (WAKE at 65.6, 92.3 and 49.6 us), because RDY rose 36 to 75 us after the trip with
+  VOUT already clamped, 18 to 38 us after VOUT came within 10 mV of its final level. Cause: RDY's
+  replica node (about 1.5 pF charged from half a unit) was slow even at a constant VOUT of 1.7 V,
+  and the limiter could not help (even with the trip at 7.7 us, CF 1.8 pF, WAKE came at 56.1 us
+  at tt). Fix: the detector's one-unit RDY replica. WAKE now comes 1.1 to 6.5 us after the trip.
 
 ## CI time
 
