@@ -74,7 +74,7 @@ the trip. With the one-unit ready flag (detector) RDY rises at VOUT 0.92 to 1.23
 with the later of RDY and the trip, and the feed-forward's creep sets both. WAKE then comes at
 21.5 / 27.1 / 19.6 us with 5.4 pF and gain 6, 17.0 / 23.1 / 14.0 us with 3.6 pF and gain 7, and
 15.7 / 20.6 / 13.2 us with 2.7 pF and gain 6 (cold_start, scratch copies for the first and last).
-The committed limiter wakes the host 4.5 to 5.6 us sooner than the first cut.
+The committed limiter wakes the host 4.0 to 5.6 us sooner than the first cut.
 
 ## detector
 
@@ -351,8 +351,9 @@ The committed limiter wakes the host 4.5 to 5.6 us sooner than the first cut.
   now stops any level whose run needs more than three times the nominal time points a cycle, and
   leaves it out.
 - **Peak with CF = 3.6 pF and mirror gain 7.** 1.692, 1.784 and 1.572 V at tt, ss_cold and
-  ff_hot (the same to 0.1 mV with the one-unit ready flag), against 1.710, 1.802 and 1.590 V with the first cut in the CI run (signoff sim
-  burst_overshoot). The lower clamp level sets the peak, since VOUT does not overshoot.
+  ff_hot (the same to 0.1 mV with the one-unit ready flag), against 1.710, 1.802 and 1.590 V
+  with the first cut in the CI run (signoff sim burst_overshoot). The lower clamp level sets the
+  peak, since VOUT does not overshoot.
 
 ## cold start
 
