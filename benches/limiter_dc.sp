@@ -1,7 +1,7 @@
 limiter_dc: shunt limiter current against VOUT at the bench's corner (design-review F2)
 * VOUT forced by a bench source. Figures:
 *   i_1v2_na  limiter current at VOUT 1.20 V, nA: mean over 500 to 600 us of a transient that ramps
-*             VOUT from 0 to 1.20 V in 100 us and holds it (the gate node relaxes in about 35 us)
+*             VOUT from 0 to 1.20 V in 100 us and holds it (the gate node relaxes in about 22 us)
 *   v_0u2_v   VOUT where the limiter draws 0.2 uA (DC sweep, 1 mV steps)
 *   v_clamp_v VOUT where it draws the full clamp design current, 0.5 mA
 *   knee_mv   v_clamp_v - v_0u2_v, mV
