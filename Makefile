@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff frontend crossings lock pending clean
+.PHONY: all test pytest signoff frontend crossings power_budget lock pending clean
 
 all: test
 
@@ -39,6 +39,13 @@ CROSS_BENCHES := rect_m11 rect_m10 limiter_dc limiter_ac idle startup comp_ramp 
 
 crossings:
 	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) --out build/crossings
+
+# The rectifier's power budget at the rect_m10 crossing, tt, outside CI: writes doc/power-budget.md.
+BUDGET_OUT := build/power_budget
+
+power_budget:
+	$(SIGNOFF) sim signoff/budget/budget.toml rect_budget --corner tt --out $(BUDGET_OUT)
+	cp $(BUDGET_OUT)/spec/rect_budget/tt/power_budget/power-budget.md doc/power-budget.md
 
 clean:
 	rm -rf build .pytest_cache
