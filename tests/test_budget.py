@@ -1,5 +1,6 @@
 """Power budget arithmetic on waveforms with known answers."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -132,3 +133,34 @@ def test_unsettled_term_fails():
     data["iload"] = np.where(t > 15.0, 6e-3, 4e-3)
     with pytest.raises(budget.BudgetError, match="moved by"):
         run(data, probes)
+
+
+def _bench():
+    import importlib.util
+    import sys
+    root = Path(__file__).resolve().parents[1]
+    sys.path.insert(0, str(root / "benches"))
+    spec = importlib.util.spec_from_file_location("power_budget", root / "benches" / "power_budget.py")
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules["power_budget"] = mod
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_budget_deck_probes_every_part():
+    pb = _bench()
+    probes = pb.probes()
+    terms = [p.term for p in probes]
+    # 18 ports of the npn overlay, 4 pw2dn and 1 ps2dn a stage, every MOS drain and each MOS
+    # source that is not its body
+    assert terms.count("npn") == 18
+    assert terms.count("pw2dn") == 12 and terms.count("ps2dn") == 3
+    assert terms.count("mos_junction") == 3 * (8 + 4)
+    deck = pb.deck_text({"SIGNOFF_HEADER": "/kit/h.spice", "SIGNOFF_NETLIST": "/run/c.spice"},
+                        0.4, Path("/tmp/b.raw"))
+    saved = {w for line in deck.splitlines() if line.startswith(".save") for w in line.split()[1:]}
+    for p in probes:
+        assert p.current in saved
+        assert p.v_plus is None or p.v_plus in saved
+    assert "Xdut RFP RFN VOUT 0 rf_path_probed" in deck
+    assert deck.count("VQ_") == 18
