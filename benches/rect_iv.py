@@ -64,11 +64,9 @@ SWEEP_10K = ((1.00, 0.05, 0.025),)
 MODES = {
     "m11": Mode(-11.0, (math.pi,), 1e6, (1.65,), 0.1, SWEEP_1MEG),
     "m10": Mode(-10.0, (math.pi,), 10e3, (0.40,), 0.05, SWEEP_10K),
-    # -14 dBm starts below the first cut's 1.65 V: with the match for 1.2 kohm the rectifier gave
-    # only about 0.06 uA at 1.60 V there (tt), against 1.6 uA of load
-    "m14": Mode(-14.0, (math.pi,), 1e6, (1.45,), 0.1, SWEEP_1MEG),
+    "m14": Mode(-14.0, (math.pi,), 1e6, (1.60,), 0.1, SWEEP_1MEG),
     "0dbm": Mode(0.0, (math.pi,), 1e6, (1.75,), 0.05, SWEEP_1MEG),
-    "phase": Mode(-14.0, (math.pi, 0.75 * math.pi), 1e6, (1.45, 1.40), 0.1, SWEEP_1MEG),
+    "phase": Mode(-14.0, (math.pi, 0.75 * math.pi), 1e6, (1.60, 1.55), 0.1, SWEEP_1MEG),
 }
 
 # (body, n+) of every NMOS junction of the npn overlay, per stage k; the low rail of stage 1 is
