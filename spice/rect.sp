@@ -60,11 +60,12 @@ XCA A  RFP sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XCB B  RFN sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 * Csp = 1.0 pF on the NMOS sub-circuit (22.4 um x 22.4 um) and 0.75 pF on the PMOS one (19.4 um
 *   x 19.4 um). The NMOS sub-circuit node drives the main NMOS gate, its p-well, two n+ junctions
-*   and the npn overlay's base (about 0.1 pF in all, most of it the overlay's base-collector
-*   capacitance), and the main NMOS gate drive limits the efficiency: 1.0 pF there lifted the
-*   -10 dBm current at 0.447 V from 39.3 to 40.0 uA (scratch runs, tt, match retuned). A first cut with 0.25 pF lost about 20% of the gate swing and, worse, left the
-*   sub-circuit nodes of stages 2 and 3 charging by only 0.15 mV a cycle (the weak clamp MSN against
-*   the node capacitance), so they sat below their stage's low rail for thousands of cycles.
+*   and the npn overlay's base, about 0.1 pF by estimate, most of it the overlay's base-collector
+*   capacitance. The main NMOS gate drive limits the efficiency, and 1.0 pF there lifted the
+*   -10 dBm current at 0.447 V from 39.3 to 40.0 uA (scratch runs, tt, match retuned). A first
+*   cut with 0.25 pF lost about 20% of the gate swing and, worse, left the sub-circuit nodes of
+*   stages 2 and 3 charging by only 0.15 mV a cycle (the weak clamp MSN against the node
+*   capacitance), so they sat below their stage's low rail for thousands of cycles.
 XCNA NA RFP sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XCNB NB RFN sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XCPA PA RFP sky130_fd_pr__cap_mim_m3_1 W=19.4 L=19.4
