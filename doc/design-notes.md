@@ -178,6 +178,109 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
   reference still starting below about 0.5 V). Fix: the 10 kohm load staircase steps down from
   1.0 V.
 
+### Efficiency at -10 dBm on the rebuilt bench
+
+`make power_budget` finds the rect_m10 crossing and runs the RF path forced there, then writes
+doc/power-budget.md. Every term is a cycle mean of v times i over the last 200 of 1,400 RF
+cycles. The reflected power at a port is the mean of (v - vs/2)^2 over 50 ohm, with vs the
+source's open-circuit voltage, so it is measured rather than inferred, and the port terms must
+close on the available power (they did within 0.04 uW in every run below). For the attempts we
+ran benches/power_budget.py with the crossing's VOUT given, which skips the search. Figures are
+uW of the 100 uW available, tt:
+
+| term | first cut | attempt 1 | attempt 2 | attempt 3 |
+|---|---|---|---|---|
+| VOUT forced (the rect_m10 crossing) | 0.3236 V | 0.3737 V | 0.3923 V | 0.4008 V |
+| reflected, both ports | 12.0 | 0.8 | 0.3 | 0.5 |
+| inductor series resistance | 15.8 | 15.0 | 14.4 | 13.8 |
+| into the rectifier | 72.2 | 84.2 | 85.3 | 85.6 |
+| npn overlay | 12.0 | 12.7 | 16.7 | 17.5 |
+| MOS source and drain junctions | 1.0 | 1.4 | 0.9 | 1.0 |
+| pw2dn and ps2dn | < 0.01 | < 0.01 | < 0.01 | < 0.01 |
+| load | 10.5 | 13.9 | 15.4 | 16.0 |
+| remainder, MOS channels | 48.8 | 56.2 | 52.2 | 51.0 |
+| run folder | build/scratch/b0 | build/rect_a1_budget | build/tree_a2/build/rect_a2_budget | build/power_budget (make power_budget) |
+
+- **First cut.** The remainder is the largest term. Drain current times drain-source voltage of
+  each device at the same point (a scratch run) puts about 32 uW of it in the main NMOS, 16 uW in
+  the main PMOS and under 0.5 uW in the sub-circuits. The main NMOS gate, which is also its body,
+  peaks only about 0.37 V above its source (NA1 from -0.21 to 0.34 V). At that moment its drain
+  lies about 0.34 V below the low rail, so the body to drain junctions are forward-biased by about
+  0.65 V and clamp the node. The NMOS therefore conducts near threshold and A1 swings from -0.34 to
+  0.31 V around rails at 0 and 0.13 V. The match came second: the rectifier presents 0.43 pF at
+  this point, not the 0.36 pF the match was designed for, so 12% of the power was reflected.
+- **Attempt 1, the match retuned to the measured input (reflected term).** The port admittance at
+  VOUT 0.447 V, -10 dBm (scratch, tt) gave Rin 1.50 kohm and Cin 0.432 pF, and the match became
+  R = 1.5 kohm (44.9 nH, 8.98 ohm, Cm 0.166 pF). rect_m10 at tt read 13.97% at 0.3737 V
+  (build/rect_a1_rect_m10). Reflection fell from 12.0 to 0.8 uW, but the rectifier's own
+  conversion stayed near 17% (13.9 of 84.2 uW), and most of the extra power went into the MOS
+  channels. Rechecked at tt: rect_m11 1.6904 V, rect_0dbm 1.7101 V, rect_m14 1.6543 V
+  (build/rect_a1_rect_m11, build/rect_a1_rect_0dbm, build/tree_a1/build/rect_a1_rect_m14). Kept.
+- **Attempt 2, every device and Csp 1.5 times larger, match for 1.2 kohm (remainder).** Scratch
+  runs at 0.447 V with the match retuned to each size gave 36.9 uA for the first-cut sizes,
+  39.3 uA at 1.5 times and 37.2 uA at twice (its 0.79 pF of Cin forced R down to 0.8 kohm), and
+  39.7 uA with only the PMOS side at twice. We took 1.5 times: main NMOS 6 um, main PMOS 12 um,
+  sub-circuits 1.26 and 2.52 um, Csp 0.75 pF, and a match for Cin 0.614 pF at R = 1.2 kohm
+  (40.0 nH, 7.99 ohm, Cm 0.053 pF). rect_m10 at tt read 15.39% at 0.3923 V
+  (build/tree_a2/build/rect_a2_rect_m10). The load gained 1.5 uW, and the npn term grew by 4 uW
+  with the n+ area. Rechecked at tt: rect_m11 1.6883 V, rect_0dbm 1.7136 V, (build/tree_a2/build/rect_a2_rect_m11, _0dbm). Its rect_m14 was stopped after the first
+  1,200-cycle run at 1.60 V (about 0.06 uA and still rising, not settled) to free the cores.
+  Kept.
+- **Attempt 3, Csp 1.0 pF on the NMOS sub-circuit (remainder, through the NMOS gate drive).** The
+  NMOS gate node carries about 0.1 pF, most of it the overlay's base-collector capacitance, so a
+  larger Csp lifts its swing. At 0.447 V (scratch, tt, match retuned) the current rose from 39.3
+  to 40.0 uA and NA1 peaked at 0.395 V instead of 0.376 V. The match was retuned to Cin 0.634 pF
+  (R 1.2 kohm, Cm 0.033 pF). rect_m10 at tt read 16.07% at 0.4008 V (build/tree_a3/build/
+  rect_a3_rect_m10). Rechecked at tt: rect_m11 1.688 V, rect_0dbm 1.7123 V
+  (build/tree_a3/build/rect_a3_rect_m11, build/rect_a3_rect_0dbm). The -14 dBm rows were not
+  measured (see the slow -14 dBm points below). Kept: this is the design in spice/rect.sp and
+  benches/match.inc.
+- **Two-finger main NMOS (not in the design).** Two fingers sharing the drain would cut the main
+  NMOS n+ area by a quarter, and the npn term with it. ngspice stopped every such run (nf=2, and
+  two 3 um devices in parallel) with "timestep too small" at the match's inductor node within
+  1,000 RF cycles in all three runs, so we could not measure it.
+- **Slow -14 dBm points (open).** rect_phase at tt on the kept design was stopped after 18
+  minutes to leave the cores to the corner runs (build/rect_a3_rect_phase). Started from the k/3
+  state, its points climbed for thousands of cycles: at phase pi, 1.45 V read 0.12 to 0.40 uA
+  over the first 1,200 cycles and 2.0 uA after 2,400 (above the 1.45 uA load, still rising by
+  about 13 nA a window), and at 3pi/4, 1.40 V read 0.29 uA after 2,400 cycles, still rising
+  fast. So the -14 dBm crossing at pi lies above 1.45 V, but neither it nor the phase ratio was
+  measured. Both -14 dBm benches will need their 2,400- and 4,800-cycle reruns and take longer
+  than the first cut's 330 and 1,380 core-seconds. A start state nearer the operating point is
+  the next step.
+- **What limits the efficiency (open).** After three attempts the row reads 16.1% at tt against
+  20%. At 10 kohm the output current barely depends on VOUT (37.4 uA from 0.37 to 0.40 V in
+  attempt 1), so the efficiency goes as the square of that current, and 20% needs 44.7 uA, 12%
+  more than the 40.1 uA of attempt 3. The budget says where the power goes. The match is near
+  its floor: reflection is under 1 uW, and the inductors' 14% is Q / (Q + Q_L) of an L-match up
+  to 1.2 kohm, which cannot fall much while the rectifier's own Rin is 1.2 kohm (a match for
+  1.0 kohm gave 38.8 against 39.3 uA). Of the 86 uW that enter the rectifier, 16 uW reach the
+  load, 51 uW heat the MOS channels and 17.5 uW the npn overlay. The channel loss comes from the
+  main NMOS conducting near threshold, because its gate is its body and the body junctions clamp
+  that node about 0.4 V above the source while the drain sits below the rail. The overlay's term
+  is not collector current (about 0.1 uA at the crossing) but RF current into its junctions and
+  through its base resistance, and it grows with the n+ area, so wider devices trade one loss for
+  the other and raise Cin, which pushes the match's R down (twice the first-cut width did worse
+  than 1.5 times). What it would take: a main NMOS gate drive that the body junctions do not
+  clamp, which body = gate rules out; much less n+ area per unit of width (multi-finger devices,
+  which ngspice could not run here); or, on the modelling side, an overlay that does not count the
+  p-well junctions a second time beside rect's own pw2dn diodes and MOS junctions (its
+  base-collector capacitance is the largest load on the gate node), which is a question of the
+  overlay's accuracy and not a design change.
+
+The kept design at the three corners, with one match for every row:
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| rect_m10, efficiency | 16.07% (0.4008 V) | 11.53% (0.3395 V) | 16.29% (0.4036 V) |
+| rect_m11, VOUT | 1.688 V | 1.7816 V | 1.5592 V |
+| rect_0dbm, VOUT | 1.7123 V | 1.8055 V | 1.5858 V |
+
+The runs are build/rect_a3_BENCH (tt) and build/rect_a3_BENCH_ss and _ff, except rect_m10 and
+rect_m11 at tt, which ran from a copy of the same files (build/tree_a3). At ss_cold the
+efficiency gained most (6.7% before the three attempts), and rect_0dbm there moved from 1.803 V
+to 1.8055 V, since the wider devices push more current into the limiter.
+
 ## limiter_ac with the detector as load
 
 - The locked phase-margin row's bench does not use vdd (the WAKE pull-up supply), and signoff asks
