@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff frontend crossings norton lock pending clean
+.PHONY: all test pytest signoff frontend crossings norton power_budget lock pending clean
 
 all: test
 
@@ -47,6 +47,13 @@ NORTON_VOUTS := 0.3,0.6,0.9,1.2
 
 norton:
 	$(SIGNOFF) sim $(NORTON_CONFIG) norton --corner tt,ss_cold,ff_hot -D power=-10 -D vouts=$(NORTON_VOUTS) -j $(JOBS) --out build/norton
+
+# The rectifier's power budget at the rect_m10 crossing, tt, outside CI: writes doc/power-budget.md.
+BUDGET_OUT := build/power_budget
+
+power_budget:
+	$(SIGNOFF) sim signoff/budget/budget.toml rect_budget --corner tt --out $(BUDGET_OUT)
+	cp $(BUDGET_OUT)/spec/rect_budget/tt/power_budget/power-budget.md doc/power-budget.md
 
 clean:
 	rm -rf build .pytest_cache
