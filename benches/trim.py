@@ -19,7 +19,9 @@ after that (and at least 150 us), check both flags and WAKE >= 0.9 VPU there, an
 1 mV/us; trip = VOUT where WAKE crosses 0.5 VPU. WAKE pulled up to VPU through 47 kohm with
 10 pF; VREF through the corner's source resistance; trim pins through 10 kohm to VOUT (1) or
 VSS (0).
-Prints: vtrip_rise (V), hyst_mv (mV), vtrip_untrimmed (V), code, core_s (s of ngspice CPU),
+Prints: vtrip_rise (V), hyst_mv (mV), vtrip_untrimmed (V), iref_unit_na (the reference's unit
+current, iref's M1, over the last 10 us of the 0.80 V hold of the run at the corner, in nA), code,
+core_s (s of ngspice CPU),
 and the states of RDY, NE, EN, D, HYS and WAKE at the end of the hold and at the top of the ramp
 of the run at the corner. Any failed run, flag not high in time or missing crossing exits
 non-zero, with those states.
@@ -48,6 +50,7 @@ def main() -> int:
         # 3: at the corner
         rise, fall = run.trips(chosen, temp, vpu, True)
         states = list(run.states)
+        unit_na = run.unit_na
         if temp == TRIM_TEMP and vpu == TRIM_VPU:
             untrimmed = pairs[trim.CODE_MID]
             # same sample, same conditions: the search run and this run must agree
@@ -71,6 +74,7 @@ def main() -> int:
     print(f"vtrip_rise = {rise:.5f}")
     print(f"hyst_mv = {(rise - fall) * 1e3:.2f}")
     print(f"vtrip_untrimmed = {untrimmed:.5f}")
+    print(f"iref_unit_na = {unit_na:.3f}")
     print(f"code = {chosen}")
     print(f"core_s = {run.core_s:.2f}")
     return 0

@@ -56,6 +56,12 @@ PROBES = {
     "HYS": "v(xdut.hys)",
 }
 
+# the reference's unit: drain current of iref's diode M1 (NB), averaged over the last
+# UNIT_WINDOW of the 0.80 V hold
+UNIT_PROBE = "@m.xdut.xiref.xm1.msky130_fd_pr__nfet_01v8_lvt[id]"
+UNIT_VECTOR = f"i({UNIT_PROBE})"        # its name in the raw file
+UNIT_WINDOW = 10e-6
+
 
 class StartError(SimulationError):
     """RDY or EN did not come up and stay up during the hold."""
@@ -120,6 +126,29 @@ def flags_high_from(t, rdy, en, level: float = FLAG_LEVEL) -> float:
     return max(times)
 
 
+def unit_current_na(t, i, t_end: float, window: float = UNIT_WINDOW) -> float:
+    """Mean of the drain current `i` (A, into the drain) over [t_end - window, t_end], in nA.
+
+    The window must lie inside the waveform and hold at least two points. A non-finite value or
+    a mean below -0.05 nA (current out of an NMOS diode's drain: a swapped probe) is an error.
+    """
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if t.ndim != 1 or t.size < 2 or i.shape != t.shape:
+        raise SimulationError("unit current: time and current must be 1-D arrays of one length")
+    if window <= 0 or t_end - window < t[0] or t_end > t[-1]:
+        raise SimulationError(f"unit current: window {window:g} s before {t_end:g} s is outside "
+                              f"the waveform ({t[0]:g} to {t[-1]:g} s)")
+    inside = (t >= t_end - window) & (t <= t_end)
+    if inside.sum() < 2 or not np.all(np.isfinite(i[inside])):
+        raise SimulationError("unit current: fewer than two finite points in the window")
+    grid = np.linspace(t_end - window, t_end, 201)
+    mean_na = float(np.mean(np.interp(grid, t, i))) * 1e9
+    if mean_na < -0.05:
+        raise SimulationError(f"unit current: {mean_na:.3f} nA flows out of the diode's drain")
+    return mean_na
+
+
 def ramp_start(t_flags: float) -> float:
     """Ramp start for flags high at `t_flags`: settled, not before T_RAMP_MIN, on the grid."""
     t = max(T_RAMP_MIN, t_flags + T_SETTLE)
@@ -143,7 +172,7 @@ def deck(header: Path, netlist: Path, code: int, pwl: str, t_end: float, step: f
     bits = [(code >> k) & 1 for k in (3, 2, 1, 0)]
     pins = "\n".join(
         f"RT{n} T{n} {'VOUT' if b else '0'} 10k" for n, b in zip((3, 2, 1, 0), bits))
-    saves = " ".join(["v(vout)", "v(wake)", *PROBES.values()])
+    saves = " ".join(["v(vout)", "v(wake)", *PROBES.values(), UNIT_PROBE])
     # VOUT rises from 0 V and the transient starts from all nodes at 0 V (uic), which is then the
     # true state: no operating point is solved. Solving one (at VOUT 0.8 V, and even at 0 V) made
     # the res_xhigh_po model's voltage term overflow in Newton iterations at ss and ff
@@ -164,6 +193,7 @@ CPU WAKE 0 10p
 .control
 set num_threads=1
 option method=gear
+save {saves}
 tran {step:.6g} {t_end:.6g} 0 {step:.6g} uic
 write {raw} {saves}
 .endc
@@ -196,6 +226,7 @@ class Runner:
         self.core_s = 0.0
         self.starts: dict[tuple[float, float], tuple[float, float]] = {}
         self.states: list[str] = []
+        self.unit_na: float | None = None
 
     def _simulate(self, temp: float, vpu: float, code: int, pwl: str, t_end: float,
                   step: float, title: str) -> dict[str, np.ndarray]:
@@ -244,6 +275,9 @@ class Runner:
         at_start = format_states("at the end of the hold", t_start, states_at(d, t_start))
         at_top = format_states("at the top of the ramp", t_up, states_at(d, t_up))
         self.states = [at_start, at_top]
+        if UNIT_VECTOR not in d:
+            raise SimulationError(f"run {self.n}: no vector {UNIT_VECTOR} in the raw file")
+        self.unit_na = unit_current_na(t, d[UNIT_VECTOR], t_start)
 
         # same draw as the hold run: both flags up by the ramp start
         held = t <= t_start

@@ -108,7 +108,7 @@ def fake_env(tmp_path):
             "SIGNOFF_HEADER": str(hdr)}
 
 
-def fake_detector(rdy_at, trip=1.0, fall=0.92):
+def fake_detector(rdy_at, trip=1.0, fall=0.92, unit=True):
     """_simulate stand-in: VOUT from the PWL, flags up at `rdy_at` (None: never), WAKE low
     from VOUT = trip until it falls below `fall`."""
     calls = []
@@ -126,10 +126,14 @@ def fake_detector(rdy_at, trip=1.0, fall=0.92):
             asserted[i] = on and flag[i] > 0
         wake = np.where(asserted, 0.0, vpu)
         self.n += 1
-        return {"time": t, "v(vout)": vout, "v(wake)": wake, "v(xdut.rdy)": flag,
-                "v(xdut.xcomp.en)": flag, "v(xdut.xcomp.ne)": vout - flag,
-                "v(xdut.xcomp.d)": np.where(vout >= trip, vout, 0.0),
-                "v(xdut.hys)": np.where(asserted, 0.0, vout)}
+        d = {"time": t, "v(vout)": vout, "v(wake)": wake, "v(xdut.rdy)": flag,
+             "v(xdut.xcomp.en)": flag, "v(xdut.xcomp.ne)": vout - flag,
+             "v(xdut.xcomp.d)": np.where(vout >= trip, vout, 0.0),
+             "v(xdut.hys)": np.where(asserted, 0.0, vout)}
+        if unit:
+            # 12 nA once the flags are up, 3 nA before
+            d[threshold.UNIT_VECTOR] = np.where(flag > 0, 12e-9, 3e-9)
+        return d
     return simulate, calls
 
 
@@ -145,6 +149,7 @@ def test_runner_measures_after_the_flags(tmp_path, monkeypatch):
     run.trips(9, 27.0, 1.8, False)
     assert len(calls) == 3
     assert "RDY 0.800" in run.states[0] and "WAKE 1.800" in run.states[0]
+    assert run.unit_na == pytest.approx(12.0, abs=1e-6)
 
 
 def test_runner_fails_without_rdy(tmp_path, monkeypatch):
@@ -170,3 +175,51 @@ def test_runner_never_asserting_reports_states(tmp_path, monkeypatch):
     run = threshold.Runner(fake_env(tmp_path))
     with pytest.raises(trim.TrimError, match="at the top of the ramp"):
         run.trips(8, 27.0, 1.8, False)
+
+
+# reference unit current over the end of the hold
+
+def test_unit_current_known_answer():
+    t = np.linspace(0, 200e-6, 401)
+    i = np.full_like(t, 12e-9)
+    assert threshold.unit_current_na(t, i, 150e-6) == pytest.approx(12.0, abs=1e-9)
+
+
+def test_unit_current_reads_only_its_window():
+    # 5 nA before the window, 20 nA after its end, 10 then 14 nA inside: mean 12 nA
+    t = np.linspace(0, 200e-6, 4001)
+    i = np.where(t < 140e-6, 5e-9, np.where(t < 145e-6, 10e-9, np.where(t <= 150e-6, 14e-9, 20e-9)))
+    got = threshold.unit_current_na(t, i, 150e-6)
+    assert got == pytest.approx(12.0, abs=0.1)
+
+
+def test_unit_current_swapped_sign_fails():
+    t = np.linspace(0, 200e-6, 401)
+    with pytest.raises(threshold.SimulationError, match="out of the diode"):
+        threshold.unit_current_na(t, np.full_like(t, -12e-9), 150e-6)
+
+
+def test_unit_current_window_outside_fails():
+    t = np.linspace(100e-6, 200e-6, 201)
+    with pytest.raises(threshold.SimulationError, match="outside"):
+        threshold.unit_current_na(t, np.full_like(t, 12e-9), 105e-6)
+    with pytest.raises(threshold.SimulationError, match="outside"):
+        threshold.unit_current_na(t, np.full_like(t, 12e-9), 250e-6)
+
+
+def test_unit_current_garbled_fails():
+    t = np.linspace(0, 200e-6, 401)
+    i = np.full_like(t, 12e-9)
+    i[295] = np.nan
+    with pytest.raises(threshold.SimulationError, match="finite"):
+        threshold.unit_current_na(t, i, 150e-6)
+    with pytest.raises(threshold.SimulationError, match="1-D"):
+        threshold.unit_current_na(t, i[:10], 150e-6)
+
+
+def test_runner_without_the_unit_vector_fails(tmp_path, monkeypatch):
+    simulate, _ = fake_detector(rdy_at=60e-6, unit=False)
+    monkeypatch.setattr(threshold.Runner, "_simulate", simulate)
+    run = threshold.Runner(fake_env(tmp_path))
+    with pytest.raises(threshold.SimulationError, match="no vector"):
+        run.trips(8, 27.0, 1.8, True)
