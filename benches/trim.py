@@ -20,7 +20,8 @@ after that (and at least 150 us), check both flags and WAKE >= 0.9 VPU there, an
 10 pF; VREF through the corner's source resistance; trim pins through 10 kohm to VOUT (1) or
 VSS (0).
 Prints: vtrip_rise (V), hyst_mv (mV), vtrip_untrimmed (V), iref_unit_na (the reference's unit
-current, iref's M1, over the last 10 us of the 0.80 V hold of the run at the corner, in nA), code,
+current, iref's M1, over the last 10 us before VOUT reaches 1.2 V in the run at the corner, in nA),
+code,
 core_s (s of ngspice CPU),
 and the states of RDY, NE, EN, D, HYS and WAKE at the end of the hold and at the top of the ramp
 of the run at the corner. Any failed run, flag not high in time or missing crossing exits

@@ -56,8 +56,9 @@ PROBES = {
     "HYS": "v(xdut.hys)",
 }
 
-# the reference's unit: drain current of iref's diode M1 (NB), averaged over the last
-# UNIT_WINDOW of the 0.80 V hold
+# the reference's unit: drain current of iref's diode M1 (NB), averaged over the last UNIT_WINDOW
+# before the top of the ramp (VOUT 1.2 V). At the end of the 0.80 V hold it is still settling
+# from the start-up's overshoot (the loop's time constant is about 60 us).
 UNIT_PROBE = "@m.xdut.xiref.xm1.msky130_fd_pr__nfet_01v8_lvt[id]"
 UNIT_VECTOR = f"i({UNIT_PROBE})"        # its name in the raw file
 UNIT_WINDOW = 10e-6
@@ -277,7 +278,7 @@ class Runner:
         self.states = [at_start, at_top]
         if UNIT_VECTOR not in d:
             raise SimulationError(f"run {self.n}: no vector {UNIT_VECTOR} in the raw file")
-        self.unit_na = unit_current_na(t, d[UNIT_VECTOR], t_start)
+        self.unit_na = unit_current_na(t, d[UNIT_VECTOR], t_up)
 
         # same draw as the hold run: both flags up by the ramp start
         held = t <= t_start
