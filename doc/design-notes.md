@@ -118,22 +118,62 @@ name the run that showed them (`signoff sim signoff/rfwake.toml BENCH --corner C
 
   The unit current is MP1's at VOUT 1.9 V on a 10 ms ramp (nominal draw 12.3 nA); a positive MP2
   shift is a higher threshold magnitude. The nominal draw sits at Z 0.144, Y 0.628, RP 0.660 V.
-- **RDY no longer marks 90 % of the reference (open).** With the L 16 pair the flag rises well
-  before the core reaches 90 % of its current: on the 1 s ramp at 0.60, 0.64 and 0.59 V against
-  0.69, 0.73 and 0.71 V for the reference (startup). An L 8 pair (W 4, W 3.5) rose with the core
-  at 91 % at tt in a scratch run, but matches only 1.4 times better than the old pair. The cause of
-  the difference was not isolated. The comparator stays released on every ramp
-  (no_false_wake and no_false_wake_powerup met at every corner, and WAKE stayed above 0.99 VPU in
-  the draws whose flag rose lowest, 29, 16 and 17, on 1 ms and 10 ms ramps at each corner in
-  scratch runs).
-- **Reference current spread over mismatch (open).** The unit current ranges from 0.34 to 33 nA over
-  the 30 draws at tt. A fit over the draws moves NG by 18.8 mV per mV of MP2's threshold shift
-  (r = 0.88), and by 9 to 12 mV per mV for M1, MP3 and MD. We read this as MR's conductance
-  following NG nearly as fast as NG follows the current, which amplifies every offset in VX. In
-  scratch runs larger PMOS mirrors narrowed the spread (1.1 to 26 nA with W 16 L 8) but pushed the
-  90 % point of MP1's current on the 1 ms ramp to 0.91 to 0.92 V at tt (W 16 L 8, or W 8 L 16),
-  over the iref_startup limit, and M1 and M2 at L 16 moved the nominal current by 30 %. A reference
-  whose MR works in strong inversion would fix it, and that is a change of architecture.
+- **Reference current spread over mismatch.** The unit current ranged from 0.34 to 33 nA over
+  the 30 draws at tt, and every comparator bias, the idle current and the delay scale with it. A
+  fit over the draws moved NG by 18.8 mV per mV of MP2's threshold shift (r = 0.88), and by 9 to
+  12 mV per mV for M1, MP3 and MD. Cause: MD and MR sat in weak to moderate inversion (an
+  inversion coefficient of about 2), where the diode MD and the triode MR follow the same
+  exponential in NG. Their current ratio then hardly depends on NG and the loop is close to its
+  degenerate point, so every offset in VX is amplified. Fix: the core now sets its current by a
+  ratio in moderate-to-strong inversion. M2 is eight times M1 (VX about 70 mV), MR is four and MD
+  six lvt NMOS of W 0.42 L 20 in series (W/L ratio 1.5), so both run at an inversion coefficient of
+  about 8, and the PMOS mirror is W 8 L 16. An EKV estimate gives about 4 % of current per mV of
+  offset in VX, against 10 % for the old sizes before the loop's own amplification. The unit is
+  about 10 nA at tt (was 12.3 nA), and iref draws 52.7 nA at VOUT 1.2 V, tt (was 60.1 nA; iref
+  alone, scratch). The trim bench now prints it for every sample (iref_unit_na, M1's
+  current at VOUT 1.2 V) and the stretch row iref_unit_spread gives its sigma over mean.
+
+  | corner | unit current over 30 draws | sigma/mean | run |
+  |---|---|---|---|
+  | tt | 5.96 to 14.44 nA | 16.6 % | trim, --samples 30 (build/ref_v2_trim_tt) |
+  | ss_cold | 5.27 to 13.56 nA | 17.7 % | trim, --samples 30 (build/ref_v1_trim_ss_cold) |
+  | ff_hot | 9.56 to 17.20 nA | 12.0 % | trim, --samples 30 (build/ref_v1_trim_ff_hot) |
+
+  The nominal unit is 9.8 nA at tt, so 28 of the 30 draws at tt lie within 30 % of it. The
+  outliers are draws 8 (-39 %) and 11 (+47 %), the lowest and highest at every corner. In scratch
+  runs of iref alone (30 other draws, M1's current at 1.2 V) the spread was -23 to +28 % at tt,
+  -24 to +30 % at ss, 0 C and -17 to +20 % at ff, 70 C. Turning one group's mismatch off at a
+  time (scratch, tt) showed that M1 and M2, MP1 and MP2, MP3 and the MR and MD stacks each carry a
+  similar share.
+  The trim rows stay met on all 30 draws at every corner (trim, --samples 30: 0.9961 to 1.0031 V
+  and 78.1 to 87.5 mV at tt, 0.9962 to 1.0035 V and 77.2 to 86.8 mV at ss_cold, 0.9961 to 1.0039 V
+  and 77.9 to 87.2 mV at ff_hot).
+- **Slow start of the new core.** With the start-up unchanged, the new core reached 90 % of its
+  current on the 1 ms ramp only at 0.87, 0.80 and 0.89 V (M1's current, iref alone, scratch) and
+  its supply current at 0.90, 0.79 and 0.93 V, over the 0.9 V of iref_startup at ff_hot. Cause:
+  the loop's own time constant is about 60 us (a 3 nA pulse into NG at VOUT 0.9 V, tt, decayed
+  with 55 to 70 us; the old core gave 35 us), and the start-up let go at the first nanoamp of loop
+  current, near VOUT 0.6 V with the core at about 75 %, which then crept up with that time
+  constant. A capacitor on PG, a weaker leakage sink and longer injectors made it worse or moved
+  the final current. Fix: a second sink on S, XSN (W 0.42 L 16 on NB, about a tenth of M1's
+  current). Since M1 carries the injected current too, S is released only once the loop's own
+  current is about a tenth of the injection, so on a fast ramp the core arrives from above. A half-unit
+  XSN latched the loop at 7 to 13 uA at ff_hot (injectors on, NB high), and a tenth did not latch
+  in any of the 30 draws at any corner (scratch, VOUT 0 to 1.2 V, held 1.5 ms, then 0.8 and
+  1.9 V). Now iref_startup reads 0.721, 0.756 and 0.786 V (was 0.864, 0.881, 0.815 V) and the held
+  start takes 403 us, 4.85 ms and 16 us (startup at each corner, build/ref_v1_startup_*).
+- **RDY and the reference's 90 % (partly open).** On the 1 ms ramp RDY now rises after the core
+  is at its current: RDY at 0.670, 0.766 and 0.627 V (rdy_by_078, startup) while M1's current
+  has passed 90 % for good at 0.42, 0.58 and 0.33 V (scratch, iref alone). The flag compares its
+  replica with a 3/4 copy (was 7/8): the 1/8 margin discharged Z with 1.1 nA and RDY rose at
+  0.785 to 0.793 V in several draws at ss, 0 C on the 1 ms ramp (scratch), and 3/4 gives 0.751
+  to 0.775 V there. On the 1 s ramp RDY still rises before the reference reaches 90 %: at 0.447,
+  0.493 and 0.521 V against 0.721, 0.756 and 0.744 V (vout_rdy_slow and vout_ready_slow,
+  startup). The replica's stack sits below NG with the new core, so the flag marks headroom of
+  its own branch, not 90 % of the core. A replica that starves above the core's 90 % point must
+  also rise by 0.78 V on the 1 ms ramp at ss_cold, and the core's static 90 % point there is
+  0.74 V, which leaves a window of about 40 mV. This was not attempted. The comparator stays
+  released on every ramp (no_false_wake and no_false_wake_powerup met at every corner).
 - **Scratch runs drew another mismatch.** Rerunning a bench deck by hand gave the opposite result
   (tt sample 6 asserted). Cause: signoff's .spiceinit sets ngbehavior=hsa, which changes how the
   mismatch is drawn. Fix: scratch runs use that .spiceinit.
