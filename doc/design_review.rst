@@ -37,8 +37,10 @@ reason for none, and the test or run that covers it. A run named here is a bench
      - A 0 dBm burst charges 100 pF at about 2 V/us and a nanoamp stack lags, so VOUT overshoots
        the static clamp.
      - project row
-     - 5.4 pF MIM feed-forward from VOUT to the clamp gate.
-     - burst_overshoot, row burst_peak (met, 1.802 V at ss_cold)
+     - MIM feed-forward from VOUT to the clamp gate, 3.6 pF with a mirror gain of 7 (was 5.4 pF,
+       gain 6; R9).
+     - burst_overshoot, row burst_peak (1.784 V at ss_cold; 1.825 V at the ss_cold_passives_low
+       crossing)
    * - F4
      - pfet_01v8 needs about 0.8 V of VSG at nA, which leaves no headroom at the 0.84 V falling
        trip.
@@ -119,8 +121,14 @@ reason for none, and the test or run that covers it. A run named here is a bench
    * - R3
      - Efficiency at -10 dBm is about 14% against 20%, and retuning the match does not move it.
      - binding row
-     - None yet. A power budget at that point and the largest loss first.
-     - rect_m10 (10.5%, 6.7% and 11.4% at tt, ss_cold, ff_hot); open
+     - A power budget at that point (``make power_budget``, doc/power-budget.md) and three
+       attempts at its largest terms: the match retuned to the measured input, every device 1.5
+       times wider, the NMOS-side Csp 1.0 pF. Reflection fell from 12.0 to 0.5 uW and the load's
+       share from 10.5 to 16.0 uW; 51 of the 86 uW into the rectifier is lost in the MOS channels,
+       whose gates (their bodies) the junctions clamp near 0.4 V.
+     - rect_m10: the attempts reached 16.1%, 11.5% and 16.3% at tt, ss_cold and ff_hot, but with
+       them rect_m14 did not finish in 40 minutes, so the design keeps the first match and sizes
+       (10.5%, 6.7%, 11.4%); open, in signoff/pending
    * - R4
      - The plan's F1 bounds contradict body = gate, since the body bias is the gate drive.
      - plan
@@ -131,15 +139,20 @@ reason for none, and the test or run that covers it. A run named here is a bench
      - RDY rises late on a fast VOUT ramp, so a model with an instant detector could pass the burst
        row on a circuit that does not.
      - model honesty
-     - None yet. A cold-start bench at every corner, and the model carries that latency.
-     - open
+     - A cold-start bench at every corner (limiter and detector from VOUT = 0 on the rectifier's
+       -10 dBm Norton equivalent) with stretch rows; the model will carry that latency.
+     - cold_start: WAKE 17.0, 23.1 and 14.0 us after the start at tt, ss_cold and ff_hot (rows
+       cold_start_wake, cold_start_trip_to_wake, cold_start_rise); the model part is open
    * - R6
      - Mismatch samples that never assert WAKE or trip 40 to 170 mV high.
      - binding rows
-     - Read again on the threshold bench that waits for RDY and EN (R10); the draws that still
-       fail are circuit faults.
-     - trim, 30 samples at three corners: 22, 21 and 20 meet both rows; every failing draw has
-       RDY low after 1 ms at 0.80 V, a static fault of RDY's replica comparison; open
+     - Read again on the threshold bench that waits for RDY and EN (R10). The eight to ten
+       failing draws had RDY low after 1 ms at 0.80 V. Two causes: the 7/8 replica pair's 4 mV
+       sigma against a 5 mV margin, and the reference current's spread (0.34 to 33 nA over the
+       draws at tt), which starved the replica. Fix: a one-unit replica with a W 8 L 16 pair
+       against a 7/8 copy and shorter stacks.
+     - trim, 30 samples at three corners: 30, 30 and 30 meet both rows; the failing draws are
+       listed in the design notes with their figures before and after
    * - R7
      - The review table must be ``doc/design_review.rst``.
      - specification
@@ -155,8 +168,12 @@ reason for none, and the test or run that covers it. A run named here is a bench
      - The limiter sets the -11 dBm point, so a model without it is more than 10% off, and its
        feed-forward slows a cold start.
      - binding row (model)
-     - None yet. The model carries the limiter; an agreement row at -14 dBm, below the clamp.
-     - open
+     - The feed-forward stays (without it the loop oscillates between 0.73 and 1.88 V on a cold
+       start), at 3.6 pF with a mirror gain of 7: the clamp takes 312 pC instead of 511 pC before
+       the trip at tt and VOUT rises at 28 mV/us instead of 19. The model part (the limiter in the
+       model, an agreement row at -14 dBm) is open.
+     - cold_start and limiter_ac (phase margin 59.5, 62.0 and 59.1 deg at tt, ss_cold, ff_hot);
+       model part open
    * - R10
      - The threshold bench ramped at a fixed time, so a slow RDY was timed instead of the trip.
      - binding rows
@@ -179,3 +196,45 @@ reason for none, and the test or run that covers it. A run named here is a bench
      - schedule
      - The work is split into benches, design closure, layout and model.
      - none needed
+   * - R14
+     - The match assumed 0.36 pF of rectifier input while the rectifier presents 0.43 pF, so 12%
+       of the -10 dBm power was reflected.
+     - binding row
+     - A match designed from the port admittance measured in the budget's transient cut the
+       reflection to 0.5 uW, but is not in the design (R3, R18).
+     - make power_budget; open with R3
+   * - R15
+     - The reference's unit current spread from 0.34 to 33 nA over the 30 draws at tt: MD and MR
+       sat near weak inversion, where their ratio hardly depends on NG, so the loop amplified
+       every offset (NG moved 18.8 mV per mV of MP2's threshold). Every comparator bias, the idle
+       current and the delay scale with it.
+     - function on a die
+     - None in the design yet. A core in moderate-to-strong inversion (M2 eight times M1, MR and
+       MD stacks of W 0.42 L 20, PMOS mirror W 8 L 16, a start-up sink on NB) held the spread to
+       16.6%, 17.7% and 12.0% sigma/mean and met every detector row, but on the cold-start bench
+       at ff_hot its start-up sink and injectors held each other on (NB 0.87 V, S 0.22 V) and
+       WAKE never asserted.
+     - trim prints the unit per sample (iref_unit_na, stretch row iref_unit_spread); open, in
+       signoff/pending
+   * - R16
+     - RDY rises before the reference reaches 90% of its current on a slow ramp (1 s ramp: 0.60,
+       0.64 and 0.59 V against 0.69, 0.73 and 0.71 V), so it marks its replica's headroom, not
+       the reference's 90%.
+     - architecture (F5)
+     - None yet. A replica that starves above the core's 90% point must also rise by 0.78 V on the
+       1 ms ramp at ss_cold, a window of about 40 mV. WAKE stays released on every ramp.
+     - startup (rdy_by_078 0.650, 0.745 and 0.605 V; no_false_wake_powerup met); open, in
+       signoff/pending
+   * - R17
+     - At ss with the passives low (a crossing) the clamp reached 0.5 mA only at 1.861 V, over
+       1.85 V, and a 2.7 pF feed-forward left 48.1 deg of phase margin there.
+     - binding rows
+     - Mirror gain 7 and 3.6 pF feed-forward.
+     - make crossings, limiter_dc and limiter_ac at ss_cold_passives_low: 1.840 V, 51.3 deg
+   * - R18
+     - The -14 dBm points climb for thousands of cycles with the 1.2 kohm match, so rect_m14 and
+       rect_phase need their longer reruns.
+     - schedule
+     - None yet; the match stays the first one, with which rect_m14 and rect_phase finish. A start
+       state nearer the operating point is open.
+     - rect_m14 at tt (timed out after 40 minutes with the 1.2 kohm match); open with R3

@@ -27,7 +27,7 @@
 * substrate (VSS). Junction areas from the intended layout: one finger, source and drain
 * diffusions 0.29 um long (contact plus spacing), AS = AD = 0.29 W, PS = PD = 2 (W + 0.29);
 * p-well = device + 0.5 um enclosure each side, i.e. (W + 1.0) x (L + 0.58 + 1.0) um.
-* Deep n-well of a stage holds its four p-wells: 28 um x 13 um estimated. The PMOS n-wells sit
+* Deep n-well of a stage holds its four p-wells: 24 um x 12 um estimated. The PMOS n-wells sit
 * outside it (their body is VH, the deep n-well may be tied elsewhere).
 *
 * PMOS body: tied to the stage's high rail VH (its source when conducting). Reason: a PMOS with
@@ -58,44 +58,38 @@ Xs3 RFP RFN R2  VOUT A3 B3 NA3 NB3 DNW3 VSS rect_stage
 *   node's device capacitance (about 60 fF) so most of Vp reaches A and B.
 XCA A  RFP sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XCB B  RFN sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-* Csp = 1.0 pF on the NMOS sub-circuit (22.4 um x 22.4 um) and 0.75 pF on the PMOS one (19.4 um
-*   x 19.4 um). The NMOS sub-circuit node drives the main NMOS gate, its p-well, two n+ junctions
-*   and the npn overlay's base, about 0.1 pF by estimate, most of it the overlay's base-collector
-*   capacitance. The main NMOS gate drive limits the efficiency, and 1.0 pF there lifted the
-*   -10 dBm current at 0.447 V from 39.3 to 40.0 uA (scratch runs, tt, match retuned). A first
-*   cut with 0.25 pF lost about 20% of the gate swing and, worse, left the sub-circuit nodes of
-*   stages 2 and 3 charging by only 0.15 mV a cycle (the weak clamp MSN against the node
-*   capacitance), so they sat below their stage's low rail for thousands of cycles.
-XCNA NA RFP sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-XCNB NB RFN sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-XCPA PA RFP sky130_fd_pr__cap_mim_m3_1 W=19.4 L=19.4
-XCPB PB RFN sky130_fd_pr__cap_mim_m3_1 W=19.4 L=19.4
+* Csp = 0.5 pF (the paper's value): 15.8 um x 15.8 um. The sub-circuit node drives the main NMOS
+*   gate, its p-well and two n+ junctions (about 60 fF with the wire): 0.5 pF passes about 90% of
+*   Vp to it. A first cut with 0.25 pF lost about 20% of the gate swing and, worse, left the
+*   sub-circuit nodes of stages 2 and 3 charging by only 0.15 mV a cycle (the weak clamp MSN against
+*   the node capacitance), so they sat below their stage's low rail for thousands of cycles.
+XCNA NA RFP sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCNB NB RFN sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCPA PA RFP sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCPB PB RFN sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
-* main NMOS: W 6 um, L 0.15 um. Its gate = body peaks only about 0.37 V above VL (the body
-*   junctions and the npn overlay clamp it), so it conducts near threshold and its drop sets most
-*   of the loss. 1.5 times the first cut's 4 um with the match retuned gave 39.3 against 36.9 uA
-*   at 0.447 V, -10 dBm; twice gave 37.2 uA, since Cin rose to 0.79 pF and the match had to
-*   drop to 0.8 kohm (scratch runs, tt).
-XMN1 A NB VL NB sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMN2 B NA VL NA sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-* main PMOS: W 12 um, L 0.35 um (lvt minimum length): twice the NMOS width for the lower hole
+* main NMOS: W 4 um, L 0.15 um: on-resistance about 1 kohm at 0.4 V overdrive, well below the
+*   stage's share of the input resistance; larger W adds body-junction (npn) area and node C.
+XMN1 A NB VL NB sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMN2 B NA VL NA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* main PMOS: W 8 um, L 0.35 um (lvt minimum length): twice the NMOS width for the lower hole
 *   mobility and longer channel.
-XMP1 A PB VH VH sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XMP2 B PA VH VH sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
-* NMOS sub-circuit: W 1.26 um, L 0.15 um: it only clamps a node loaded by gate capacitance.
-XMSN1 NA NB VL NB sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15 nf=1 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
-XMSN2 NB NA VL NA sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15 nf=1 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
-* PMOS sub-circuit: W 2.52 um, L 0.35 um, same role for the PMOS gates.
-XMSP1 PA PB VH VH sky130_fd_pr__pfet_01v8_lvt W=2.52 L=0.35 nf=1 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
-XMSP2 PB PA VH VH sky130_fd_pr__pfet_01v8_lvt W=2.52 L=0.35 nf=1 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
+XMP1 A PB VH VH sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMP2 B PA VH VH sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* NMOS sub-circuit: W 0.84 um, L 0.15 um: it only clamps a node loaded by gate capacitance.
+XMSN1 NA NB VL NB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMSN2 NB NA VL NA sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* PMOS sub-circuit: W 1.68 um, L 0.35 um, same role for the PMOS gates.
+XMSP1 PA PB VH VH sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XMSP2 PB PA VH VH sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * p-well of each NMOS to the deep n-well (anode p-well = body, cathode DNW):
-*   main: (6 + 1.0) x (0.15 + 1.58) = 12.11 um^2, perimeter 17.46 um
-*   sub:  (1.26 + 1.0) x (0.15 + 1.58) = 3.91 um^2, perimeter 7.98 um
-XDPW1 NB DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=12.11 perim=17.46
-XDPW2 NA DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=12.11 perim=17.46
-XDPW3 NB DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=3.91 perim=7.98
-XDPW4 NA DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=3.91 perim=7.98
-* deep n-well to substrate: 28 um x 13 um = 364 um^2, perimeter 82 um
-XDDN SUB DNW sky130_fd_pr__model__parasitic__diode_ps2dn area=364 perim=82
+*   main: (4 + 1.0) x (0.15 + 1.58) = 8.65 um^2, perimeter 13.46 um
+*   sub:  (0.84 + 1.0) x (0.15 + 1.58) = 3.18 um^2, perimeter 7.14 um
+XDPW1 NB DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=8.65 perim=13.46
+XDPW2 NA DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=8.65 perim=13.46
+XDPW3 NB DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=3.18 perim=7.14
+XDPW4 NA DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=3.18 perim=7.14
+* deep n-well to substrate: 24 um x 12 um = 288 um^2, perimeter 72 um
+XDDN SUB DNW sky130_fd_pr__model__parasitic__diode_ps2dn area=288 perim=72
 .ends rect_stage
