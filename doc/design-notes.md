@@ -170,20 +170,20 @@ The committed limiter wakes the host 4.0 to 5.6 us sooner than the first cut.
 
   The unit current is MP1's at VOUT 1.9 V on a 10 ms ramp (nominal draw 12.3 nA); a positive MP2
   shift is a higher threshold magnitude. The nominal draw sits at Z 0.144, Y 0.628, RP 0.660 V.
-- **Reference current spread over mismatch.** The unit current ranged from 0.34 to 33 nA over
+- **Reference current spread over mismatch (open).** The unit current ranges from 0.34 to 33 nA over
   the 30 draws at tt, and every comparator bias, the idle current and the delay scale with it. A
   fit over the draws moved NG by 18.8 mV per mV of MP2's threshold shift (r = 0.88), and by 9 to
   12 mV per mV for M1, MP3 and MD. Cause: MD and MR sat in weak to moderate inversion (an
   inversion coefficient of about 2), where the diode MD and the triode MR follow the same
   exponential in NG. Their current ratio then hardly depends on NG and the loop is close to its
-  degenerate point, so every offset in VX is amplified. Fix: the core now sets its current by a
+  degenerate point, so every offset in VX is amplified. Tried: a core that sets its current by a
   ratio in moderate-to-strong inversion. M2 is eight times M1 (VX about 70 mV), MR is four and MD
   six lvt NMOS of W 0.42 L 20 in series (W/L ratio 1.5), so both run at an inversion coefficient of
   about 8, and the PMOS mirror is W 8 L 16. An EKV estimate gives about 4 % of current per mV of
   offset in VX, against 10 % for the old sizes before the loop's own amplification. The unit is
   about 10 nA at tt (was 12.3 nA), and iref draws 52.7 nA at VOUT 1.2 V, tt (was 60.1 nA; iref
-  alone, scratch). The trim bench now prints it for every sample (iref_unit_na, M1's
-  current at VOUT 1.2 V) and the stretch row iref_unit_spread gives its sigma over mean.
+  alone, scratch). The trim bench prints the unit for every sample (iref_unit_na, M1's current at
+  VOUT 1.2 V) and the stretch row iref_unit_spread gives its sigma over mean. With the tried core:
 
   | corner | unit current over 30 draws | sigma/mean | run |
   |---|---|---|---|
@@ -197,10 +197,11 @@ The committed limiter wakes the host 4.0 to 5.6 us sooner than the first cut.
   -24 to +30 % at ss, 0 C and -17 to +20 % at ff, 70 C. Turning one group's mismatch off at a
   time (scratch, tt) showed that M1 and M2, MP1 and MP2, MP3 and the MR and MD stacks each carry a
   similar share.
-  The trim rows stay met on all 30 draws at every corner (trim, --samples 30: 0.9961 to 1.0031 V
-  and 78.1 to 87.5 mV at tt, 0.9962 to 1.0035 V and 77.2 to 86.8 mV at ss_cold, 0.9961 to 1.0039 V
-  and 77.9 to 87.2 mV at ff_hot).
-- **Slow start of the new core.** With the start-up unchanged, the new core reached 90 % of its
+  The trim rows stayed met on all 30 draws at every corner with it (trim, --samples 30: 0.9961 to
+  1.0031 V and 78.1 to 87.5 mV at tt, 0.9962 to 1.0035 V and 77.2 to 86.8 mV at ss_cold, 0.9961 to
+  1.0039 V and 77.9 to 87.2 mV at ff_hot). It was taken out again (see "Tried core latched in the
+  cold start" below).
+- **Slow start of the tried core.** With the start-up unchanged, the tried core reached 90 % of its
   current on the 1 ms ramp only at 0.87, 0.80 and 0.89 V (M1's current, iref alone, scratch) and
   its supply current at 0.90, 0.79 and 0.93 V, over the 0.9 V of iref_startup at ff_hot. Cause:
   the loop's own time constant is about 60 us (a 3 nA pulse into NG at VOUT 0.9 V, tt, decayed
@@ -212,9 +213,9 @@ The committed limiter wakes the host 4.0 to 5.6 us sooner than the first cut.
   current is about a tenth of the injection, so on a fast ramp the core arrives from above. A half-unit
   XSN latched the loop at 7 to 13 uA at ff_hot (injectors on, NB high), and a tenth did not latch
   in any of the 30 draws at any corner (scratch, VOUT 0 to 1.2 V, held 1.5 ms, then 0.8 and
-  1.9 V). Now iref_startup reads 0.721, 0.756 and 0.786 V (was 0.864, 0.881, 0.815 V) and the held
-  start takes 403 us, 4.85 ms and 16 us (startup at each corner, build/ref_v1_startup_*).
-- **RDY and the reference's 90 % (partly open).** On the 1 ms ramp RDY now rises after the core
+  1.9 V). With it iref_startup read 0.721, 0.756 and 0.786 V (against 0.864, 0.881, 0.815 V) and
+  the held start took 403 us, 4.85 ms and 16 us (startup at each corner).
+- **RDY and the reference's 90 % with the tried core.** On the 1 ms ramp RDY rose after the core
   is at its current: RDY at 0.670, 0.766 and 0.627 V (rdy_by_078, startup) while M1's current
   has passed 90 % for good at 0.42, 0.58 and 0.33 V (scratch, iref alone). The flag compares its
   replica with a 3/4 copy (was 7/8): the 1/8 margin discharged Z with 1.1 nA and RDY rose at
@@ -226,6 +227,15 @@ The committed limiter wakes the host 4.0 to 5.6 us sooner than the first cut.
   also rise by 0.78 V on the 1 ms ramp at ss_cold, and the core's static 90 % point there is
   0.74 V, which leaves a window of about 40 mV. This was not attempted. The comparator stays
   released on every ramp (no_false_wake and no_false_wake_powerup met at every corner).
+- **Tried core latched in the cold start (open).** On the cold-start bench at ff_hot the tried
+  core never let go of its start-up: WAKE stayed at VPU for the whole 150 us while VOUT reached
+  its clamp at 1.53 V, with NB at 0.87 V, S at 0.22 V and RDY low (signoff sim signoff/rfwake.toml
+  cold_start --corner ff_hot, and the same deck with the reference's nodes saved). Cause: the
+  start-up sink XSN sits on NB, so once the injectors lift NB it holds S low, which keeps the
+  injectors on. The slow ramps in the scratch runs above never reached that state. The design
+  keeps the one-unit ready flag with the first core, whose cold start wakes at every corner
+  (section "cold start"), so the spread and RDY's 90 % meaning stay open (signoff/pending). A
+  start-up that releases on a signal the injectors do not drive is the next step.
 - **Scratch runs drew another mismatch.** Rerunning a bench deck by hand gave the opposite result
   (tt sample 6 asserted). Cause: signoff's .spiceinit sets ngbehavior=hsa, which changes how the
   mismatch is drawn. Fix: scratch runs use that .spiceinit.
@@ -360,7 +370,7 @@ uW of the 100 uW available, tt:
   (build/rect_a1_rect_m10). Reflection fell from 12.0 to 0.8 uW, but the rectifier's own
   conversion stayed near 17% (13.9 of 84.2 uW), and most of the extra power went into the MOS
   channels. Rechecked at tt: rect_m11 1.6904 V, rect_0dbm 1.7101 V, rect_m14 1.6543 V
-  (build/rect_a1_rect_m11, build/rect_a1_rect_0dbm, build/tree_a1/build/rect_a1_rect_m14). Kept.
+  (build/rect_a1_rect_m11, build/rect_a1_rect_0dbm, build/tree_a1/build/rect_a1_rect_m14). Kept until the -14 dBm rows were run (below).
 - **Attempt 2, every device and Csp 1.5 times larger, match for 1.2 kohm (remainder).** Scratch
   runs at 0.447 V with the match retuned to each size gave 36.9 uA for the first-cut sizes,
   39.3 uA at 1.5 times and 37.2 uA at twice (its 0.79 pF of Cin forced R down to 0.8 kohm), and
@@ -370,7 +380,7 @@ uW of the 100 uW available, tt:
   (build/tree_a2/build/rect_a2_rect_m10). The load gained 1.5 uW, and the npn term grew by 4 uW
   with the n+ area. Rechecked at tt: rect_m11 1.6883 V, rect_0dbm 1.7136 V, (build/tree_a2/build/rect_a2_rect_m11, _0dbm). Its rect_m14 was stopped after the first
   1,200-cycle run at 1.60 V (about 0.06 uA and still rising, not settled) to free the cores.
-  Kept.
+  Kept until the -14 dBm rows were run (below).
 - **Attempt 3, Csp 1.0 pF on the NMOS sub-circuit (remainder, through the NMOS gate drive).** The
   NMOS gate node carries about 0.1 pF, most of it the overlay's base-collector capacitance, so a
   larger Csp lifts its swing. At 0.447 V (scratch, tt, match retuned) the current rose from 39.3
@@ -378,8 +388,7 @@ uW of the 100 uW available, tt:
   (R 1.2 kohm, Cm 0.033 pF). rect_m10 at tt read 16.07% at 0.4008 V (build/tree_a3/build/
   rect_a3_rect_m10). Rechecked at tt: rect_m11 1.688 V, rect_0dbm 1.7123 V
   (build/tree_a3/build/rect_a3_rect_m11, build/rect_a3_rect_0dbm). The -14 dBm rows were not
-  measured (see the slow -14 dBm points below). Kept: this is the design in spice/rect.sp and
-  benches/match.inc.
+  measured (see the slow -14 dBm points below).
 - **Two-finger main NMOS (not in the design).** Two fingers sharing the drain would cut the main
   NMOS n+ area by a quarter, and the npn term with it. ngspice stopped every such run (nf=2, and
   two 3 um devices in parallel) with "timestep too small" at the match's inductor node within
@@ -391,8 +400,13 @@ uW of the 100 uW available, tt:
   about 13 nA a window), and at 3pi/4, 1.40 V read 0.29 uA after 2,400 cycles, still rising
   fast. So the -14 dBm crossing at pi lies above 1.45 V, but neither it nor the phase ratio was
   measured. Both -14 dBm benches will need their 2,400- and 4,800-cycle reruns and take longer
-  than the first cut's 330 and 1,380 core-seconds. A start state nearer the operating point is
-  the next step.
+  than the first cut's 330 and 1,380 core-seconds. rect_m14 at tt on attempt 3 then did not
+  finish within its 40 minutes (signoff sim signoff/rfwake.toml rect_m14 --corner tt, on a
+  loaded machine), so the attempts would break the -14 dBm rows and the 30 minutes of CI. They
+  were taken out: spice/rect.sp, spice/rect_npn.sp and benches/match.inc are the first cut's
+  again, pce_m10dbm stays at 10.5%, 6.7% and 11.4%, and doc/power-budget.md is that design's
+  budget. A start state nearer the operating point is the next step before the attempts can
+  come back.
 - **What limits the efficiency (open).** After three attempts the row reads 16.1% at tt against
   20%. At 10 kohm the output current barely depends on VOUT (37.4 uA from 0.37 to 0.40 V in
   attempt 1), so the efficiency goes as the square of that current, and 20% needs 44.7 uA, 12%
@@ -413,7 +427,7 @@ uW of the 100 uW available, tt:
   base-collector capacitance is the largest load on the gate node), which is a question of the
   overlay's accuracy and not a design change.
 
-The kept design at the three corners, with one match for every row:
+Attempt 3 at the three corners, with one match for every row (not in the design, see above):
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -519,6 +533,10 @@ vouts=0.3,0.6,0.9,1.2`). Every level settled within 2,400 cycles and none was st
 1.2 V the line is extrapolated and probably reads high, because the current falls faster with
 each step (by 0.6, 1.2 and 2.2 uA a 0.3 V step at tt). That only touches VOUT's approach to the
 clamp, after the trip.
+The fit belongs to the rectifier in spice/rect.sp. A refit for the third efficiency attempt
+(44.1, 36.5 and 46.0 uA behind 109, 170 and 78 kohm at tt, ss_cold and ff_hot) was run once
+with the tried reference core: WAKE came at 20.7 and 26.3 us at tt and ss_cold and never at
+ff_hot (section "detector"). Neither is in the design, so that refit is not used.
 
 With CF = 3.6 pF, mirror gain 7 and the one-unit ready flag (`signoff sim signoff/rfwake.toml
 cold_start --corner tt,ss_cold,ff_hot`, 19 to 32 core-seconds a corner):
