@@ -22,69 +22,53 @@ hysteresis switch directly, so no RTL, Icarus reset test or OpenROAD flow applie
 
 Every figure is from transistor schematics, since no block is drawn yet (none is extracted) and
 the Verilog-A model is not built. All of them come from one CI run: `bash .ci/run` on a clean clone
-on 2026-12-23, whose `signoff run signoff/rfwake.toml` ran every bench at the three corners of
+on a clean clone, whose `signoff run signoff/rfwake.toml` ran every bench at the three corners of
 signoff/corners.toml. Limits are the specification's locked rows, and from burst_peak down the
 project's own rows from the design review (doc/design_review.rst).
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical, function: WAKE time from trip - 10 mV, -11 dBm, phase pi, 1 Mohm | <= 10 us | 0.424 us | 0.530 us | 0.367 us | met |
-| vout_m11dbm: VOUT at -11 dBm, 1 Mohm and the detector | >= 1.10 V | 1.690 V | 1.782 V | 1.563 V | met |
-| pce_m10dbm: efficiency at -10 dBm into 10 kohm | >= 20% | 10.5% (0.324 V) | 6.7% (0.259 V) | 11.4% (0.338 V) | missed |
-| phase_ratio_m14dbm: VOUT at 3pi/4 over VOUT at pi, -14 dBm | >= 0.60 | 0.955 (1.592 V over 1.668 V) | | | met |
-| vout_max_0dbm: VOUT at 0 dBm, 1 Mohm | <= 1.90 V | 1.709 V | 1.803 V | 1.584 V | met |
-| vout_m14dbm (stretch): VOUT at -14 dBm, 1 Mohm | >= 1.0 V | 1.668 V | 1.657 V | 1.542 V | met (stretch) |
-| trip_rise_trimmed: rising trip after trim, 30 samples | 0.96 to 1.04 V | 22 of 30, in 0.996 to 1.004 V | 21 of 30, in 0.996 to 1.003 V | 20 of 30, in 0.997 to 1.004 V | missed |
-| hysteresis, 30 samples | 50 to 120 mV | 22 of 30, in 75.7 to 94.6 mV | 21 of 30, in 72.5 to 96.1 mV | 20 of 30, in 75.4 to 89.1 mV | missed |
-| trip_rise_untrimmed_sigma (stretch) | reported | not measured (8 samples give no value); 11.8 mV over the other 22 | 11.9 mV over 21 | 12.1 mV over 20 | not measured |
-| idle_current: detector and limiter at 1.2 V | <= 0.6 uA | 0.236 uA | | | met |
-| iref_startup: VOUT at 90% of the reference current, worse of 1 s and 1 ms ramps | <= 0.9 V | 0.787 V | 0.853 V | 0.728 V | met |
-| limiter_phase_margin | >= 45 deg | 70.4 deg | 72.7 deg | 69.5 deg | met |
+| function_typical, function: WAKE time from trip - 10 mV, -11 dBm, phase pi, 1 Mohm | <= 10 us | 0.425 us | 0.530 us | 0.367 us | met |
+| vout_m11dbm: VOUT at -11 dBm, 1 Mohm and the detector | >= 1.10 V | 1.671 V | 1.764 V | 1.543 V | met |
+| pce_m10dbm: efficiency at -10 dBm into 10 kohm | >= 20% | 10.5% | 6.7% | 11.4% | missed |
+| phase_ratio_m14dbm: VOUT at 3pi/4 over VOUT at pi, -14 dBm | >= 0.60 | 0.963 | | | met |
+| vout_max_0dbm: VOUT at 0 dBm, 1 Mohm | <= 1.90 V | 1.690 V | 1.785 V | 1.563 V | met |
+| vout_m14dbm (stretch): VOUT at -14 dBm, 1 Mohm | >= 1.0 V | 1.651 V | 1.655 V | 1.523 V | met (stretch) |
+| trip_rise_trimmed: rising trip after trim, 30 samples | 0.96 to 1.04 V | 30 of 30 | 30 of 30 | 30 of 30 | met (0.9961 to 1.0041 V over all 90) |
+| hysteresis, 30 samples | 50 to 120 mV | 30 of 30 | 30 of 30 | 30 of 30 | met (70.3 to 92.8 mV over all 90) |
+| trip_rise_untrimmed_sigma (stretch) | reported | 10.6 mV | | | printed |
+| iref_unit_spread (stretch): sigma over mean of the reference's unit current, 30 samples | reported | 62% | | | printed, open (signoff/pending) |
+| idle_current: detector and limiter at 1.2 V | <= 0.6 uA | 0.241 uA | | | met |
+| iref_startup: VOUT at 90% of the reference current | <= 0.9 V | 0.864 V | 0.877 V | 0.816 V | met |
+| limiter_phase_margin | >= 45 deg | 59.5 deg | 62.0 deg | 59.1 deg | met |
 | model_vout_error, wake_burst_model | | not built | | | pending |
-| burst_peak: peak VOUT on a 0 dBm burst from VOUT = 0 (Norton drive, no RF) | <= 1.90 V | 1.710 V | 1.802 V | 1.590 V | met |
+| burst_peak: peak VOUT on a 0 dBm burst from VOUT = 0 (Norton drive, no RF) | <= 1.90 V | 1.692 V | 1.784 V | 1.572 V | met |
+| cold_start_wake (stretch): WAKE after a -10 dBm cold start from VOUT = 0 (Norton drive) | <= 50 us | 17.0 us | 23.1 us | 14.0 us | met (stretch) |
+| cold_start_trip_to_wake (stretch) | reported | 2.8 us | 6.5 us | 1.1 us | printed |
+| cold_start_rise (stretch): VOUT rise from 0.8 to 1.2 V | reported | 28.1 mV/us | 22.7 mV/us | 34.3 mV/us | printed |
 | no_false_wake: least WAKE/VPU on ramps to trip - 20 mV and with VREF at 0 V or open | >= 0.9 | 0.9997 | 0.9994 | 0.9966 | met |
-| iref_held_start: the reference held off at 0.9 V starts | 1 | 1 (627 us) | 1 (7.06 ms) | 1 (15 us) | met |
-| rdy_by_078: VOUT at RDY on the 1 ms ramp | <= 0.78 V | 0.844 V | 0.949 V | 0.776 V | missed |
-| comp_delay: from zero overdrive on a 2 mV/us ramp | <= 2 us | 0.846 us | 0.857 us | 0.802 us | met |
+| iref_held_start: the reference held off at 0.9 V starts | 1 | 1 | 1 | 1 | met |
+| rdy_by_078: VOUT at RDY on the 1 ms ramp | <= 0.78 V | 0.650 V | 0.745 V | 0.605 V | met |
+| comp_delay: from zero overdrive on a 2 mV/us ramp | <= 2 us | 0.847 us | 0.859 us | 0.802 us | met |
 | wake_vol: WAKE low level over VPU at VOUT 0.9 V, 47 kohm | <= 0.2 | 0.010 | 0.065 | 0.005 | met |
-| limiter_i_1v2: limiter current at 1.20 V | <= 200 nA | 0.90 nA | 0.14 nA | 5.47 nA | met |
-| limiter_v_clamp: VOUT at 0.5 mA | <= 1.85 V | 1.732 V | 1.821 V | 1.617 V | met |
-| limiter_knee: 0.2 uA to 0.5 mA | <= 150 mV | 92.6 mV | 75.8 mV | 124.0 mV | met |
-| settling_m11: residual of the -11 dBm crossing, % of its load current | <= 2% | 0.086% | 0.284% | 0.016% | met |
-| npn_collector_m11 (stretch): overlay collector current at the -11 dBm crossing | <= 100 nA | 249 nA | 41 nA | 1343 nA | printed |
-| body_bias_m11 (stretch): peak DTMOS body forward bias there | <= 0.45 V | 0.696 V | 0.709 V | 0.653 V | printed |
+| limiter_i_1v2: limiter current at 1.20 V | <= 200 nA | 1.02 nA | 0.16 nA | 6.24 nA | met |
+| limiter_v_clamp: VOUT at 0.5 mA | <= 1.85 V | 1.712 V | 1.802 V | 1.594 V | met |
+| limiter_knee: 0.2 uA to 0.5 mA | <= 150 mV | 89.8 mV | 73.4 mV | 120.3 mV | met |
+| settling_m11: residual of the -11 dBm crossing, % of its load current | <= 2% | 0.141% | 0.096% | 0.035% | met |
+| npn_collector_m11 (stretch): overlay collector current at the -11 dBm crossing | <= 100 nA | 235 nA | 39 nA | 1300 nA | printed |
+| body_bias_m11 (stretch): peak DTMOS body forward bias there | <= 0.45 V | 0.694 V | 0.709 V | 0.652 V | printed |
 
-The -11 dBm and 0 dBm crossings lie where the limiter clamps: at -11 dBm the limiter and detector
-draw 14.4, 10.0 and 15.2 uA there, against 1.7 uA into 1 Mohm, so the rectifier could give more
-than the clamp lets VOUT show. In the trim rows every failing sample fails the same way: RDY is not
-high within 1 ms at VOUT 0.80 V (doc/design-notes.md, detector), so its thresholds are not
-measured, and signoff reports no untrimmed spread. The spreads in the table are the sample standard
-deviation of vtrip_untrimmed over the samples that did print it, read from the same run's logs.
+The -11 dBm and 0 dBm crossings lie where the limiter clamps, so the rectifier could give more than
+the clamp lets VOUT show. The efficiency row is missed: three recorded attempts raised it to 16%
+at tt but left the -14 dBm points unsettled, so they are not in the design (doc/design-notes.md,
+rect and the match; doc/power-budget.md). The reference's unit current spreads widely over the
+mismatch samples (iref_unit_spread), although every sample trims and trips within its rows.
 
-Each bench prints its core time (core_s: CPU seconds of the bench and its ngspice runs; for a
-plain deck, ngspice's analysis time). In the CI run, at tt, ss_cold and ff_hot (seconds):
-
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| rect_m11 | 229 | 386 | 259 |
-| rect_m10 | 223 | 215 | 173 |
-| rect_m14 | 330 | 982 | 279 |
-| rect_0dbm | 216 | 280 | 312 |
-| rect_phase (tt only, its two crossings side by side) | 1380 | | |
-| trim, mean of the samples that measured | 11.6 | 14.1 | 15.2 |
-| frontend | 92 | 135 | 85 |
-| nofalse | 15.8 | 15.9 | 12.7 |
-| burst_overshoot | 11.5 | 11.2 | 10.4 |
-| startup | 3.0 | 5.5 | 6.1 |
-| comp_ramp | 4.4 | 4.1 | 4.1 |
-| limiter_dc | 1.4 | 1.2 | 1.4 |
-| idle (tt only) | 0.5 | | |
-| limiter_ac | 0.02 | 0.02 | 0.02 |
-
-CI wall time: 1247 s (21 minutes) for `make test` on 8 cores, against the 30 minute aim
-(design-review F11); the whole sign-off took 110 core-minutes, and rect_phase and rect_m14 at
-ss_cold set the end. The whole list of what is unmet or not built is signoff/pending, which CI
-prints.
+Each bench prints its core time (core_s) in the CI log. CI wall time: 2236 s (37 minutes) for
+`make test` on 8 cores, over the 30 minute aim, in a run that shared the machine with other
+simulations (the corner crossings and the power budget, at low priority); the previous run of the
+same rectifier benches alone took 21 minutes, and rect_m14 at ss_cold and rect_phase set the end.
+The whole list of what is unmet or not built is signoff/pending, which CI prints.
 
 ## Commands
 
