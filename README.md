@@ -21,7 +21,7 @@ hysteresis switch directly, so no RTL, Icarus reset test or OpenROAD flow applie
 ## Results
 
 Every figure is from transistor schematics, since no block is drawn yet (none is extracted) and
-the Verilog-A model is not built. All of them come from one CI run: `bash .ci/run` on a clean clone
+the Verilog-A model is not built. All of them come from one CI run: `bash .ci/run`
 on a clean clone, whose `signoff run signoff/rfwake.toml` ran every bench at the three corners of
 signoff/corners.toml. Limits are the specification's locked rows, and from burst_peak down the
 project's own rows from the design review (doc/design_review.rst).

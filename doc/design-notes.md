@@ -566,6 +566,43 @@ benches/plot_cold_start.py OUT doc/cold_start.png`, OUT being that signoff sim's
   and the limiter could not help (even with the trip at 7.7 us, CF 1.8 pF, WAKE came at 56.1 us
   at tt). Fix: the detector's one-unit RDY replica. WAKE now comes 1.1 to 6.5 us after the trip.
 
+
+## corner crossings
+
+The three sign-off corners move process, temperature, supply and passives together. The ranges
+also allow four combinations that they leave out, and we ran each block's shortest benches once
+at those, outside CI (`make crossings`, signoff/crossings/crossings.toml, schematic, nominal
+draws). The limiter rows and burst_peak come from the limiter as it is now, the detector rows from
+the detector as it is now run beside the limiter of mirror gain 6 (which they do not depend on),
+and the rectifier rows from the rectifier as it is now. The frontend and startup runs of the
+last crossing run were stopped unfinished for lack of time, so the whole front end was not run
+at the crossings.
+
+| crossing | ss_cold_highvdd | ff_hot_lowvdd | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|
+| process, temperature, VPU, passives | ss, 0 C, 1.98 V, high | ff, 70 C, 1.62 V, low | ss, 0 C, 1.62 V, low | ff, 70 C, 1.98 V, high |
+| limiter_phase_margin | 62.0 deg | 59.1 deg | 51.3 deg | 69.4 deg |
+| limiter_i_1v2 | 0.16 nA | 6.24 nA | 0.16 nA | 6.28 nA |
+| limiter_v_clamp | 1.802 V | 1.594 V | 1.840 V | 1.553 V |
+| limiter_knee | 73.4 mV | 120.3 mV | 80.2 mV | 113 mV |
+| burst_peak | 1.784 V | 1.572 V | 1.825 V | 1.528 V |
+| idle_current | 0.222 uA | 0.316 uA | 0.242 uA | 0.296 uA |
+| iref_startup | 0.879 V | 0.812 V | 0.897 V | 0.814 V |
+| rdy_by_078 | 0.745 V | 0.605 V | 0.738 V | 0.610 V |
+| comp_delay | 0.862 us | 0.801 us | 0.859 us | 0.802 us |
+| wake_vol | 0.095 | 0.005 | 0.065 | 0.005 |
+| no_false_wake | 0.999 | 0.996 | 0.999 | 0.997 |
+| no_false_wake_powerup, iref_held_start, comp_pre_trip | met | met | met | met |
+| vout_m11dbm (rect_m11) | 1.764 V | 1.543 V | 1.800 V | 1.504 V |
+| pce_m10dbm (rect_m10), missed as at the sign-off corners | 6.7% | 11.4% | 7.3% | 11.5% |
+
+Every row held at every crossing except where the table says otherwise. One case failed on the
+way: with mirror gain 6 the clamp reached 0.5 mA only at 1.861 V at ss_cold_passives_low, over
+the 1.85 V of limiter_v_clamp, because the low gate resistor needs more sense current. The mirror
+gain went to 7 and the feed-forward to 3.6 pF (section "limiter"), which gives 1.840 V and a
+phase margin of 51.3 deg there. The case is listed here rather than kept as a row, because a
+sign-off corner added to signoff/rfwake.toml would run every bench there in CI.
+
 ## CI time
 
 - **A long tail in the rectifier benches.** The first whole sign-off run with the rebuilt benches
