@@ -13,14 +13,17 @@ sys.path.insert(0, str(ROOT))
 from rfwake import decks, iv, norton, ports  # noqa: E402
 from rfwake.ngspice import SimulationError, read_raw, run_deck, signoff_env  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import rect_iv  # noqa: E402
+
 T = 1.0 / ports.F_CARRIER
-STEPS_PER_CYCLE = 160
-RUN_CYCLES = (1200, 2400, 4800)
-JUDGE_CYCLES = 1200
+STEPS_PER_CYCLE = rect_iv.STEPS_PER_CYCLE
+RUN_CYCLES = rect_iv.RUN_CYCLES
+JUDGE_CYCLES = rect_iv.JUDGE_CYCLES
 # ngspice stops a run after this many accepted time points a cycle (nominal: STEPS_PER_CYCLE), so a
 # level whose time step collapses is stopped by a count and left out, the same on every machine.
 POINT_LIMIT = 3 * STEPS_PER_CYCLE
-RUN_TIMEOUT_S = 1800.0         # guard against a hung ngspice; reaching it fails the fit
+RUN_TIMEOUT_S = rect_iv.RUN_TIMEOUT_S
 
 
 class LevelStopped(Exception):
