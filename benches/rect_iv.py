@@ -3,8 +3,9 @@
 MODE is m11, m10, m14, 0dbm or phase. With VOUT forced, the limiter and the detector see a DC
 VOUT, so we run them apart: one slow staircase of their own (rfwake.loadline) gives the load
 VOUT/RL + I(VOUT), and each forced point of the RF path (ports, match, rect, npn overlay, wire
-loads) is one batch ngspice run. Points are placed by rfwake.iv.find_crossing until settled points
-at most 5 mV apart bracket the crossing. Runs from the project root, writes only in $SIGNOFF_DIR,
+loads) is one batch ngspice run. The first two points straddle the start side by side, and
+rfwake.iv.find_crossing places the rest until settled points at most 5 mV apart bracket the
+crossing. Runs from the project root, writes only in $SIGNOFF_DIR,
 prints "name = number" lines and exits non-zero with the reason on stderr on any failure.
 """
 from __future__ import annotations
@@ -12,6 +13,7 @@ from __future__ import annotations
 import math
 import resource
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, wait
 from dataclasses import dataclass
@@ -31,15 +33,22 @@ T = 1.0 / ports.F_CARRIER
 # 4 nA and settle within 1200 cycles. 40 steps read 5% below 80, and 80 read 0.5% below 160.
 STEPS_PER_CYCLE = 160
 # Runs of one point, each from the same start state; the first window of a run is dropped. The
-# longer run is judged after every JUDGE_CYCLES as if it had stopped there (ngspice repeats the
-# shorter run exactly), and the point is taken at the first settled end. A point that has not
+# longer run is judged after every first-run length as if it had stopped there (ngspice repeats
+# the shorter run exactly), and the point is taken at the first settled end. A point that has not
 # settled at the end of the last run fails. A run does not go on from the end of the one
 # before: a restart from the rectifier's node voltages alone (the match's inductor current and
 # the coupling capacitors' charge are not carried) moved the 1.4 V point at -14 dBm by about
 # 200 nA, more than a run could relax (tt).
 RUN_CYCLES = (1200, 2400, 4800)
 JUDGE_CYCLES = 1200
+# A point started from a near point's state runs 600 cycles first: 13 of the 14 points kept by a
+# CI run that had started so were settled by the same judge at 600 cycles, within 0.2% of their
+# 1200-cycle means.
+RUN_CYCLES_NEAR = (600, 1200, 2400)
 STATE_REACH = 0.15             # V, a new point starts from a point this near, scaled
+# The first two points of a phase run side by side, this far either side of its start, so that a
+# start within 2.4 mV of the crossing brackets it in one cold run.
+START_HALF_SPAN = 0.0024       # V
 HOLD = 200e-6                  # s, first load sweep; the second (if needed) holds twice as long
 MAX_SWEEPS = 2
 RUN_TIMEOUT_S = 1800.0         # guard against a hung ngspice; reaching it fails the run
@@ -50,7 +59,7 @@ class Mode:
     p_dbm: float
     phases: tuple
     rl: float
-    starts: tuple              # V, first point of each phase
+    starts: dict               # V, first point of each phase, by corner
     step: float                # V, longest step before the crossing is bracketed
     sweep: tuple               # load staircase segments (first, last, step)
 
@@ -61,13 +70,30 @@ SWEEP_1MEG = ((0.05, 0.80, 0.05), (0.80, 1.40, 0.02), (1.40, 2.00, 0.01))
 # from 1.0 V gives the started detector's steady current.
 SWEEP_10K = ((1.00, 0.05, 0.025),)
 
+# First points: the crossings of the CI run of this design, one tuple a corner. A start gone
+# stale after a design change costs points, never a figure: the crossing is bracketed by settled
+# points either way. A corner not listed starts from its process's corner (ss, ff), else tt.
 MODES = {
-    "m11": Mode(-11.0, (math.pi,), 1e6, (1.65,), 0.1, SWEEP_1MEG),
-    "m10": Mode(-10.0, (math.pi,), 10e3, (0.40,), 0.05, SWEEP_10K),
-    "m14": Mode(-14.0, (math.pi,), 1e6, (1.60,), 0.1, SWEEP_1MEG),
-    "0dbm": Mode(0.0, (math.pi,), 1e6, (1.75,), 0.05, SWEEP_1MEG),
-    "phase": Mode(-14.0, (math.pi, 0.75 * math.pi), 1e6, (1.60, 1.55), 0.1, SWEEP_1MEG),
+    "m11": Mode(-11.0, (math.pi,), 1e6,
+                {"tt": (1.671,), "ss_cold": (1.764,), "ff_hot": (1.543,)}, 0.1, SWEEP_1MEG),
+    "m10": Mode(-10.0, (math.pi,), 10e3,
+                {"tt": (0.324,), "ss_cold": (0.259,), "ff_hot": (0.338,)}, 0.05, SWEEP_10K),
+    "m14": Mode(-14.0, (math.pi,), 1e6,
+                {"tt": (1.651,), "ss_cold": (1.655,), "ff_hot": (1.523,)}, 0.1, SWEEP_1MEG),
+    "0dbm": Mode(0.0, (math.pi,), 1e6,
+                 {"tt": (1.690,), "ss_cold": (1.785,), "ff_hot": (1.563,)}, 0.05, SWEEP_1MEG),
+    "phase": Mode(-14.0, (math.pi, 0.75 * math.pi), 1e6, {"tt": (1.651, 1.590)}, 0.1,
+                  SWEEP_1MEG),
 }
+
+
+def starts(mode: Mode, corner: str) -> tuple:
+    """First point of each phase at a corner: its own, else its process's, else tt."""
+    for key in (corner, {"ss": "ss_cold", "ff": "ff_hot"}.get(corner[:2], "tt"), "tt"):
+        if key in mode.starts:
+            return mode.starts[key]
+    raise KeyError(f"mode has no tt start: {sorted(mode.starts)}")
+
 
 # (body, n+) of every NMOS junction of the npn overlay, per stage k; the low rail of stage 1 is
 # VSS (0), of stage 2 R1, of stage 3 R2
@@ -183,6 +209,7 @@ class RfPoints:
         self.states: dict[float, dict] = {}
         self.cycles = 0
         self.n = 0
+        self.lock = threading.Lock()
 
     def _start_state(self, v: float) -> dict | None:
         # nearest earlier point, node voltages scaled to the new VOUT
@@ -202,12 +229,16 @@ class RfPoints:
 
     def run(self, v: float) -> iv.Point:
         state = self._start_state(v)
-        for k, cycles in enumerate(RUN_CYCLES):
-            self.n += 1
-            raw = self.work / f"point{self.n:02d}.raw"
-            deck = self.work / f"point{self.n:02d}.sp"
+        runs = RUN_CYCLES if state is None else RUN_CYCLES_NEAR
+        judge = runs[0]
+        for k, cycles in enumerate(runs):
+            with self.lock:
+                self.n += 1
+                n = self.n
+            raw = self.work / f"point{n:02d}.raw"
+            deck = self.work / f"point{n:02d}.sp"
             deck.write_text(point_deck(self.env, self.p_dbm, self.phase, v, cycles, raw, state))
-            (self.work / f"point{self.n:02d}.log").write_text(
+            (self.work / f"point{n:02d}.log").write_text(
                 run_deck(deck, cwd=ROOT, timeout_s=RUN_TIMEOUT_S))
             data = read_raw(raw)
             t = data["time"]
@@ -215,10 +246,10 @@ class RfPoints:
             if t[-1] < t_end * (1 - 1e-9):
                 raise SimulationError(f"point {v:.4f} V stopped at {t[-1]:.6g} s of {t_end:.6g} s")
             t_end = min(t_end, float(t[-1]))
-            self.cycles += cycles
+            with self.lock:
+                self.cycles += cycles
             all_means = iv.window_means(t, vector(data, "i(vforce)"), 0.0, t_end, T)
-            ends = range(max(JUDGE_CYCLES, RUN_CYCLES[k - 1] + JUDGE_CYCLES if k else 0),
-                         cycles + 1, JUDGE_CYCLES)
+            ends = range(runs[k - 1] + judge if k else judge, cycles + 1, judge)
             for end in ends:
                 means = all_means[1:end // iv.WINDOW_CYCLES]
                 tol = self.tolerance(v, means[-1])
@@ -238,7 +269,7 @@ class RfPoints:
                     return p
             raw.unlink()
         raise iv.MeasurementError(
-            f"point {v:.4f} V not settled after runs of {', '.join(map(str, RUN_CYCLES))} cycles "
+            f"point {v:.4f} V not settled after runs of {', '.join(map(str, runs))} cycles "
             f"(residual {s.residual * 1e9:.2f} nA, tolerance {tol * 1e9:.2f} nA)")
 
 
@@ -286,13 +317,19 @@ def measure(mode: Mode, env: dict, work: Path):
         for r in runners:
             r.line = line
 
-        # the phases are independent, so their crossings run side by side (one ngspice each)
+        # phases side by side, and a phase's first two points too
         def cross(r: RfPoints, v0: float) -> iv.Crossing:
+            if not r.points:
+                first = [min(max(v0 + d, curve.v_low), curve.v_high)
+                         for d in (-START_HALF_SPAN, START_HALF_SPAN)]
+                with ThreadPoolExecutor(max_workers=2) as pair:
+                    list(pair.map(r.run, first))
             return iv.find_crossing(r.run, line, v0, mode.step, v_max=curve.v_high,
                                     v_min=curve.v_low, points=r.points)
 
         with ThreadPoolExecutor(max_workers=len(runners)) as pool:
-            jobs = [pool.submit(cross, r, v0) for r, v0 in zip(runners, mode.starts)]
+            jobs = [pool.submit(cross, r, v0)
+                    for r, v0 in zip(runners, starts(mode, env["SIGNOFF_CORNER"]))]
             wait(jobs)
         try:
             return [job.result() for job in jobs], runners, curve

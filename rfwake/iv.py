@@ -270,25 +270,34 @@ PointRunner = Callable[[float], Point]
 
 def _estimate(points: Sequence[Point], load: LoadLine, lo_v: float, hi_v: float,
               near: float) -> float | None:
-    """VOUT where a straight-line rectifier current meets the load, searched on [lo_v, hi_v];
+    """VOUT where a polynomial rectifier current meets the load, searched on [lo_v, hi_v];
     the root nearest `near` when there are several; None when there is none. One point: a
-    constant current. Two or more: the line through the two given points."""
-    if len(points) == 1 or abs(points[1].v - points[0].v) < 1e-12:
-        a, b = points[0].i, 0.0
+    constant current. Two: the line through them. Three: the parabola through them (the
+    rectifier current bends near the clamp, where a line through a wide bracket misses on one
+    side every time)."""
+    vs = [p.v for p in points[:3]]
+    if len(vs) == 3 and min(abs(vs[0] - vs[1]), abs(vs[1] - vs[2]), abs(vs[0] - vs[2])) > 1e-9:
+        coef = np.polyfit(vs, [p.i for p in points[:3]], 2)
+    elif len(points) == 1 or abs(points[1].v - points[0].v) < 1e-12:
+        coef = np.array([points[0].i])
     else:
         p, q = points[0], points[1]
         b = (q.i - p.i) / (q.v - p.v)
-        a = p.i - b * p.v
+        coef = np.array([b, p.i - b * p.v])
+
+    def f(v: float) -> float:
+        return float(np.polyval(coef, v)) - load.estimate(v)
+
     n = max(2, int(math.ceil((hi_v - lo_v) / 0.002)))
     grid = [lo_v + (hi_v - lo_v) * k / n for k in range(n + 1)]
-    f = [a + b * v - load.estimate(v) for v in grid]
+    fg = [f(v) for v in grid]
     roots = []
     for k in range(n):
-        if (f[k] > 0.0) != (f[k + 1] > 0.0):
-            x0, x1, f0 = grid[k], grid[k + 1], f[k]
+        if (fg[k] > 0.0) != (fg[k + 1] > 0.0):
+            x0, x1, f0 = grid[k], grid[k + 1], fg[k]
             for _ in range(40):
                 xm = 0.5 * (x0 + x1)
-                fm = a + b * xm - load.estimate(xm)
+                fm = f(xm)
                 if (fm > 0.0) == (f0 > 0.0):
                     x0, f0 = xm, fm
                 else:
@@ -343,7 +352,10 @@ def find_crossing(run_point: PointRunner, load: LoadLike, v_start: float, step: 
             if hi.v - lo.v <= resolution + 1e-12:
                 c = crossing_from_points([lo, hi], load)
                 return Crossing(v=c.v, below=lo, above=hi, points=tuple(pts))
-            est = None if misses >= 2 else _estimate([lo, hi], load, lo.v, hi.v,
+            # the bracket and the point nearest it outside
+            others = sorted((q for q in pts if q is not lo and q is not hi),
+                            key=lambda q: min(abs(q.v - lo.v), abs(q.v - hi.v)))
+            est = None if misses >= 2 else _estimate([lo, hi] + others[:1], load, lo.v, hi.v,
                                                       0.5 * (lo.v + hi.v))
             expect_above = None
             if est is not None and est - h > lo.v + h + tiny:

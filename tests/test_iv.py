@@ -222,3 +222,32 @@ def test_load_line_adds_the_extra_current():
     assert iv.net_current(p, 1e6) == pytest.approx(0.5e-6)
     with pytest.raises(iv.MeasurementError):
         iv.LoadLine(rl=-1.0)
+
+
+def test_estimate_through_three_points_is_the_parabola_root():
+    # i = 3 uA - 1 uA/V^2 (v - 1)^2 against 1 Mohm: the crossing solves v^2 - v - 2 = 0, v = 2;
+    # the line through the two upper points alone gives 1.9935 V
+    pts = [iv.Point(v, (3.0 - (v - 1.0) ** 2) * 1e-6, 0.0, 5) for v in (1.9, 2.2, 1.5)]
+    load = iv.LoadLine(rl=1e6)
+    assert iv._estimate(pts, load, 1.9, 2.2, 2.05) == pytest.approx(2.0, abs=1e-4)
+    assert iv._estimate(pts[:2], load, 1.9, 2.2, 2.05) == pytest.approx(1.9935, abs=1e-3)
+
+
+def test_find_crossing_on_a_bent_rectifier():
+    # the current bends down fast above 1.62 V, as the rectifier's near the clamp: the crossing
+    # is closed from both sides and lies inside its bracket
+    rl = 1e6
+
+    def rect(v):
+        return 2.2e-6 - 2e-6 * (v - 1.55) - 40e-6 * max(v - 1.62, 0.0) ** 2
+
+    calls = []
+
+    def run(v):
+        calls.append(v)
+        return iv.Point(v=v, i=rect(v), residual=0.0, windows=5)
+    c = iv.find_crossing(run, rl, 1.60, 0.1, v_max=2.0)
+    lo, hi = c.below, c.above
+    assert rect(lo.v) > lo.v / rl and rect(hi.v) <= hi.v / rl
+    assert hi.v - lo.v <= 0.005 + 1e-12 and lo.v < c.v < hi.v
+    assert len(calls) <= 6

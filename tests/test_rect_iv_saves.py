@@ -147,3 +147,92 @@ def test_point_tolerance_takes_the_larger_current(i_rect, load_a, expected):
 def test_point_tolerance_without_a_load_line_is_vout_over_rl():
     r = _bench().RfPoints({}, -11.0, math.pi, 1e6, Path("."))
     assert r.tolerance(1.5, 0.0) == pytest.approx(0.005 * 1.5e-6 + 1e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("corner, process", [
+    ("tt", "tt"), ("ss_cold", "ss_cold"), ("ff_hot", "ff_hot"),
+    ("ss_cold_highvdd", "ss_cold"), ("ff_hot_passives_high", "ff_hot"), ("sf_room", "tt"),
+])
+def test_start_by_corner_falls_back_on_its_process(corner, process):
+    m = _bench()
+    mode = m.MODES["m14"]
+    assert m.starts(mode, corner) == mode.starts[process]
+    # a mode with tt alone starts every corner there
+    assert m.starts(m.MODES["phase"], corner) == m.MODES["phase"].starts["tt"]
+
+
+def _fake_point_runs(m, monkeypatch, tmp_path, drift_cycles):
+    """Stub ngspice: every run writes 2 uA plus 1 uA that falls linearly to zero at drift_cycles,
+    so a judge before then sees it move. Returns the run lengths asked for."""
+    period = 1 / 954e6
+    asked = []
+
+    def run_deck(deck, cwd, timeout_s):
+        text = Path(deck).read_text()
+        stop = float(next(l for l in text.splitlines() if l.startswith("tran ")).split()[2])
+        asked.append(round(stop / period))
+        Path(next(l for l in text.splitlines() if l.startswith("write ")).split()[1]).touch()
+        return ""
+
+    def read_raw(raw):
+        cycles = asked[-1]
+        t = np.linspace(0.0, cycles * period, cycles * 8 + 1)
+        i = 2e-6 + 1e-6 * np.clip(1.0 - t / max(drift_cycles * period, 1e-30), 0.0, 1.0)
+        d = {"time": t, "i(vforce)": i}
+        for node in m.state_nodes():
+            d[f"v({node})"] = np.full_like(t, 0.5)
+        return d
+
+    monkeypatch.setattr(m, "run_deck", run_deck)
+    monkeypatch.setattr(m, "read_raw", read_raw)
+    r = m.RfPoints({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, -14.0, math.pi, 1e6,
+                   tmp_path)
+    r.line = iv.LoadLine(rl=1e6)
+    return r, asked
+
+
+def test_a_cold_point_runs_1200_cycles_and_a_near_one_600(monkeypatch, tmp_path):
+    m = _bench()
+    r, asked = _fake_point_runs(m, monkeypatch, tmp_path, drift_cycles=0)
+    r.run(1.60)
+    r.run(1.62)                 # 20 mV from a settled point: starts from its state
+    r.run(1.90)                 # beyond the reach of any state: cold again
+    assert asked == [1200, 600, 1200]
+
+
+def test_a_near_point_that_has_not_settled_runs_again_longer(monkeypatch, tmp_path):
+    m = _bench()
+    r, asked = _fake_point_runs(m, monkeypatch, tmp_path, drift_cycles=0)
+    r.run(1.60)
+    r2, asked2 = _fake_point_runs(m, monkeypatch, tmp_path / "b", drift_cycles=700)
+    (tmp_path / "b").mkdir()
+    r2.states = dict(r.states)
+    r2.run(1.61)
+    assert asked2 == [600, 1200]
+
+
+class _Curve:
+    v_low, v_high = 0.05, 2.0
+
+
+@pytest.mark.parametrize("v_cross, n_points", [(1.6500, 2), (1.6400, 4)])
+def test_first_two_points_straddle_the_start(monkeypatch, tmp_path, v_cross, n_points):
+    m = _bench()
+    calls = []
+
+    def run(self, v):
+        calls.append(v)
+        p = iv.Point(v=v, i=v_cross / 1e6 + (v_cross - v) * 20e-6, residual=0.0, windows=5)
+        self.points.append(p)
+        return p
+
+    monkeypatch.setattr(m.RfPoints, "run", run)
+    monkeypatch.setattr(m, "load_sweep", lambda *a: _Curve())
+    monkeypatch.setattr(m.loadline, "load_line", lambda rl, curve: iv.LoadLine(rl=rl))
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    (crossing,), _, _ = m.measure(m.MODES["m14"], env, tmp_path)
+    # m14 starts at 1.651 V at tt
+    assert sorted(calls[:2]) == pytest.approx([1.6486, 1.6534], abs=1e-9)
+    assert len(calls) == n_points
+    assert crossing.below.v < v_cross < crossing.above.v
+    assert crossing.above.v - crossing.below.v <= 0.005 + 1e-12
