@@ -35,9 +35,10 @@ XH   VHI 0 NBH RDYH iref
 * the held instance's zero-current state, every node given (the runs start from these values with
 * uic; every other node starts at 0 V, which is the true state at VOUT = 0)
 .ic v(vh)=0.9 v(vhr)=0.9 v(vhi)=0.9 v(nbh)=0 v(rdyh)=0 v(xh.ng)=0 v(xh.nd1)=0 v(xh.nd2)=0
-+ v(xh.nr)=0 v(xh.nx)=0 v(xh.nc)=0 v(xh.pg)=0.9 v(xh.p1)=0.9 v(xh.p2)=0.9 v(xh.p3)=0.9
++ v(xh.nd3)=0 v(xh.nd4)=0 v(xh.nd5)=0 v(xh.nr1)=0 v(xh.nr2)=0 v(xh.nr3)=0
++ v(xh.nx)=0 v(xh.nc)=0 v(xh.pg)=0.9 v(xh.p1)=0.9 v(xh.p2)=0.9 v(xh.p3)=0.9
 + v(xh.pc)=0.9 v(xh.s)=0.9 v(xh.sk1)=0.75 v(xh.sk2)=0.6 v(xh.sk3)=0.45 v(xh.sk4)=0.3
-+ v(xh.sk5)=0.15 v(xh.z)=0.9 v(xh.zs)=0
++ v(xh.sk5)=0.15 v(xh.z)=0.9 v(xh.zs)=0 v(xh.sn1)=0 v(xh.sn2)=0 v(xh.sn3)=0
 VR   VR 0 {vref}
 RR   VR VREF {rref}
 VPU  PU 0 {vdd}

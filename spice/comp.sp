@@ -3,10 +3,10 @@
 *   VTAP > VREF (VOUT above the trip) and enabled -> HYS low (divider adds its hysteresis
 *   segment) and WAKE pulled low (asserted). Disabled (RDY low, or VREF below about 0.4 V or
 *   floating) -> HYS high (pre-trip) and WAKE released (design-review finding F5).
-* Unit current: NB is the gate of iref's NMOS unit (W/L = 2/8, about 12 nA at tt); every bias
+* Unit current: NB is the gate of iref's NMOS unit (W/L = 2/8, about 10 nA at tt); every bias
 * here is a ratio of that unit, so all static currents are bounded (no crowbar at nA).
 * Static current at 1.2 V: PB 1 + tail 4 + second stage 2 + enable 0.25 units + VREF pull-down
-* (0.05 unit) = about 7.3 units, about 90 nA at tt with iref's 12 nA unit (budget 200 nA).
+* (0.05 unit) = about 7.3 units, about 72 nA at tt with iref's 10 nA unit (budget 200 nA).
 * Headroom at VOUT 0.84 V, ss_cold (F4; lvt PMOS throughout):
 *   input branch: VSG(MPL) 0.45 + VDS(MI) 0.10 + VDS(tail) 0.10 with the tail node at
 *                 VREF - VGS(MI) = 0.6 - 0.35 = 0.25 V: 0.45 + (0.84 - 0.45 - 0.25) + 0.25 = 0.84,
@@ -18,7 +18,7 @@
 * ---- PMOS bias PB: one unit mirrored from NB into a diode-connected lvt PMOS
 XMNB  PB  NB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPB  PB  PB  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=12 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* ---- first stage: NMOS pair at VREF's 0.6 V common mode, tail 4 units (about 48 nA at tt),
+* ---- first stage: NMOS pair at VREF's 0.6 V common mode, tail 4 units (about 40 nA at tt),
 * wide pair (W 4, L 2) for gm in weak inversion and a small offset; lvt PMOS mirror load
 XMT   NT  NB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMIP  O1  VTAP NT  VSS  sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58

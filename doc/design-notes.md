@@ -170,26 +170,27 @@ The committed limiter wakes the host 4.0 to 5.6 us sooner than the first cut.
 
   The unit current is MP1's at VOUT 1.9 V on a 10 ms ramp (nominal draw 12.3 nA); a positive MP2
   shift is a higher threshold magnitude. The nominal draw sits at Z 0.144, Y 0.628, RP 0.660 V.
-- **Reference current spread over mismatch (open).** The unit current ranges from 0.34 to 33 nA over
+- **Reference current spread over mismatch.** The unit current ranged from 0.34 to 33 nA over
   the 30 draws at tt, and every comparator bias, the idle current and the delay scale with it. A
   fit over the draws moved NG by 18.8 mV per mV of MP2's threshold shift (r = 0.88), and by 9 to
   12 mV per mV for M1, MP3 and MD. Cause: MD and MR sat in weak to moderate inversion (an
   inversion coefficient of about 2), where the diode MD and the triode MR follow the same
   exponential in NG. Their current ratio then hardly depends on NG and the loop is close to its
-  degenerate point, so every offset in VX is amplified. Tried: a core that sets its current by a
+  degenerate point, so every offset in VX is amplified. Fix: a core that sets its current by a
   ratio in moderate-to-strong inversion. M2 is eight times M1 (VX about 70 mV), MR is four and MD
   six lvt NMOS of W 0.42 L 20 in series (W/L ratio 1.5), so both run at an inversion coefficient of
   about 8, and the PMOS mirror is W 8 L 16. An EKV estimate gives about 4 % of current per mV of
   offset in VX, against 10 % for the old sizes before the loop's own amplification. The unit is
   about 10 nA at tt (was 12.3 nA), and iref draws 52.7 nA at VOUT 1.2 V, tt (was 60.1 nA; iref
   alone, scratch). The trim bench prints the unit for every sample (iref_unit_na, M1's current at
-  VOUT 1.2 V) and the stretch row iref_unit_spread gives its sigma over mean. With the tried core:
+  VOUT 1.2 V) and the stretch row iref_unit_spread gives its sigma over mean. With this core and
+  the start-up of "Tried core latched in the cold start" below:
 
   | corner | unit current over 30 draws | sigma/mean | run |
   |---|---|---|---|
-  | tt | 5.96 to 14.44 nA | 16.6 % | trim, --samples 30 (build/ref_v2_trim_tt) |
-  | ss_cold | 5.27 to 13.56 nA | 17.7 % | trim, --samples 30 (build/ref_v1_trim_ss_cold) |
-  | ff_hot | 9.56 to 17.20 nA | 12.0 % | trim, --samples 30 (build/ref_v1_trim_ff_hot) |
+  | tt | 5.98 to 14.45 nA | 16.6 % | trim, 30 samples (build/ref2_trim_tt) |
+  | ss_cold | 5.28 to 13.56 nA | 17.7 % | trim, 30 samples (build/ref2_trim_ss_cold) |
+  | ff_hot | 9.76 to 17.24 nA | 10.9 % | trim, 30 samples (build/ref2_trim_ff_hot) |
 
   The nominal unit is 9.8 nA at tt, so 28 of the 30 draws at tt lie within 30 % of it. The
   outliers are draws 8 (-39 %) and 11 (+47 %), the lowest and highest at every corner. In scratch
@@ -197,10 +198,10 @@ The committed limiter wakes the host 4.0 to 5.6 us sooner than the first cut.
   -24 to +30 % at ss, 0 C and -17 to +20 % at ff, 70 C. Turning one group's mismatch off at a
   time (scratch, tt) showed that M1 and M2, MP1 and MP2, MP3 and the MR and MD stacks each carry a
   similar share.
-  The trim rows stayed met on all 30 draws at every corner with it (trim, --samples 30: 0.9961 to
-  1.0031 V and 78.1 to 87.5 mV at tt, 0.9962 to 1.0035 V and 77.2 to 86.8 mV at ss_cold, 0.9961 to
-  1.0039 V and 77.9 to 87.2 mV at ff_hot). It was taken out again (see "Tried core latched in the
-  cold start" below).
+  The trim rows are met on all 30 draws at every corner with it (the same runs: 0.9963 to
+  1.0037 V and 74.3 to 93.3 mV at tt, 0.9966 to 1.0037 V and 73.8 to 92.3 mV at ss_cold, 0.9963
+  to 1.0044 V and 74.6 to 92.6 mV at ff_hot). The core was taken out once because it latched in
+  the cold start, and came back with the start-up described below.
 - **Slow start of the tried core.** With the start-up unchanged, the tried core reached 90 % of its
   current on the 1 ms ramp only at 0.87, 0.80 and 0.89 V (M1's current, iref alone, scratch) and
   its supply current at 0.90, 0.79 and 0.93 V, over the 0.9 V of iref_startup at ff_hot. Cause:
@@ -214,7 +215,8 @@ The committed limiter wakes the host 4.0 to 5.6 us sooner than the first cut.
   XSN latched the loop at 7 to 13 uA at ff_hot (injectors on, NB high), and a tenth did not latch
   in any of the 30 draws at any corner (scratch, VOUT 0 to 1.2 V, held 1.5 ms, then 0.8 and
   1.9 V). With it iref_startup read 0.721, 0.756 and 0.786 V (against 0.864, 0.881, 0.815 V) and
-  the held start took 403 us, 4.85 ms and 16 us (startup at each corner).
+  the held start took 403 us, 4.85 ms and 16 us (startup at each corner). This XSN latched in the
+  cold start and is now a fortieth of M1 (see "Tried core latched in the cold start").
 - **RDY and the reference's 90 % with the tried core.** On the 1 ms ramp RDY rose after the core
   is at its current: RDY at 0.670, 0.766 and 0.627 V (rdy_by_078, startup) while M1's current
   has passed 90 % for good at 0.42, 0.58 and 0.33 V (scratch, iref alone). The flag compares its
@@ -227,15 +229,70 @@ The committed limiter wakes the host 4.0 to 5.6 us sooner than the first cut.
   also rise by 0.78 V on the 1 ms ramp at ss_cold, and the core's static 90 % point there is
   0.74 V, which leaves a window of about 40 mV. This was not attempted. The comparator stays
   released on every ramp (no_false_wake and no_false_wake_powerup met at every corner).
-- **Tried core latched in the cold start (open).** On the cold-start bench at ff_hot the tried
-  core never let go of its start-up: WAKE stayed at VPU for the whole 150 us while VOUT reached
-  its clamp at 1.53 V, with NB at 0.87 V, S at 0.22 V and RDY low (signoff sim signoff/rfwake.toml
-  cold_start --corner ff_hot, and the same deck with the reference's nodes saved). Cause: the
-  start-up sink XSN sits on NB, so once the injectors lift NB it holds S low, which keeps the
-  injectors on. The slow ramps in the scratch runs above never reached that state. The design
-  keeps the one-unit ready flag with the first core, whose cold start wakes at every corner
-  (section "cold start"), so the spread and RDY's 90 % meaning stay open (signoff/pending). A
-  start-up that releases on a signal the injectors do not drive is the next step.
+  With the start-up of the next item the figures are RDY at 0.449, 0.493 and 0.503 V against
+  0.719, 0.754 and 0.751 V on the 1 s ramp, and rdy_by_078 0.670, 0.771 and 0.590 V (startup,
+  build/ref2_startup_tt, build/ref2_startup_ss_cold, build/ref2_startup_ff_hot). The window at
+  ss, 0 C is now 26 mV, between the core's 90 % point on the slow ramp (0.754 V) and the 0.78 V
+  budget. On the 1 ms ramp there the core conducts only from about 0.72 V (PG leaves VOUT near
+  0.64 V and S lets go at 0.72 to 0.73 V, scratch, iref alone), and Z then needs about 20 us, or
+  40 mV of the ramp, to fall. A flag that waits for 90 % would have to rise inside that window
+  on both ramps with no time to spare for Z, so RDY still marks the replica's headroom.
+- **Tried core latched in the cold start.** On the cold-start bench at ff_hot the tried core
+  never let go of its start-up. WAKE stayed at VPU for the whole 150 us while VOUT reached its
+  clamp at 1.53 V, with NB at 0.87 V, NG at 1.50 V, PG at 1.01 V, S at 0.22 V and RDY low
+  (cold_start, ff_hot, build/ref2_base_cold_ff, and the same deck with the reference's nodes
+  saved). iref alone with VOUT stepped from 0 in 2 us latched the same way at 1.53 and 1.9 V,
+  not at 1.2 V (scratch, ff_hot). Cause: the start-up sink XSN sits on NB and so counts MSA's
+  injection. In that state MSA puts 5.5 uA into M1, while the loop (NG pulled to VOUT by MSB, PG
+  only 0.5 V below VOUT) carries 0.39 uA through MP2 (scratch, iref alone, 1.53 V). XSN at a
+  tenth of M1 then out-pulls MS2, S stays low and the injectors stay on. The slow ramps in the
+  scratch runs of the previous items never reached that state.
+  Holding S until the loop carries a share of the injection is the same comparison as the latch,
+  so the hold can be kept only with that share well below what the loop can carry. We found the
+  boundary at ff_hot with VOUT stepped to 1.9 V (scratch). With MSA and MSB at L 2, XSN at 0.8 of
+  a tenth latched and at 0.67 of a tenth did not. With XSN at a tenth, the injectors latched at
+  L 3 and did not at L 4. Fix: XSN is four W 0.42 L 16 in series, a fortieth of M1 and about three
+  times inside that boundary, and MSB is W 1 (was 0.42). The wider MSB brings the core up sooner
+  once S lets go at ss, 0 C (S released at 0.720 V instead of 0.731 V and RDY at 0.763 V instead of
+  0.773 V on the 1 ms ramp, scratch, iref alone). It does not move the boundary, because XSN at 0.8
+  of a tenth still latched with it. With the fix, S let go within 4.4 us of the start of a 2 us step
+  to 1.53 or 1.9 V at ff_hot, 3.9 us at tt and 4.5 us at ss_cold (1.9 V), and also in draws 3, 8,
+  11 and 17 at ff_hot stepped to 1.9 V (scratch). Tried on the way and dropped:
+  - Injection into NB alone (MSB taken out). S stayed at 0 V and NG at 0.34 V after a step to
+    1.9 V at ff_hot, because MC, whose gate is NG, keeps M2's branch off.
+  - A PMOS with its gate on NG in series with MSA, to stop the injection into NB once MSB has
+    lifted NG to VOUT. It let go after 108 to 126 us at ff_hot, and on the 1 ms ramp at ss, 0 C
+    it never let go (630 nA at 1.9 V), with NG high and NB low as in the item before.
+  - Weaker injectors with XSN unchanged (L 8): no latch, but rdy_by_078 read 0.830 V at ss_cold
+    (startup, build/ref2_v2_startup_ss_cold), and L 4 with XSN at a twentieth read 0.800 V
+    (build/ref2_v6_startup_ss_cold). The injectors' strength at low VOUT sets how soon the core
+    conducts at ss, 0 C.
+  - XSN at a fortieth with MSB at W 0.42 met every startup row, with rdy_by_078 at 0.777 V at
+    ss_cold and iref_startup at 0.883 V at ff_hot (startup, build/ref2_v5_startup_C).
+
+  With the fix (C is the corner in a run's name):
+
+  | figure | tt | ss_cold | ff_hot | run |
+  |---|---|---|---|---|
+  | WAKE after the cold start (cold_start_wake, at most 50 us) | 22.3 us | 28.4 us | 19.0 us | build/ref2_cold |
+  | iref_startup (at most 0.9 V) | 0.763 V | 0.754 V | 0.891 V | build/ref2_startup_C |
+  | rdy_by_078 (at most 0.78 V) | 0.670 V | 0.771 V | 0.590 V | build/ref2_startup_C |
+  | held start | 890 us | 6.25 ms | 15 us | build/ref2_startup_C |
+  | iref alone at VOUT 1.2 V | 52.1 nA | 46.9 nA | 73.6 nA | scratch |
+
+  The startup bench at the crossings gives iref_startup 0.890 and 0.754 V and rdy_by_078 0.590
+  and 0.771 V at ff_hot_lowvdd and ss_cold_highvdd (build/ref2_startup_ff_hot_lowvdd,
+  build/ref2_startup_ss_cold_highvdd), with the held start and no_false_wake_powerup met. The
+  margins left are thin at two places. iref_startup at ff_hot is 9 mV under its limit, because the
+  weaker XSN lets go earlier and the core then creeps up with its 60 us time constant. rdy_by_078
+  at ss_cold is 9 mV under its limit, set by the core's own headroom (previous item). The
+  mismatch draws are not run on the startup bench, so neither margin is known over the draws.
+  The other detector rows are met at every corner: comp_delay, wake_vol and comp_pre_trip
+  (comp_ramp, build/ref2_comp_C), no_false_wake (nofalse, build/ref2_nofalse_C), and idle_current
+  at tt, 0.212 uA (idle, build/ref2_idle_tt). The idle bench solves an operating point, and at
+  ss_cold, outside that row's corner, it stopped with the limiter's overflow of "Operating point
+  overflow at ss_cold" (build/ref2_idle_ss_cold). frontend at tt meets function and
+  frontend_start_released (build/ref2_frontend_tt).
 - **Scratch runs drew another mismatch.** Rerunning a bench deck by hand gave the opposite result
   (tt sample 6 asserted). Cause: signoff's .spiceinit sets ngbehavior=hsa, which changes how the
   mismatch is drawn. Fix: scratch runs use that .spiceinit.
@@ -535,20 +592,27 @@ each step (by 0.6, 1.2 and 2.2 uA a 0.3 V step at tt). That only touches VOUT's 
 clamp, after the trip.
 The fit belongs to the rectifier in spice/rect.sp. A refit for the third efficiency attempt
 (44.1, 36.5 and 46.0 uA behind 109, 170 and 78 kohm at tt, ss_cold and ff_hot) was run once
-with the tried reference core: WAKE came at 20.7 and 26.3 us at tt and ss_cold and never at
-ff_hot (section "detector"). Neither is in the design, so that refit is not used.
+with the reference core in moderate-to-strong inversion and its first start-up. WAKE came at
+20.7 and 26.3 us at tt and ss_cold and never at ff_hot (section "detector"). That rectifier is
+not in the design, so that refit is not used.
 
-With CF = 3.6 pF, mirror gain 7 and the one-unit ready flag (`signoff sim signoff/rfwake.toml
-cold_start --corner tt,ss_cold,ff_hot`, 19 to 32 core-seconds a corner):
+With CF = 3.6 pF, mirror gain 7, the one-unit ready flag and the reference core in
+moderate-to-strong inversion with its fortieth-share start-up (`signoff sim signoff/rfwake.toml
+cold_start --corner tt,ss_cold,ff_hot`, build/ref2_cold, about 20 core-seconds a corner):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trip after the start (t_trip_us) | 14.2 us | 16.5 us | 13.0 us |
-| VOUT rise from 0.8 to 1.2 V (rise_mv_us) | 28.1 mV/us | 22.7 mV/us | 34.3 mV/us |
-| limiter charge up to the trip (q_lim_pc) | 312 pC | 288 pC | 282 pC |
-| RDY high (t_rdy_us, VOUT then) | 16.8 us, 1.074 V | 22.8 us, 1.142 V | 13.9 us, 1.033 V |
-| trip to WAKE (t_trip_wake_us) | 2.8 us | 6.5 us | 1.1 us |
-| WAKE after the start (t_wake_us), stretch row at most 50 us | 17.0 us | 23.1 us | 14.0 us |
+| trip after the start (t_trip_us) | 14.3 us | 16.8 us | 13.1 us |
+| VOUT rise from 0.8 to 1.2 V (rise_mv_us) | 27.8 mV/us | 22.4 mV/us | 33.9 mV/us |
+| limiter charge up to the trip (q_lim_pc) | 298 pC | 287 pC | 262 pC |
+| RDY high (t_rdy_us, VOUT then) | 22.2 us, 1.220 V | 28.1 us, 1.260 V | 18.9 us, 1.196 V |
+| trip to WAKE (t_trip_wake_us) | 8.0 us | 11.7 us | 5.9 us |
+| WAKE after the start (t_wake_us), stretch row at most 50 us | 22.3 us | 28.4 us | 19.0 us |
+
+With the first core (weak inversion) RDY came 5.0 to 5.4 us sooner and WAKE at 17.0, 23.1 and
+14.0 us. With this core the start-up holds S until about 17 us at tt, and RDY follows about 5 us
+later, while NG falls back from the level MSB pulled it to (the same deck with the reference's
+nodes saved, tt).
 
 VOUT rises at the full drive (about 0.3 V/us) up to 0.52 to 0.62 V, where the feed-forward turns
 the clamp on, and then creeps at the rate in the table until it reaches the clamp level. The
