@@ -285,14 +285,30 @@ The committed limiter wakes the host 4.0 to 5.6 us sooner than the first cut.
   build/ref2_startup_ss_cold_highvdd), with the held start and no_false_wake_powerup met. The
   margins left are thin at two places. iref_startup at ff_hot is 9 mV under its limit, because the
   weaker XSN lets go earlier and the core then creeps up with its 60 us time constant. rdy_by_078
-  at ss_cold is 9 mV under its limit, set by the core's own headroom (previous item). The
-  mismatch draws are not run on the startup bench, so neither margin is known over the draws.
+  at ss_cold is 9 mV under its limit, set by the core's own headroom (previous item).
   The other detector rows are met at every corner: comp_delay, wake_vol and comp_pre_trip
   (comp_ramp, build/ref2_comp_C), no_false_wake (nofalse, build/ref2_nofalse_C), and idle_current
   at tt, 0.212 uA (idle, build/ref2_idle_tt). The idle bench solves an operating point, and at
   ss_cold, outside that row's corner, it stopped with the limiter's overflow of "Operating point
   overflow at ss_cold" (build/ref2_idle_ss_cold). frontend at tt meets function and
   frontend_start_released (build/ref2_frontend_tt).
+- **Start-up margins over the mismatch draws (open).** The startup bench runs the nominal draw
+  only. Run by hand over draws 1 to 30 (scratch copies of the bench's own deck with the mismatch
+  switched on and the trim bench's seeds), iref_startup read 0.863 to 0.920 V at ff_hot and was
+  over 0.9 V in draws 1, 2, 13, 22, 23, 25 and 28. rdy_by_078 read 0.759 to 0.781 V at ss_cold
+  and was over 0.78 V in draw 12 (0.7805 V), set by the core's headroom (previous items).
+  iref_startup at ss_cold (0.736 to 0.835 V) and rdy_by_078 at ff_hot (0.586 to 0.601 V) held
+  in every draw. Cause at ff_hot: the fortieth-share XSN lets go early, and the core then climbs
+  to 90 % with its own time constant. The same draws with XSN at a tenth (and MSB at W 0.42)
+  read 0.736 to 0.845 V at ff_hot, but that start-up latches, and XSN at a twentieth read 0.857
+  to 0.929 V (over 0.9 V in draws 10, 13, 23 and 28), so a share between the two does not
+  recover the margin. A
+  start-up whose hold ends on the core's own current, not on a share of the injection, is still
+  needed. In these runs held_start_ok read 0 in 6 and 12 of the 30 draws at ff_hot and
+  ss_cold, although the held instance started in every draw (34 to 84 nA at the end). The bench
+  compares it with the ramped instance within 10 %, and the two instances draw different
+  mismatch, so that comparison only holds for the nominal draw that the bench runs. The draws
+  are in build/ref2_mc.
 - **Scratch runs drew another mismatch.** Rerunning a bench deck by hand gave the opposite result
   (tt sample 6 asserted). Cause: signoff's .spiceinit sets ngbehavior=hsa, which changes how the
   mismatch is drawn. Fix: scratch runs use that .spiceinit.
