@@ -52,6 +52,9 @@ START_HALF_SPAN = 0.0024       # V
 HOLD = 200e-6                  # s, first load sweep; the second (if needed) holds twice as long
 MAX_SWEEPS = 2
 RUN_TIMEOUT_S = 1800.0         # guard against a hung ngspice; reaching it fails the run
+# ngspice runs of one bench at once: the phase bench starts two points of each phase side by side,
+# and four would take more than a bench's share of the cores.
+MAX_RUNS = 3
 
 
 @dataclass(frozen=True)
@@ -199,6 +202,14 @@ def end_state(data: dict, t_stop: float) -> dict:
     return out
 
 
+_RUN_SLOTS = threading.BoundedSemaphore(MAX_RUNS)
+
+
+def run_limited(deck: Path) -> str:
+    with _RUN_SLOTS:
+        return run_deck(deck, cwd=ROOT, timeout_s=RUN_TIMEOUT_S)
+
+
 class RfPoints:
     """Forced points of the RF path at one power and phase; each run is one batch deck."""
 
@@ -238,8 +249,7 @@ class RfPoints:
             raw = self.work / f"point{n:02d}.raw"
             deck = self.work / f"point{n:02d}.sp"
             deck.write_text(point_deck(self.env, self.p_dbm, self.phase, v, cycles, raw, state))
-            (self.work / f"point{n:02d}.log").write_text(
-                run_deck(deck, cwd=ROOT, timeout_s=RUN_TIMEOUT_S))
+            (self.work / f"point{n:02d}.log").write_text(run_limited(deck))
             data = read_raw(raw)
             t = data["time"]
             t_end = cycles * T

@@ -3,6 +3,8 @@ collector current that is not a waveform."""
 import importlib.util
 import math
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -236,3 +238,25 @@ def test_first_two_points_straddle_the_start(monkeypatch, tmp_path, v_cross, n_p
     assert len(calls) == n_points
     assert crossing.below.v < v_cross < crossing.above.v
     assert crossing.above.v - crossing.below.v <= 0.005 + 1e-12
+
+
+def test_no_more_than_max_runs_at_once(monkeypatch):
+    m = _bench()
+    lock, now, peak = threading.Lock(), [0], [0]
+
+    def run_deck(deck, cwd, timeout_s):
+        with lock:
+            now[0] += 1
+            peak[0] = max(peak[0], now[0])
+        time.sleep(0.05)
+        with lock:
+            now[0] -= 1
+        return ""
+
+    monkeypatch.setattr(m, "run_deck", run_deck)
+    threads = [threading.Thread(target=m.run_limited, args=(Path("x.sp"),)) for _ in range(7)]
+    for th in threads:
+        th.start()
+    for th in threads:
+        th.join()
+    assert m.MAX_RUNS == 3 and peak[0] == 3

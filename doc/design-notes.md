@@ -405,8 +405,46 @@ uW of the 100 uW available, tt:
   loaded machine), so the attempts would break the -14 dBm rows and the 30 minutes of CI. They
   were taken out: spice/rect.sp, spice/rect_npn.sp and benches/match.inc are the first cut's
   again, pce_m10dbm stays at 10.5%, 6.7% and 11.4%, and doc/power-budget.md is that design's
-  budget. A start state nearer the operating point is the next step before the attempts can
-  come back.
+  budget. Starts nearer the operating point were tried next (below).
+- **Start states for the -14 dBm points of attempt 3 (open).** We restored attempt 3 and tried
+  two starts nearer the operating point (scratch runs at -14 dBm, phase pi, tt, in
+  build/scratch/a3b). Neither gives a settled figure in a bounded count, so attempt 3 stays out.
+  - A coarse pre-run saves nothing. At 1.55 V, runs with at most 20, 40 and 80 steps a cycle gave
+    the same window means to the nA and cost 0.20 to 0.23 core-seconds a cycle, against 0.25 to
+    0.28 at 160 steps, because ngspice's own truncation-error control sets the step there. At
+    1.65 V the 20-step run was cheaper (6,000 cycles in about 3 minutes) but ended in another
+    state. Its stage 2 and 3 NMOS sub-circuit nodes dipped 110 to 130 mV below their rail, against
+    25 to 35 mV when settled at 160 steps, and a 160-step run from its end state drifted from -0.40
+    to -0.73 uA over 1,200 cycles and did not settle.
+  - From below, the point does settle, but slowly. From the k/3 state the 1.55 V point climbed
+    for about 2,200 cycles to 0.50 uA (at most 40 steps a cycle), and a 160-step run from the
+    1.65 V 20-step state, scaled, met the judge at 1,800 cycles, also at 0.50 uA (load taken as 1.95 uA). The NMOS sub-circuit nodes start at their low rail,
+    and their clamp lifts them by about 0.15 mV a cycle.
+  - A clamp-level start reads a different current. We ran 200 cycles from the k/3 state, then
+    moved every NMOS sub-circuit node so that it dipped 30 mV below its rail, as a settled node
+    does. The judge called the 1.55 V point settled at 1,200 cycles, but at 0.946 uA instead of
+    0.50 uA (1.5524 V: 0.935 uA). The rails were still 65 mV high after 200 cycles, so when they
+    fell the nodes of stages 2 and 3 were left 27 and 31 mV above their settled level. Once a
+    sub-circuit node sits above its clamp level only leakage pulls it down, far slower than a run.
+    A start from above therefore gives a wrong figure that the judge calls settled, and only
+    starts from below are safe.
+  - So each first point of a -14 dBm phase needs about 2,000 cycles at 0.25 core-seconds a cycle,
+    which is about 1,000 core-seconds for rect_m14 and twice that for rect_phase, over the time
+    aim of 600 core-seconds a bench and 4,500 for all 13. The rectifier, match, MODES starts and
+    Norton values stay the first cut's.
+  - The same hazard applies to the near-point start of the bench. A state scaled up by
+    v / v_near lifts the sub-circuit nodes above their clamp level by about 0.16 times the step
+    (about 0.4 mV for the 2.4 mV steps at the crossing, 24 mV for a 0.15 V step). The
+    bracket points lie within 5 mV of each other, so the figures are not affected, but a far step
+    upwards can read high.
+  - With a 2,000-cycle, 20-step pre-run, rect_m10 on attempt 3 read 16.06% at tt (0.4007 V,
+    148.6 core-seconds, build/a3b_m10_tt) and 11.42% at ss_cold (0.3379 V, 129.5 core-seconds,
+    build/a3b_m10_ss), each from two points settled at 600 cycles. That pre-run was taken out
+    again with the rectifier.
+- **Four ngspice runs from one bench.** rect_phase starts the first two points of both phases
+  side by side, four runs at once, more than a bench's share of the cores. Fix: rect_iv runs at
+  most three at a time (MAX_RUNS). rect_m14 at tt on the first cut read 1.651 V from two points
+  in 270.5 core-seconds with it (build/a3b_main_m14_tt).
 - **What limits the efficiency (open).** After three attempts the row reads 16.1% at tt against
   20%. At 10 kohm the output current barely depends on VOUT (37.4 uA from 0.37 to 0.40 V in
   attempt 1), so the efficiency goes as the square of that current, and 20% needs 44.7 uA, 12%
