@@ -418,8 +418,9 @@ uW of the 100 uW available, tt:
     to -0.73 uA over 1,200 cycles and did not settle.
   - From below, the point does settle, but slowly. From the k/3 state the 1.55 V point climbed
     for about 2,200 cycles to 0.50 uA (at most 40 steps a cycle), and a 160-step run from the
-    1.65 V 20-step state, scaled, met the judge at 1,800 cycles, also at 0.50 uA (load taken as 1.95 uA). The NMOS sub-circuit nodes start at their low rail,
-    and their clamp lifts them by about 0.15 mV a cycle.
+    1.65 V 20-step state, scaled, met the judge at 1,800 cycles, also at 0.50 uA (load taken as
+    1.95 uA). The NMOS sub-circuit nodes start at their low rail, and their clamp lifts them by
+    about 0.15 mV a cycle.
   - A clamp-level start reads a different current. We ran 200 cycles from the k/3 state, then
     moved every NMOS sub-circuit node so that it dipped 30 mV below its rail, as a settled node
     does. The judge called the 1.55 V point settled at 1,200 cycles, but at 0.946 uA instead of
