@@ -202,6 +202,30 @@ def end_state(data: dict, t_stop: float) -> dict:
     return out
 
 
+def moved_state(state: dict, v_old: float, v: float) -> dict:
+    """A point's end state moved from VOUT v_old to v: rails and main nodes scaled, each
+    sub-circuit node kept at its distance from its clamping rail.
+
+    A sub-circuit node sits one swing from the rail that clamps it, and the swing does not follow
+    VOUT. Scaled with the rails it would land above its clamp level on a step up, where only
+    leakage pulls it back: a -14 dBm point of attempt 3 started 30 mV high there read 0.95 uA
+    against 0.50 uA, and the judge called both settled.
+    """
+    if v_old <= 0 or v <= 0:
+        raise ValueError(f"VOUT must be positive (from {v_old}, to {v})")
+    out = {node: x * v / v_old for node, x in state.items()}
+    old_rails = {"0": 0.0, "xdut.r1": state["xdut.r1"], "xdut.r2": state["xdut.r2"], "vout": v_old}
+    new_rails = {"0": 0.0, "xdut.r1": out["xdut.r1"], "xdut.r2": out["xdut.r2"], "vout": v}
+    high = {1: "xdut.r1", 2: "xdut.r2", 3: "vout"}
+    for k in (1, 2, 3):
+        low = _RAIL[k]
+        for node in (f"xdut.na{k}", f"xdut.nb{k}"):
+            out[node] = new_rails[low] + state[node] - old_rails[low]
+        for node in (f"xdut.xrect.xs{k}.pa", f"xdut.xrect.xs{k}.pb"):
+            out[node] = new_rails[high[k]] + state[node] - old_rails[high[k]]
+    return out
+
+
 _RUN_SLOTS = threading.BoundedSemaphore(MAX_RUNS)
 
 
@@ -223,13 +247,13 @@ class RfPoints:
         self.lock = threading.Lock()
 
     def _start_state(self, v: float) -> dict | None:
-        # nearest earlier point, node voltages scaled to the new VOUT
+        # nearest earlier point, moved to the new VOUT
         if not self.states:
             return None
         v_near = min(self.states, key=lambda x: abs(x - v))
         if abs(v_near - v) > STATE_REACH or v_near <= 0:
             return None
-        return {node: x * v / v_near for node, x in self.states[v_near].items()}
+        return moved_state(self.states[v_near], v_near, v)
 
     def tolerance(self, v: float, i_rect: float) -> float:
         # Near the crossing the rectifier current equals the load, so 0.5% of either is the

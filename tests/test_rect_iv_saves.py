@@ -260,3 +260,44 @@ def test_no_more_than_max_runs_at_once(monkeypatch):
     for th in threads:
         th.join()
     assert m.MAX_RUNS == 3 and peak[0] == 3
+
+
+def _settled_state(m, vout):
+    # rails at k/3, main nodes mid-rail, NMOS sub-circuit nodes 0.25 V over their low rail,
+    # PMOS ones 0.26 V under their high rail
+    rails = [0.0, vout / 3, 2 * vout / 3, vout]
+    s = {"xdut.r1": rails[1], "xdut.r2": rails[2]}
+    for k in (1, 2, 3):
+        lo, hi = rails[k - 1], rails[k]
+        s.update({f"xdut.a{k}": (lo + hi) / 2, f"xdut.b{k}": (lo + hi) / 2,
+                  f"xdut.na{k}": lo + 0.25, f"xdut.nb{k}": lo + 0.25,
+                  f"xdut.xrect.xs{k}.pa": hi - 0.26, f"xdut.xrect.xs{k}.pb": hi - 0.26})
+    return s
+
+
+@pytest.mark.parametrize("v_old, v", [(1.50, 1.65), (1.65, 1.50)])
+def test_moved_state_keeps_sub_circuit_nodes_at_their_clamp(v_old, v):
+    m = _bench()
+    moved = m.moved_state(_settled_state(m, v_old), v_old, v)
+    want = _settled_state(m, v)
+    assert set(moved) == set(m.state_nodes())
+    for node in m.state_nodes():
+        assert moved[node] == pytest.approx(want[node], abs=1e-12), node
+    # stage 3 NMOS node: 0.25 V over R2, not scaled with it
+    assert moved["xdut.na3"] - moved["xdut.r2"] == pytest.approx(0.25, abs=1e-12)
+
+
+def test_moved_state_rejects_a_vout_at_zero():
+    m = _bench()
+    with pytest.raises(ValueError):
+        m.moved_state(_settled_state(m, 1.5), 0.0, 1.5)
+
+
+def test_near_point_starts_from_the_moved_state():
+    m = _bench()
+    r = m.RfPoints({}, -14.0, math.pi, 1e6, Path("."))
+    r.states[1.60] = _settled_state(m, 1.60)
+    r.states[1.50] = _settled_state(m, 1.50)
+    start = r._start_state(1.62)
+    assert start["xdut.nb2"] == pytest.approx(1.62 / 3 + 0.25, abs=1e-12)
+    assert start["xdut.xrect.xs3.pb"] == pytest.approx(1.62 - 0.26, abs=1e-12)

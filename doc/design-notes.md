@@ -433,11 +433,13 @@ uW of the 100 uW available, tt:
     which is about 1,000 core-seconds for rect_m14 and twice that for rect_phase, over the time
     aim of 600 core-seconds a bench and 4,500 for all 13. The rectifier, match, MODES starts and
     Norton values stay the first cut's.
-  - The same hazard applies to the near-point start of the bench. A state scaled up by
-    v / v_near lifts the sub-circuit nodes above their clamp level by about 0.16 times the step
-    (about 0.4 mV for the 2.4 mV steps at the crossing, 24 mV for a 0.15 V step). The
-    bracket points lie within 5 mV of each other, so the figures are not affected, but a far step
-    upwards can read high.
+  - The same hazard applied to the near-point start of the bench. A state scaled up by
+    v / v_near lifted the sub-circuit nodes above their clamp level by about 0.16 times the step
+    (about 0.4 mV for the 2.4 mV steps at the crossing, 24 mV for a 0.15 V step). At the bracket
+    points, which lie within 5 mV of each other, the lift is under 1 mV, small against the 30 mV
+    that moved the reading above, but a far step upwards could read high. Fix: the rails and main nodes are still scaled, while every sub-circuit node
+    keeps its distance from the rail that clamps it, since its swing does not follow VOUT
+    (rect_iv moved_state).
   - With a 2,000-cycle, 20-step pre-run, rect_m10 on attempt 3 read 16.06% at tt (0.4007 V,
     148.6 core-seconds, build/a3b_m10_tt) and 11.42% at ss_cold (0.3379 V, 129.5 core-seconds,
     build/a3b_m10_ss), each from two points settled at 600 cycles. That pre-run was taken out
