@@ -45,7 +45,7 @@ JUDGE_CYCLES = 1200
 # CI run that had started so were settled by the same judge at 600 cycles, within 0.2% of their
 # 1200-cycle means.
 RUN_CYCLES_NEAR = (600, 1200, 2400)
-STATE_REACH = 0.15             # V, a new point starts from a point this near, scaled
+STATE_REACH = 0.15             # V, a new point starts from a point this near, moved
 # The first two points of a phase run side by side, this far either side of its start, so that a
 # start within 2.4 mV of the crossing brackets it in one cold run.
 START_HALF_SPAN = 0.0024       # V

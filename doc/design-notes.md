@@ -439,7 +439,9 @@ uW of the 100 uW available, tt:
     points, which lie within 5 mV of each other, the lift is under 1 mV, small against the 30 mV
     that moved the reading above, but a far step upwards could read high. Fix: the rails and main nodes are still scaled, while every sub-circuit node
     keeps its distance from the rail that clamps it, since its swing does not follow VOUT
-    (rect_iv moved_state).
+    (rect_iv moved_state). rect_m14 at tt on the first cut read 1.651 V again from the same two
+    cold points (build/a3b_main_m14_tt2, 366 core-seconds against 270.5 for the same 2,400
+    cycles on a more loaded machine), so that run did not start any point from a moved state.
   - With a 2,000-cycle, 20-step pre-run, rect_m10 on attempt 3 read 16.06% at tt (0.4007 V,
     148.6 core-seconds, build/a3b_m10_tt) and 11.42% at ss_cold (0.3379 V, 129.5 core-seconds,
     build/a3b_m10_ss), each from two points settled at 600 cycles. That pre-run was taken out
@@ -447,7 +449,11 @@ uW of the 100 uW available, tt:
 - **Four ngspice runs from one bench.** rect_phase starts the first two points of both phases
   side by side, four runs at once, more than a bench's share of the cores. Fix: rect_iv runs at
   most three at a time (MAX_RUNS). rect_m14 at tt on the first cut read 1.651 V from two points
-  in 270.5 core-seconds with it (build/a3b_main_m14_tt).
+  in 270.5 core-seconds with it (build/a3b_main_m14_tt). rect_phase at tt read 1.651 and
+  1.5899 V, ratio 0.963, in 1,315.6 core-seconds (build/a3b_main_phase_tt), its fourth first
+  point starting when the first of the other three ended. The 3pi/4 points needed 2,400 and 3,600
+  cycles (window means scattering by about 15 nA against a 10.7 nA tolerance), so rect_phase
+  stays above 600 core-seconds on the first cut too.
 - **What limits the efficiency (open).** After three attempts the row reads 16.1% at tt against
   20%. At 10 kohm the output current barely depends on VOUT (37.4 uA from 0.37 to 0.40 V in
   attempt 1), so the efficiency goes as the square of that current, and 20% needs 44.7 uA, 12%
