@@ -45,13 +45,16 @@ JUDGE_CYCLES = 1200
 # CI run that had started so were settled by the same judge at 600 cycles, within 0.2% of their
 # 1200-cycle means.
 RUN_CYCLES_NEAR = (600, 1200, 2400)
-STATE_REACH = 0.15             # V, a new point starts from a point this near, scaled
+STATE_REACH = 0.15             # V, a new point starts from a point this near, moved
 # The first two points of a phase run side by side, this far either side of its start, so that a
 # start within 2.4 mV of the crossing brackets it in one cold run.
 START_HALF_SPAN = 0.0024       # V
 HOLD = 200e-6                  # s, first load sweep; the second (if needed) holds twice as long
 MAX_SWEEPS = 2
 RUN_TIMEOUT_S = 1800.0         # guard against a hung ngspice; reaching it fails the run
+# ngspice runs of one bench at once: the phase bench starts two points of each phase side by side,
+# and four would take more than a bench's share of the cores.
+MAX_RUNS = 3
 
 
 @dataclass(frozen=True)
@@ -199,6 +202,38 @@ def end_state(data: dict, t_stop: float) -> dict:
     return out
 
 
+def moved_state(state: dict, v_old: float, v: float) -> dict:
+    """A point's end state moved from VOUT v_old to v: rails and main nodes scaled, each
+    sub-circuit node kept at its distance from its clamping rail.
+
+    A sub-circuit node sits one swing from the rail that clamps it, and the swing does not follow
+    VOUT. Scaled with the rails it would land above its clamp level on a step up, where only
+    leakage pulls it back: a -14 dBm point of attempt 3 started 30 mV high there read 0.95 uA
+    against 0.50 uA, and the judge called both settled.
+    """
+    if v_old <= 0 or v <= 0:
+        raise ValueError(f"VOUT must be positive (from {v_old}, to {v})")
+    out = {node: x * v / v_old for node, x in state.items()}
+    old_rails = {"0": 0.0, "xdut.r1": state["xdut.r1"], "xdut.r2": state["xdut.r2"], "vout": v_old}
+    new_rails = {"0": 0.0, "xdut.r1": out["xdut.r1"], "xdut.r2": out["xdut.r2"], "vout": v}
+    high = {1: "xdut.r1", 2: "xdut.r2", 3: "vout"}
+    for k in (1, 2, 3):
+        low = _RAIL[k]
+        for node in (f"xdut.na{k}", f"xdut.nb{k}"):
+            out[node] = new_rails[low] + state[node] - old_rails[low]
+        for node in (f"xdut.xrect.xs{k}.pa", f"xdut.xrect.xs{k}.pb"):
+            out[node] = new_rails[high[k]] + state[node] - old_rails[high[k]]
+    return out
+
+
+_RUN_SLOTS = threading.BoundedSemaphore(MAX_RUNS)
+
+
+def run_limited(deck: Path) -> str:
+    with _RUN_SLOTS:
+        return run_deck(deck, cwd=ROOT, timeout_s=RUN_TIMEOUT_S)
+
+
 class RfPoints:
     """Forced points of the RF path at one power and phase; each run is one batch deck."""
 
@@ -212,13 +247,13 @@ class RfPoints:
         self.lock = threading.Lock()
 
     def _start_state(self, v: float) -> dict | None:
-        # nearest earlier point, node voltages scaled to the new VOUT
+        # nearest earlier point, moved to the new VOUT
         if not self.states:
             return None
         v_near = min(self.states, key=lambda x: abs(x - v))
         if abs(v_near - v) > STATE_REACH or v_near <= 0:
             return None
-        return {node: x * v / v_near for node, x in self.states[v_near].items()}
+        return moved_state(self.states[v_near], v_near, v)
 
     def tolerance(self, v: float, i_rect: float) -> float:
         # Near the crossing the rectifier current equals the load, so 0.5% of either is the
@@ -238,8 +273,7 @@ class RfPoints:
             raw = self.work / f"point{n:02d}.raw"
             deck = self.work / f"point{n:02d}.sp"
             deck.write_text(point_deck(self.env, self.p_dbm, self.phase, v, cycles, raw, state))
-            (self.work / f"point{n:02d}.log").write_text(
-                run_deck(deck, cwd=ROOT, timeout_s=RUN_TIMEOUT_S))
+            (self.work / f"point{n:02d}.log").write_text(run_limited(deck))
             data = read_raw(raw)
             t = data["time"]
             t_end = cycles * T
