@@ -209,21 +209,18 @@ reason for none, and the test or run that covers it. A run named here is a bench
        every offset (NG moved 18.8 mV per mV of MP2's threshold). Every comparator bias, the idle
        current and the delay scale with it.
      - function on a die
-     - None in the design yet. A core in moderate-to-strong inversion (M2 eight times M1, MR and
-       MD stacks of W 0.42 L 20, PMOS mirror W 8 L 16, a start-up sink on NB) held the spread to
-       16.6%, 17.7% and 12.0% sigma/mean and met every detector row, but on the cold-start bench
-       at ff_hot its start-up sink and injectors held each other on (NB 0.87 V, S 0.22 V) and
-       WAKE never asserted.
-     - trim prints the unit per sample (iref_unit_na, stretch row iref_unit_spread); open, in
-       signoff/pending
+     - Core in moderate-to-strong inversion: M2 eight times M1, MR and MD stacks of W 0.42 L 20,
+       PMOS mirror W 8 L 16. Spread 16.6%, 17.7% and 10.9% sigma/mean at tt, ss_cold and ff_hot.
+     - trim, 30 samples a corner (iref_unit_na per sample, stretch row iref_unit_spread)
    * - R16
-     - RDY rises before the reference reaches 90% of its current on a slow ramp (1 s ramp: 0.60,
-       0.64 and 0.59 V against 0.69, 0.73 and 0.71 V), so it marks its replica's headroom, not
-       the reference's 90%.
+     - RDY rises before the reference reaches 90% of its current on a slow ramp (1 s ramp: 0.449,
+       0.493 and 0.503 V against 0.719, 0.754 and 0.751 V), so it marks its replica's headroom,
+       not the reference's 90%.
      - architecture (F5)
-     - None yet. A replica that starves above the core's 90% point must also rise by 0.78 V on the
-       1 ms ramp at ss_cold, a window of about 40 mV. WAKE stays released on every ramp.
-     - startup (rdy_by_078 0.650, 0.745 and 0.605 V; no_false_wake_powerup met); open, in
+     - None yet. At ss_cold only 26 mV lie between the core's 90% point on the slow ramp and the
+       0.78 V of rdy_by_078, less than the flag's own fall time on the 1 ms ramp. WAKE stays
+       released on every ramp.
+     - startup (rdy_by_078 0.670, 0.771 and 0.590 V; no_false_wake_powerup met); open, in
        signoff/pending
    * - R17
      - At ss with the passives low (a crossing) the clamp reached 0.5 mA only at 1.861 V, over
@@ -238,3 +235,23 @@ reason for none, and the test or run that covers it. A run named here is a bench
      - None yet; the match stays the first one, with which rect_m14 and rect_phase finish. A start
        state nearer the operating point is open.
      - rect_m14 at tt (timed out after 40 minutes with the 1.2 kohm match); open with R3
+   * - R19
+     - The inversion core's start-up latched in the cold start at ff_hot: its sink XSN sits on NB
+       and counts the injected current, so with the injectors lifting NB it held S low (NB
+       0.87 V, S 0.22 V, 5.5 uA injected against 0.39 uA of loop current), and WAKE never
+       asserted.
+     - function on a die
+     - XSN a fortieth of M1 (four W 0.42 L 16 in series), about three times inside the share
+       that latched (0.8 of a tenth latched at 1.9 V, ff_hot), and MSB W 1.
+     - cold_start at every corner (WAKE 22.3, 28.4 and 19.0 us); startup at every corner and at
+       ss_cold_highvdd and ff_hot_lowvdd
+   * - R20
+     - The start-up lets go early in some mismatch draws: iref_startup over 0.9 V in 7 of 30
+       draws at ff_hot (up to 0.920 V) and rdy_by_078 0.7805 V in one draw at ss_cold. The
+       first core did worse (iref_startup over 0.9 V in 9 of 30 draws at ff_hot and 7 of 30
+       at ss_cold, up to 1.790 V).
+     - binding rows, yield
+     - None yet. A hold that ends on the core's own current rather than on a share of the
+       injection is the next step.
+     - startup with 30 samples (signoff sim ... startup --samples 30, outside CI); open, in
+       signoff/pending

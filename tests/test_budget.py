@@ -7,6 +7,8 @@ import pytest
 
 from rfwake import budget
 
+from benchload import load_bench
+
 PERIOD = 1.0
 RS = 50.0
 
@@ -136,15 +138,7 @@ def test_unsettled_term_fails():
 
 
 def _bench():
-    import importlib.util
-    import sys
-    root = Path(__file__).resolve().parents[1]
-    sys.path.insert(0, str(root / "benches"))
-    spec = importlib.util.spec_from_file_location("power_budget", root / "benches" / "power_budget.py")
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules["power_budget"] = mod
-    spec.loader.exec_module(mod)
-    return mod
+    return load_bench("power_budget")
 
 
 def test_budget_deck_probes_every_part():

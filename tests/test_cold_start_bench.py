@@ -1,20 +1,14 @@
 """benches/cold_start.py: its figures on a run with known answers."""
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from rfwake import coldstart
 
-ROOT = Path(__file__).resolve().parents[1]
+from benchload import load_bench
 
 
 def _bench():
-    spec = importlib.util.spec_from_file_location("cold_start", ROOT / "benches" / "cold_start.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return load_bench("cold_start")
 
 
 cs = _bench()

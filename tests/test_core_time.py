@@ -1,13 +1,12 @@
 """benches/core_time.py: the decks' core_s from ngspice's cumulative analysis time."""
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+from benchload import load_bench
+
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("core_time", ROOT / "benches" / "core_time.py")
-core_time = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(core_time)
+core_time = load_bench("core_time")
 
 
 def test_last_cumulative_value_is_taken():

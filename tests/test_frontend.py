@@ -1,5 +1,4 @@
 """benches/frontend.py: start states carried between runs, the forcing current and the WAKE figures."""
-import importlib.util
 import math
 from pathlib import Path
 
@@ -9,15 +8,14 @@ import pytest
 from rfwake import decks, trim
 from rfwake.ngspice import SimulationError, read_raw
 
+from benchload import load_bench
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
 def _bench():
-    spec = importlib.util.spec_from_file_location("frontend", ROOT / "benches" / "frontend.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return load_bench("frontend")
 
 
 fe = _bench()

@@ -1,19 +1,15 @@
 """benches/norton_fit.py: a level's run stopped by the time-point limit, and a settled level."""
-import importlib.util
 import io
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from benchload import load_bench
 
 
 def _bench():
-    spec = importlib.util.spec_from_file_location("norton_fit", ROOT / "benches" / "norton_fit.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return load_bench("norton_fit")
 
 
 nf = _bench()

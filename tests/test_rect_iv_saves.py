@@ -1,8 +1,6 @@
 """benches/rect_iv.py: the point deck saves what the bench reads, and the overlay figures fail on a
 collector current that is not a waveform."""
-import importlib.util
 import math
-import sys
 import threading
 import time
 from pathlib import Path
@@ -13,16 +11,13 @@ import pytest
 from rfwake import iv
 from rfwake.ngspice import SimulationError
 
-ROOT = Path(__file__).resolve().parents[1]
+from benchload import load_bench
+
 ENV = {"SIGNOFF_HEADER": "/kit/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
 
 
 def _bench():
-    spec = importlib.util.spec_from_file_location("rect_iv", ROOT / "benches" / "rect_iv.py")
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules["rect_iv"] = mod          # dataclasses look their module up by name
-    spec.loader.exec_module(mod)
-    return mod
+    return load_bench("rect_iv")
 
 
 def _saved(deck):
