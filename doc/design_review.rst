@@ -230,11 +230,14 @@ reason for none, and the test or run that covers it. A run named here is a bench
      - make crossings, limiter_dc and limiter_ac at ss_cold_passives_low: 1.840 V, 51.3 deg
    * - R18
      - The -14 dBm points climb for thousands of cycles with the 1.2 kohm match, so rect_m14 and
-       rect_phase need their longer reruns.
-     - schedule
-     - None yet; the match stays the first one, with which rect_m14 and rect_phase finish. A start
-       state nearer the operating point is open.
-     - rect_m14 at tt (timed out after 40 minutes with the 1.2 kohm match); open with R3
+       rect_phase need their longer reruns. A point started above the NMOS sub-circuit nodes'
+       clamp level reads a settled but wrong current (0.95 against 0.50 uA at 1.55 V, tt),
+       because only leakage pulls such a node down.
+     - schedule, wrong figure
+     - The match stays the first one. A near point's start keeps each sub-circuit node at its
+       distance from its clamping rail (rect_iv moved_state), so no start lands above the clamp.
+       Starts from below settle after about 2,000 cycles, too slow for CI; open with R3.
+     - rect_m14 and rect_phase at tt (scratch runs of attempt 3 at -14 dBm, tt)
    * - R19
      - The inversion core's start-up latched in the cold start at ff_hot: its sink XSN sits on NB
        and counts the injected current, so with the injectors lifting NB it held S low (NB
