@@ -80,12 +80,12 @@ MODES = {
     "m11": Mode(-11.0, (math.pi,), 1e6,
                 {"tt": (1.671,), "ss_cold": (1.764,), "ff_hot": (1.543,)}, 0.1, SWEEP_1MEG),
     "m10": Mode(-10.0, (math.pi,), 10e3,
-                {"tt": (0.324,), "ss_cold": (0.259,), "ff_hot": (0.338,)}, 0.05, SWEEP_10K),
+                {"tt": (0.324,), "ss_cold": (0.2565,), "ff_hot": (0.338,)}, 0.05, SWEEP_10K),
     "m14": Mode(-14.0, (math.pi,), 1e6,
-                {"tt": (1.651,), "ss_cold": (1.655,), "ff_hot": (1.523,)}, 0.1, SWEEP_1MEG),
+                {"tt": (1.651,), "ss_cold": (1.6605,), "ff_hot": (1.523,)}, 0.1, SWEEP_1MEG),
     "0dbm": Mode(0.0, (math.pi,), 1e6,
                  {"tt": (1.690,), "ss_cold": (1.785,), "ff_hot": (1.563,)}, 0.05, SWEEP_1MEG),
-    "phase": Mode(-14.0, (math.pi, 0.75 * math.pi), 1e6, {"tt": (1.651, 1.590)}, 0.1,
+    "phase": Mode(-14.0, (math.pi, 0.75 * math.pi), 1e6, {"tt": (1.651, 1.593)}, 0.1,
                   SWEEP_1MEG),
 }
 

@@ -258,3 +258,16 @@ reason for none, and the test or run that covers it. A run named here is a bench
        injection is the next step.
      - startup with 30 samples (signoff sim ... startup --samples 30, outside CI); open, in
        signoff/pending
+   * - R21
+     - The idle bench stopped at ss_cold_highvdd: the kit's res_xhigh_po overflowed in its
+       operating point ('out of range for ^').
+     - check that cannot run
+     - The bench starts from uic with VOUT ramped up in 20 us.
+     - make crossings, idle at the four crossings (0.191 to 0.283 uA); idle at tt 0.2117 uA
+   * - R22
+     - CI took 34 to 37 minutes: rect_m14 at ss_cold and rect_phase ran five to nine points in a
+       row from starts 50 mV or more from their crossings.
+     - schedule
+     - Each search starts at its corner's last crossing with two points side by side, a near
+       point runs 600 cycles first, the estimate is a parabola through three points.
+     - CI run, 1,761 s on 8 cores

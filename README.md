@@ -28,46 +28,48 @@ project's own rows from the design review (doc/design_review.rst).
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical, function: WAKE time from trip - 10 mV, -11 dBm, phase pi, 1 Mohm | <= 10 us | 0.425 us | 0.530 us | 0.367 us | met |
+| function_typical, function: WAKE time from trip - 10 mV, -11 dBm, phase pi, 1 Mohm | <= 10 us | 0.472 us | 0.593 us | 0.407 us | met |
 | vout_m11dbm: VOUT at -11 dBm, 1 Mohm and the detector | >= 1.10 V | 1.671 V | 1.764 V | 1.543 V | met |
-| pce_m10dbm: efficiency at -10 dBm into 10 kohm | >= 20% | 10.5% | 6.7% | 11.4% | missed |
-| phase_ratio_m14dbm: VOUT at 3pi/4 over VOUT at pi, -14 dBm | >= 0.60 | 0.963 | | | met |
+| pce_m10dbm: efficiency at -10 dBm into 10 kohm | >= 20% | 10.5% | 6.6% | 11.4% | missed |
+| phase_ratio_m14dbm: VOUT at 3pi/4 over VOUT at pi, -14 dBm | >= 0.60 | 0.965 | | | met |
 | vout_max_0dbm: VOUT at 0 dBm, 1 Mohm | <= 1.90 V | 1.690 V | 1.785 V | 1.563 V | met |
-| vout_m14dbm (stretch): VOUT at -14 dBm, 1 Mohm | >= 1.0 V | 1.651 V | 1.655 V | 1.523 V | met (stretch) |
-| trip_rise_trimmed: rising trip after trim, 30 samples | 0.96 to 1.04 V | 30 of 30 | 30 of 30 | 30 of 30 | met (0.9961 to 1.0041 V over all 90) |
-| hysteresis, 30 samples | 50 to 120 mV | 30 of 30 | 30 of 30 | 30 of 30 | met (70.3 to 92.8 mV over all 90) |
-| trip_rise_untrimmed_sigma (stretch) | reported | 10.6 mV | | | printed |
-| iref_unit_spread (stretch): sigma over mean of the reference's unit current, 30 samples | reported | 62% | | | printed, open (signoff/pending) |
-| idle_current: detector and limiter at 1.2 V | <= 0.6 uA | 0.241 uA | | | met |
-| iref_startup: VOUT at 90% of the reference current | <= 0.9 V | 0.864 V | 0.877 V | 0.816 V | met |
+| vout_m14dbm (stretch): VOUT at -14 dBm, 1 Mohm | >= 1.0 V | 1.651 V | 1.661 V | 1.523 V | met (stretch) |
+| trip_rise_trimmed: rising trip after trim, 30 samples | 0.96 to 1.04 V | 30 of 30 | 30 of 30 | 30 of 30 | met (0.9963 to 1.0044 V over all 90) |
+| hysteresis, 30 samples | 50 to 120 mV | 30 of 30 | 30 of 30 | 30 of 30 | met (73.8 to 93.3 mV over all 90) |
+| trip_rise_untrimmed_sigma (stretch) | reported | 13.4 mV | | | printed |
+| iref_unit_spread (stretch): sigma over mean of the reference's unit current, 30 samples | reported | 16.6% | | | printed |
+| idle_current: detector and limiter at 1.2 V | <= 0.6 uA | 0.212 uA | | | met |
+| iref_startup: VOUT at 90% of the reference current | <= 0.9 V | 0.763 V | 0.754 V | 0.891 V | met |
 | limiter_phase_margin | >= 45 deg | 59.5 deg | 62.0 deg | 59.1 deg | met |
 | model_vout_error, wake_burst_model | | not built | | | pending |
 | burst_peak: peak VOUT on a 0 dBm burst from VOUT = 0 (Norton drive, no RF) | <= 1.90 V | 1.692 V | 1.784 V | 1.572 V | met |
-| cold_start_wake (stretch): WAKE after a -10 dBm cold start from VOUT = 0 (Norton drive) | <= 50 us | 17.0 us | 23.1 us | 14.0 us | met (stretch) |
-| cold_start_trip_to_wake (stretch) | reported | 2.8 us | 6.5 us | 1.1 us | printed |
-| cold_start_rise (stretch): VOUT rise from 0.8 to 1.2 V | reported | 28.1 mV/us | 22.7 mV/us | 34.3 mV/us | printed |
+| cold_start_wake (stretch): WAKE after a -10 dBm cold start from VOUT = 0 (Norton drive) | <= 50 us | 22.3 us | 28.4 us | 19.0 us | met (stretch) |
+| cold_start_trip_to_wake (stretch) | reported | 8.0 us | 11.7 us | 5.9 us | printed |
+| cold_start_rise (stretch): VOUT rise from 0.8 to 1.2 V | reported | 27.8 mV/us | 22.4 mV/us | 33.9 mV/us | printed |
 | no_false_wake: least WAKE/VPU on ramps to trip - 20 mV and with VREF at 0 V or open | >= 0.9 | 0.9997 | 0.9994 | 0.9966 | met |
 | iref_held_start: the reference held off at 0.9 V starts | 1 | 1 | 1 | 1 | met |
-| rdy_by_078: VOUT at RDY on the 1 ms ramp | <= 0.78 V | 0.650 V | 0.745 V | 0.605 V | met |
-| comp_delay: from zero overdrive on a 2 mV/us ramp | <= 2 us | 0.847 us | 0.859 us | 0.802 us | met |
+| rdy_by_078: VOUT at RDY on the 1 ms ramp | <= 0.78 V | 0.670 V | 0.771 V | 0.590 V | met |
+| comp_delay: from zero overdrive on a 2 mV/us ramp | <= 2 us | 0.960 us | 0.968 us | 0.883 us | met |
 | wake_vol: WAKE low level over VPU at VOUT 0.9 V, 47 kohm | <= 0.2 | 0.010 | 0.065 | 0.005 | met |
 | limiter_i_1v2: limiter current at 1.20 V | <= 200 nA | 1.02 nA | 0.16 nA | 6.24 nA | met |
 | limiter_v_clamp: VOUT at 0.5 mA | <= 1.85 V | 1.712 V | 1.802 V | 1.594 V | met |
 | limiter_knee: 0.2 uA to 0.5 mA | <= 150 mV | 89.8 mV | 73.4 mV | 120.3 mV | met |
-| settling_m11: residual of the -11 dBm crossing, % of its load current | <= 2% | 0.141% | 0.096% | 0.035% | met |
-| npn_collector_m11 (stretch): overlay collector current at the -11 dBm crossing | <= 100 nA | 235 nA | 39 nA | 1300 nA | printed |
-| body_bias_m11 (stretch): peak DTMOS body forward bias there | <= 0.45 V | 0.694 V | 0.709 V | 0.652 V | printed |
+| settling_m11: residual of the -11 dBm crossing, % of its load current | <= 2% | 0.041% | 0.050% | 0.056% | met |
+| npn_collector_m11 (stretch): overlay collector current at the -11 dBm crossing | <= 100 nA | 240 nA | 39 nA | 1304 nA | printed |
+| body_bias_m11 (stretch): peak DTMOS body forward bias there | <= 0.45 V | 0.695 V | 0.707 V | 0.653 V | printed |
 
 The -11 dBm and 0 dBm crossings lie where the limiter clamps, so the rectifier could give more than
 the clamp lets VOUT show. The efficiency row is missed: three recorded attempts raised it to 16%
-at tt but left the -14 dBm points unsettled, so they are not in the design (doc/design-notes.md,
-rect and the match; doc/power-budget.md). The reference's unit current spreads widely over the
-mismatch samples (iref_unit_spread), although every sample trims and trips within its rows.
+at tt, but with them the -14 dBm points settle too slowly for CI, so they are not in the design
+(doc/design-notes.md, rect and the match; doc/power-budget.md). The reference's start-up rows are
+met on the nominal draw, but over 30 mismatch draws iref_startup exceeds 0.9 V in 7 at ff_hot
+(signoff/pending, iref_startup_draws).
 
-Each bench prints its core time (core_s) in the CI log. CI wall time: 2236 s (37 minutes) for
-`make test` on 8 cores, over the 30 minute aim, in a run that shared the machine with other
-simulations (the corner crossings and the power budget, at low priority); the previous run of the
-same rectifier benches alone took 21 minutes, and rect_m14 at ss_cold and rect_phase set the end.
+Each bench prints its core time (core_s) in the CI log. CI wall time: 1761 s (29.4 minutes) for
+`make test` on 8 cores, alone on the machine, with rect_phase and rect_m14 at ss_cold setting the
+end. The rectifier benches start each search at the corner's crossing from the last CI run, so a
+design change that moves a crossing by more than a few millivolts costs points and time until the
+starts in benches/rect_iv.py are brought up to date.
 The whole list of what is unmet or not built is signoff/pending, which CI prints.
 
 ## Commands

@@ -699,36 +699,41 @@ benches/plot_cold_start.py OUT doc/cold_start.png`, OUT being that signoff sim's
 The three sign-off corners move process, temperature, supply and passives together. The ranges
 also allow four combinations that they leave out, and we ran each block's shortest benches once
 at those, outside CI (`make crossings`, signoff/crossings/crossings.toml, schematic, nominal
-draws). The limiter rows and burst_peak come from the limiter as it is now, the detector rows from
-the detector as it is now run beside the limiter of mirror gain 6 (which they do not depend on),
-and the rectifier rows from the rectifier as it is now. The frontend and startup runs of the
-last crossing run were stopped unfinished for lack of time, so the whole front end was not run
-at the crossings.
+draws). The limiter, detector and front-end rows come from the design as it is now (build/crossings_fe
+for frontend and startup, build/crossings_det for the others, build/crossings_idle for idle).
+The rectifier rows come from the crossing run before the reference changed, since the rectifier
+is the same and the detector draws under 0.3 uA beside the microamps of those crossings.
 
 | crossing | ss_cold_highvdd | ff_hot_lowvdd | ss_cold_passives_low | ff_hot_passives_high |
 |---|---|---|---|---|
 | process, temperature, VPU, passives | ss, 0 C, 1.98 V, high | ff, 70 C, 1.62 V, low | ss, 0 C, 1.62 V, low | ff, 70 C, 1.98 V, high |
+| function (frontend) | 0.611 us | 0.406 us | 0.594 us | 0.404 us |
+| frontend_start_released | met | met | met | met |
 | limiter_phase_margin | 62.0 deg | 59.1 deg | 51.3 deg | 69.4 deg |
 | limiter_i_1v2 | 0.16 nA | 6.24 nA | 0.16 nA | 6.28 nA |
-| limiter_v_clamp | 1.802 V | 1.594 V | 1.840 V | 1.553 V |
-| limiter_knee | 73.4 mV | 120.3 mV | 80.2 mV | 113 mV |
+| limiter_v_clamp | 1.802 V | 1.594 V | 1.840 V | 1.552 V |
+| limiter_knee | 73.4 mV | 120.3 mV | 80.2 mV | 112.6 mV |
 | burst_peak | 1.784 V | 1.572 V | 1.825 V | 1.528 V |
-| idle_current | 0.222 uA | 0.316 uA | 0.242 uA | 0.296 uA |
-| iref_startup | 0.879 V | 0.812 V | 0.897 V | 0.814 V |
-| rdy_by_078 | 0.745 V | 0.605 V | 0.738 V | 0.610 V |
-| comp_delay | 0.862 us | 0.801 us | 0.859 us | 0.802 us |
+| idle_current | 0.191 uA | 0.283 uA | 0.211 uA | 0.263 uA |
+| iref_startup | 0.754 V | 0.890 V | 0.754 V | 0.893 V |
+| rdy_by_078 | 0.771 V | 0.590 V | 0.768 V | 0.592 V |
+| trim, nominal draw: trip, hysteresis | 0.9977 V, 81.5 mV | 0.9973 V, 82.1 mV | 0.9975 V, 81.2 mV | 0.9974 V, 82.3 mV |
+| comp_delay | 0.971 us | 0.882 us | 0.968 us | 0.884 us |
 | wake_vol | 0.095 | 0.005 | 0.065 | 0.005 |
 | no_false_wake | 0.999 | 0.996 | 0.999 | 0.997 |
 | no_false_wake_powerup, iref_held_start, comp_pre_trip | met | met | met | met |
 | vout_m11dbm (rect_m11) | 1.764 V | 1.543 V | 1.800 V | 1.504 V |
 | pce_m10dbm (rect_m10), missed as at the sign-off corners | 6.7% | 11.4% | 7.3% | 11.5% |
 
-Every row held at every crossing except where the table says otherwise. One case failed on the
-way: with mirror gain 6 the clamp reached 0.5 mA only at 1.861 V at ss_cold_passives_low, over
-the 1.85 V of limiter_v_clamp, because the low gate resistor needs more sense current. The mirror
-gain went to 7 and the feed-forward to 3.6 pF (section "limiter"), which gives 1.840 V and a
-phase margin of 51.3 deg there. The case is listed here rather than kept as a row, because a
-sign-off corner added to signoff/rfwake.toml would run every bench there in CI.
+Every row held at every crossing except where the table says otherwise. Two cases failed on the
+way. The idle bench stopped at ss_cold_highvdd on the kit's res_xhigh_po overflow in its operating
+point, so it now starts from uic with VOUT ramped up in 20 us (idle_current at tt 0.2117 against
+0.2115 uA before, build/idle_tt). With mirror gain 6 the clamp reached 0.5 mA only at
+1.861 V at ss_cold_passives_low, over the 1.85 V of limiter_v_clamp, because the low gate
+resistor needs more sense current. The mirror gain went to 7 and the feed-forward to 3.6 pF
+(section "limiter"), which gives 1.840 V and a phase margin of 51.3 deg there. Both cases are
+listed here rather than kept as rows, because a sign-off corner added to signoff/rfwake.toml would
+run every bench there in CI.
 
 ## CI time
 
@@ -739,3 +744,19 @@ sign-off corner added to signoff/rfwake.toml would run every bench there in CI.
   needs 2,400 to 4,800 cycles instead of 1,200. Fix: the two phases run side by side, the -14 dBm
   searches start at 1.60 and 1.55 V, and a point that needs more cycles is rerun at 2,400 before
   4,800.
+- **Searches that started far from the crossing.** The CI run that shared the machine took 37
+  minutes, and a later CI run of the same design took 34. rect_m14 at ss_cold (1,786 core-seconds,
+  six points in a row) and rect_phase (2,128) set the end, because each search started 50 mV or
+  more from its crossing and a line through the bracket kept landing on one side of the bent
+  rectifier current. Fix: each mode starts at its corner's crossing from the last CI run (a corner
+  not listed takes its process's), the first two points run side by side 2.4 mV either side of
+  it, a point started from a near point's state runs 600 cycles before 1,200, the next estimate is
+  a parabola through three points, and a bench runs at most three ngspice processes at once. A
+  replay of the new search on the old run's points (the current interpolated between them, scratch)
+  closed every crossing in two points.
+  rect_m14 at tt then took 259 core-seconds and rect_m10 at tt 144 (were 578 and 371), and the
+  whole CI run took 1,761 s, alone on the machine. In that run the reference had changed, which
+  moved the -14 dBm crossings at ss_cold and at 3pi/4 by 3 to 5 mV, outside the first pair, so
+  rect_m14 at ss_cold (1,535 core-seconds) and rect_phase (2,109) still needed three and five
+  points. The starts now hold that run's crossings. Every rectifier bench's printed settle_pct in
+  that run was below 0.37% of its load current, inside the 2% of settling_m11.
