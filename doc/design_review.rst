@@ -269,5 +269,6 @@ reason for none, and the test or run that covers it. A run named here is a bench
        row from starts 50 mV or more from their crossings.
      - schedule
      - Each search starts at its corner's last crossing with two points side by side, a near
-       point runs 600 cycles first, the estimate is a parabola through three points.
-     - CI run, 1,761 s on 8 cores
+       point runs 600 cycles first, the estimate is a parabola through three points, and a cold
+       -14 dBm point at ss_cold runs 2,400 cycles first.
+     - CI run, 1,556 s on 8 cores

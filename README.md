@@ -31,9 +31,9 @@ project's own rows from the design review (doc/design_review.rst).
 | function_typical, function: WAKE time from trip - 10 mV, -11 dBm, phase pi, 1 Mohm | <= 10 us | 0.472 us | 0.593 us | 0.407 us | met |
 | vout_m11dbm: VOUT at -11 dBm, 1 Mohm and the detector | >= 1.10 V | 1.671 V | 1.764 V | 1.543 V | met |
 | pce_m10dbm: efficiency at -10 dBm into 10 kohm | >= 20% | 10.5% | 6.6% | 11.4% | missed |
-| phase_ratio_m14dbm: VOUT at 3pi/4 over VOUT at pi, -14 dBm | >= 0.60 | 0.965 | | | met |
+| phase_ratio_m14dbm: VOUT at 3pi/4 over VOUT at pi, -14 dBm | >= 0.60 | 0.964 | | | met |
 | vout_max_0dbm: VOUT at 0 dBm, 1 Mohm | <= 1.90 V | 1.690 V | 1.785 V | 1.563 V | met |
-| vout_m14dbm (stretch): VOUT at -14 dBm, 1 Mohm | >= 1.0 V | 1.651 V | 1.661 V | 1.523 V | met (stretch) |
+| vout_m14dbm (stretch): VOUT at -14 dBm, 1 Mohm | >= 1.0 V | 1.651 V | 1.660 V | 1.523 V | met (stretch) |
 | trip_rise_trimmed: rising trip after trim, 30 samples | 0.96 to 1.04 V | 30 of 30 | 30 of 30 | 30 of 30 | met (0.9963 to 1.0044 V over all 90) |
 | hysteresis, 30 samples | 50 to 120 mV | 30 of 30 | 30 of 30 | 30 of 30 | met (73.8 to 93.3 mV over all 90) |
 | trip_rise_untrimmed_sigma (stretch) | reported | 13.4 mV | | | printed |
@@ -65,9 +65,9 @@ at tt, but with them the -14 dBm points settle too slowly for CI, so they are no
 met on the nominal draw, but over 30 mismatch draws iref_startup exceeds 0.9 V in 7 at ff_hot
 (signoff/pending, iref_startup_draws).
 
-Each bench prints its core time (core_s) in the CI log. CI wall time: 1761 s (29.4 minutes) for
-`make test` on 8 cores, alone on the machine, with rect_phase and rect_m14 at ss_cold setting the
-end. The rectifier benches start each search at the corner's crossing from the last CI run, so a
+Each bench prints its core time (core_s) in the CI log. CI wall time: 1556 s (26 minutes) for
+`make test` on 8 cores, alone on the machine, with rect_m14 at ss_cold (1,549 core-seconds) setting
+the end. The rectifier benches start each search at the corner's crossing from the last CI run, so a
 design change that moves a crossing by more than a few millivolts costs points and time until the
 starts in benches/rect_iv.py are brought up to date.
 The whole list of what is unmet or not built is signoff/pending, which CI prints.

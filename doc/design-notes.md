@@ -759,4 +759,12 @@ run every bench there in CI.
   moved the -14 dBm crossings at ss_cold and at 3pi/4 by 3 to 5 mV, outside the first pair, so
   rect_m14 at ss_cold (1,535 core-seconds) and rect_phase (2,109) still needed three and five
   points. The starts now hold that run's crossings. Every rectifier bench's printed settle_pct in
-  that run was below 0.37% of its load current, inside the 2% of settling_m11.
+  that run was below 0.37% of its load current, inside the 2% of settling_m11. The next run, with
+  those starts, took 1,905 s: every search closed in its first pair except rect_phase's 3pi/4,
+  but at ss_cold both cold points of rect_m14 were still rising after 1,200 cycles, as in the run
+  before, and one needed its 4,800-cycle rerun (2,057 core-seconds). signoff starts the benches in
+  the order of the locked rows, so rect_m14 starts after the others, about 5 minutes in. Fix: a
+  cold -14 dBm point at ss_cold runs 2,400 cycles first, judged at 1,200 and 2,400, which saves
+  the separate 1,200-cycle run. The CI run of that commit took 1,556 s with the same figures
+  (rect_m14 at ss_cold 1,549 core-seconds, rect_phase 700). The -14 dBm points at ss_cold are
+  still the slowest: their sub-circuit nodes charge for thousands of cycles from the cold start.
