@@ -33,8 +33,8 @@ T = 1.0 / ports.F_CARRIER
 # 4 nA and settle within 1200 cycles. 40 steps read 5% below 80, and 80 read 0.5% below 160.
 STEPS_PER_CYCLE = 160
 # Runs of one point, each from the same start state; the first window of a run is dropped. The
-# longer run is judged after every first-run length as if it had stopped there (ngspice repeats
-# the shorter run exactly), and the point is taken at the first settled end. A point that has not
+# longer run is judged after every JUDGE_CYCLES (600 from a near state) as if it had stopped there
+# (ngspice repeats the shorter run exactly), and the point is taken at the first settled end. A point that has not
 # settled at the end of the last run fails. A run does not go on from the end of the one
 # before: a restart from the rectifier's node voltages alone (the match's inductor current and
 # the coupling capacitors' charge are not carried) moved the 1.4 V point at -14 dBm by about
