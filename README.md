@@ -22,7 +22,8 @@ hysteresis switch directly, so no RTL, Icarus reset test or OpenROAD flow applie
 
 Every figure is from transistor schematics, since no block is drawn yet (none is extracted) and
 the Verilog-A model is not built. All of them come from one CI run: `bash .ci/run`
-on a clean clone, whose `signoff run signoff/rfwake.toml` ran every bench at the three corners of
+on a clean clone of the commit "Rectifier benches: a cold -14 dBm point at ss, 0 C runs 2,400
+cycles first", whose `signoff run signoff/rfwake.toml` ran every bench at the three corners of
 signoff/corners.toml. Limits are the specification's locked rows, and from burst_peak down the
 project's own rows from the design review (doc/design_review.rst).
 
