@@ -40,13 +40,17 @@ CROSS_BENCHES := rect_m11 rect_m10 limiter_dc limiter_ac idle startup comp_ramp 
 crossings:
 	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) --out build/crossings
 
-# The rectifier's Norton equivalent at -10 dBm for benches/cold_start.py, outside CI: forced
-# VOUT points of the RF path at each corner and the least-squares line through them.
+# The rectifier's Norton drives, outside CI: forced VOUT points of the RF path and the
+# least-squares line through them, at -10 dBm at each corner for the cold start and at 0 dBm,
+# ss_cold for the burst. Writes benches/norton_drives.toml and benches/norton_burst.inc; the
+# norton_check bench reruns one fitted point in CI.
 NORTON_CONFIG := benches/norton_fit.toml
-NORTON_VOUTS := 0.3,0.6,0.9,1.2
+NORTON_OUT := build/norton
 
 norton:
-	$(SIGNOFF) sim $(NORTON_CONFIG) norton --corner tt,ss_cold,ff_hot -D power=-10 -D vouts=$(NORTON_VOUTS) -j $(JOBS) --out build/norton
+	$(SIGNOFF) sim $(NORTON_CONFIG) norton --corner tt,ss_cold,ff_hot -D power=-10 -D vouts=0.3,0.6,0.9,1.2 -j 3 --out $(NORTON_OUT)/cold_start
+	$(SIGNOFF) sim $(NORTON_CONFIG) norton --corner ss_cold -D power=0 -D vouts=1.2,1.5,1.8 --out $(NORTON_OUT)/burst
+	$(PYTHON) benches/norton_write.py benches/norton_drives.toml benches/norton_burst.inc cold_start=-10:$(NORTON_OUT)/cold_start burst=0:$(NORTON_OUT)/burst
 
 # The rectifier's power budget at the rect_m10 crossing, tt, outside CI: writes doc/power-budget.md.
 BUDGET_OUT := build/power_budget

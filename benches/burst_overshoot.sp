@@ -1,22 +1,13 @@
 burst_overshoot: 0 dBm burst from VOUT = 0, limiter and detector driven by the rectifier's Norton equivalent
 * Figure vpeak: the highest VOUT over 150 us, V (project row burst_peak, at most 1.90 V).
 * The rectifier is replaced by its Norton equivalent at 0 dBm, ss_cold (IN in parallel with RN),
-* switched on at t = 0 with every node at 0 V. Values from the RF path alone (spice/rf_path.sp with
-* the L-matches), 0 dBm, phase pi, ss_cold, VOUT forced through 10 ohm, one batch run a point, the
-* last 100-cycle mean of the forcing current once settled (scratch command bench through
-* rfwake.decks.rf_path_circuit, `signoff sim ... --corner ss_cold`):
-*   VOUT 1.2 V: 119.22 uA (1000 cycles, settling residual 211 nA)
-*   VOUT 1.5 V: 110.11 uA (2000 cycles, 135 nA)
-*   VOUT 1.8 V:  96.92 uA (1000 cycles, 115 nA)
-* and the least-squares line through them, I = ISC - VOUT / RN: ISC = 164.5 uA, RN = 26.9 kohm
-* (open circuit 4.43 V; the points lie within 1.4 uA of the line). Below 1.2 V the line is
-* extrapolated: at 0.6 V it gives 142.2 uA against 131.64 uA forced (make norton's bench, 0 dBm,
-* ss_cold, 1200 cycles), so VOUT rises a little faster here than behind the rectifier.
+* switched on at t = 0 with every node at 0 V. ISC and RN come from benches/norton_burst.inc, which
+* `make norton` writes from settled forced points of the RF path at 1.2, 1.5 and 1.8 V. Below 1.2 V
+* the line is extrapolated.
 * The run stops at 150 us. If VOUT still rises by 1 mV or more over the last 5 us, the peak was not
 * reached: vpeak_at_end = 1 is printed and vpeak is not.
 .include spice/detector.sp
-.param isc = 164.5u
-.param rn = 26.9k
+.include benches/norton_burst.inc
 IN   0 VOUT DC {isc}
 RN   VOUT 0 {rn}
 CL   VOUT 0 100p

@@ -8,18 +8,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rfwake import coldstart, decks, trim  # noqa: E402
+from rfwake import coldstart, decks, norton, trim  # noqa: E402
 from rfwake.ngspice import SimulationError, read_raw, run_deck, signoff_env  # noqa: E402
 
-# Norton equivalent of the RF path at -10 dBm, phase pi: (ISC, RN) by corner, the least-squares
-# line through settled forced points at VOUT 0.3, 0.6, 0.9 and 1.2 V of that corner (make norton,
-# signoff sim benches/norton_fit.toml norton -D power=-10 -D vouts=0.3,0.6,0.9,1.2, schematic).
-# The points lie within 0.46, 0.68 and 0.59 uA of the line. Above 1.2 V the line is extrapolated.
-NORTON_M10 = {
-    "tt": (34.25e-6, 221.17e3),       # 32.51, 31.88, 30.64, 28.40 uA
-    "ss_cold": (27.13e-6, 361.62e3),  # 25.72, 26.15, 25.02, 23.33 uA
-    "ff_hot": (36.55e-6, 148.62e3),   # 34.13, 32.82, 31.09, 27.98 uA
-}
+# The rectifier's -10 dBm Norton drive at each corner, written by `make norton`
+DRIVES = ROOT / "benches/norton_drives.toml"
+DRIVE = "cold_start"
 
 C_LOAD = 100e-12
 R_LOAD = 1e6
@@ -92,7 +86,7 @@ def figures(data: dict, vpu: float) -> dict:
 def main() -> int:
     try:
         env = signoff_env()
-        isc, rn = coldstart.corner_values(NORTON_M10, env["SIGNOFF_CORNER"])
+        isc, rn = norton.drive(norton.read_drives(DRIVES), DRIVE, env["SIGNOFF_CORNER"])
         vpu = float(env["SIGNOFF_VDD"])
         work = Path(env["SIGNOFF_DIR"])
         work.mkdir(parents=True, exist_ok=True)
@@ -100,7 +94,7 @@ def main() -> int:
         sp.write_text(deck(env, isc, rn, raw))
         (work / "cold_start.log").write_text(run_deck(sp, cwd=ROOT, timeout_s=1800))
         f = figures(read_raw(raw), vpu)
-    except (SimulationError, coldstart.ColdStartError, KeyError) as exc:
+    except (SimulationError, coldstart.ColdStartError, norton.NortonError, KeyError) as exc:
         print(f"cold_start bench failed: {exc}", file=sys.stderr)
         return 1
     times = os.times()

@@ -48,7 +48,7 @@ RUN_CYCLES_NEAR = (600, 1200, 2400)
 # A cold -14 dBm point at ss, 0 C never settled within 1,200 cycles (both points of the first
 # pair in two CI runs), so there its first run is 2,400 cycles, still judged every 1,200.
 RUN_CYCLES_SLOW = (2400, 4800)
-STATE_REACH = 0.15             # V, a new point starts from a point this near, moved
+STATE_REACH = 0.15             # V, a new point starts from the previous one if this near
 # The first two points of a phase run side by side, this far either side of its start, so that a
 # start within 2.4 mV of the crossing brackets it in one cold run.
 START_HALF_SPAN = 0.0024       # V
@@ -258,18 +258,17 @@ class RfPoints:
         self.points: list[iv.Point] = []
         self.line: iv.LoadLine | None = None
         self.states: dict[float, dict] = {}
+        self.previous: float | None = None     # V, the point settled last
         self.cycles = 0
         self.n = 0
         self.lock = threading.Lock()
 
     def _start_state(self, v: float) -> dict | None:
-        # nearest earlier point, moved to the new VOUT
-        if not self.states:
+        # The state that the previous point left, moved to the new VOUT, as the sweep would go
+        # on from it. Only the first points start cold, from below their clamp levels.
+        if self.previous is None or abs(self.previous - v) > STATE_REACH:
             return None
-        v_near = min(self.states, key=lambda x: abs(x - v))
-        if abs(v_near - v) > STATE_REACH or v_near <= 0:
-            return None
-        return moved_state(self.states[v_near], v_near, v)
+        return moved_state(self.states[self.previous], self.previous, v)
 
     def tolerance(self, v: float, i_rect: float) -> float:
         # Near the crossing the rectifier current equals the load, so 0.5% of either is the
@@ -311,7 +310,9 @@ class RfPoints:
                               f"{tol * 1e9:.2f} nA, {'settled' if s.settled else 'not settled'}\n")
                 if s.settled:
                     t_stop = min(end * T, t_end)
-                    self.states[v] = end_state(data, t_stop)
+                    with self.lock:
+                        self.states[v] = end_state(data, t_stop)
+                        self.previous = v
                     p = iv.Point(v=v, i=means[-1], residual=s.residual, windows=len(means),
                                  extra={"raw": raw, "t0": t_stop - iv.WINDOW_CYCLES * T,
                                         "t1": t_stop, "cycles": end})

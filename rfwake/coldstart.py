@@ -89,10 +89,3 @@ def charge(t, i, t0: float, t1: float) -> float:
     tg = np.concatenate([[t0], t[inside], [t1]])
     ig = np.interp(tg, t, i)
     return float(np.sum(np.diff(tg) * 0.5 * (ig[1:] + ig[:-1])))
-
-
-def corner_values(table: dict, corner: str):
-    """The entry of `table` for this corner; a corner that the table does not hold fails."""
-    if corner not in table:
-        raise ColdStartError(f"no values for corner {corner!r} (known: {', '.join(sorted(table))})")
-    return table[corner]

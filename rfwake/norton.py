@@ -2,6 +2,8 @@
 from __future__ import annotations
 
 import math
+import re
+import tomllib
 from dataclasses import dataclass
 from typing import Sequence
 
@@ -84,3 +86,91 @@ def parse_levels(text: str) -> list[float]:
     if len(set(levels)) != len(levels):
         raise NortonError("a VOUT level is repeated")
     return levels
+
+
+# Fitted drives file
+
+_FIELD = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+def parse_fit_log(text: str) -> NortonFit:
+    """The fit that benches/norton_fit.py printed: ISC, RN and its points, refitted from the
+    points and checked against the printed ISC and RN. A missing figure, a garbled number or
+    printed values that disagree with the points fail."""
+    values = {}
+    for line in str(text).splitlines():
+        m = _FIELD.match(line.strip())
+        if not m:
+            continue
+        try:
+            values[m.group(1)] = float(m.group(2))
+        except ValueError as exc:
+            raise NortonError(f"garbled figure: {line.strip()!r}") from exc
+    for key in ("isc_ua", "rn_kohm"):
+        if key not in values:
+            raise NortonError(f"the fit log has no {key}")
+    points = []
+    k = 1
+    while f"point{k}_vout_v" in values:
+        if f"point{k}_i_ua" not in values:
+            raise NortonError(f"point {k} has a VOUT but no current")
+        points.append((values[f"point{k}_vout_v"], values[f"point{k}_i_ua"] * 1e-6))
+        k += 1
+    if any(key.startswith("stopped") for key in values):
+        raise NortonError("a level of the fit stopped before its last cycle")
+    f = fit(points)
+    # the log prints ISC to 0.01 uA and RN to 0.01 kohm
+    if abs(f.isc * 1e6 - values["isc_ua"]) > 0.006 or abs(f.rn * 1e-3 - values["rn_kohm"]) > 0.006:
+        raise NortonError(f"printed ISC {values['isc_ua']} uA, RN {values['rn_kohm']} kohm "
+                          f"disagree with its points ({f.isc * 1e6:.3f} uA, {f.rn * 1e-3:.3f} kohm)")
+    return f
+
+
+def drives_text(drives: dict, header: str) -> str:
+    """TOML text of fitted drives {name: {corner: (power_dbm, NortonFit)}} under comment lines."""
+    lines = [f"# {line}" if line else "#" for line in header.splitlines()]
+    for name in sorted(drives):
+        for corner in sorted(drives[name]):
+            power, f = drives[name][corner]
+            lines += ["", f"[{name}.{corner}]",
+                      f"power_dbm = {power:g}",
+                      f"isc_ua = {f.isc * 1e6:.3f}",
+                      f"rn_kohm = {f.rn * 1e-3:.3f}",
+                      "vout_v = [" + ", ".join(f"{v:.4f}" for v, _ in f.points) + "]",
+                      "i_ua = [" + ", ".join(f"{i * 1e6:.4f}" for _, i in f.points) + "]"]
+    return "\n".join(lines) + "\n"
+
+
+def read_drives(path) -> dict:
+    """{name: {corner: (power_dbm, isc A, rn ohm, points)}} from a drives file. A missing file,
+    a missing key or a drive that does not fall with VOUT fails."""
+    try:
+        with open(path, "rb") as fh:
+            table = tomllib.load(fh)
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise NortonError(f"cannot read the drives file {path}: {exc}") from exc
+    out = {}
+    for name, corners in table.items():
+        out[name] = {}
+        for corner, d in corners.items():
+            try:
+                power, isc, rn = float(d["power_dbm"]), d["isc_ua"] * 1e-6, d["rn_kohm"] * 1e3
+                points = tuple(zip((float(v) for v in d["vout_v"]),
+                                   (float(i) * 1e-6 for i in d["i_ua"])))
+            except (KeyError, TypeError, ValueError) as exc:
+                raise NortonError(f"drive {name}.{corner} in {path} is incomplete: {exc}") from exc
+            if not (isc > 0 and rn > 0) or len(points) != len(d["vout_v"]) or len(points) < MIN_POINTS:
+                raise NortonError(f"drive {name}.{corner} in {path} is not a Norton line")
+            out[name][corner] = (power, isc, rn, points)
+    return out
+
+
+def drive(drives: dict, name: str, corner: str) -> tuple[float, float]:
+    """(ISC, RN) of one drive at one corner; a name or corner that is not there fails."""
+    if name not in drives:
+        raise NortonError(f"no drive {name!r} (known: {', '.join(sorted(drives))})")
+    if corner not in drives[name]:
+        raise NortonError(f"drive {name!r} has no corner {corner!r} "
+                          f"(known: {', '.join(sorted(drives[name]))})")
+    _, isc, rn, _ = drives[name][corner]
+    return isc, rn

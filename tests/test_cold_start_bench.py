@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from rfwake import coldstart
+from rfwake import coldstart, norton
 
 from benchload import load_bench
 
@@ -65,7 +65,11 @@ def test_missing_vector_fails():
         cs.figures(d, VPU)
 
 
-def test_unknown_corner_fails():
-    with pytest.raises(coldstart.ColdStartError):
-        coldstart.corner_values(cs.NORTON_M10, "nokit")
-    assert set(cs.NORTON_M10) == {"tt", "ss_cold", "ff_hot"}
+def test_drive_at_every_corner():
+    drives = norton.read_drives(cs.DRIVES)
+    assert set(drives[cs.DRIVE]) == {"tt", "ss_cold", "ff_hot"}
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        isc, rn = norton.drive(drives, cs.DRIVE, corner)
+        assert 1e-6 < isc < 1e-3 and 1e3 < rn < 1e7
+    with pytest.raises(norton.NortonError):
+        norton.drive(drives, cs.DRIVE, "nokit")

@@ -80,14 +80,6 @@ def test_charge_known_answer():
             coldstart.charge(T, np.full_like(T, 2e-6), t0, t1)
 
 
-def test_corner_values():
-    table = {"tt": (33e-6, 4e5), "ss_cold": (30e-6, 3e5)}
-    assert coldstart.corner_values(table, "ss_cold") == (30e-6, 3e5)
-    for bad in ("nokit", "ff_hot", ""):
-        with pytest.raises(coldstart.ColdStartError):
-            coldstart.corner_values(table, bad)
-
-
 def test_value_at():
     v = 2e4 * T
     assert coldstart.value_at(T, v, 25.05e-6) == pytest.approx(0.501, rel=1e-9)
