@@ -39,6 +39,7 @@ LABELS = {
     "npn": "npn overlay",
     "pw2dn": "p-well to deep n-well diodes (pw2dn)",
     "ps2dn": "deep n-well to substrate diodes (ps2dn)",
+    "ps2nw": "PMOS n-well to substrate diodes (ps2nw)",
     "mos_junction": "MOS source and drain junctions",
     "load": "delivered to the load (VOUT times its current)",
     "remainder": "remainder: MOS conduction and switching",
@@ -77,12 +78,11 @@ def probes() -> list[budget.Probe]:
         for j, body in ((1, "nb"), (2, "na"), (3, "nb"), (4, "na")):
             out.append(budget.Probe(
                 "pw2dn", f"v(xdut.{body}{k})", dnw,
-                f"@d.{stage}.xdpw{j}.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]"))
-        out.append(budget.Probe(
-            "ps2dn", None, dnw,
-            f"@d.{stage}.xddn.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]"))
+                f"@d.{stage}.xdpw{j}.djunction[id]"))
+        out.append(budget.Probe("ps2dn", None, dnw, f"@d.{stage}.xddn.djunction[id]"))
         low = None if _LOW[k] == "0" else f"v(xdut.{_LOW[k]})"
         high = "v(vout)" if k == 3 else f"v(xdut.r{k})"
+        out.append(budget.Probe("ps2nw", None, high, f"@d.{stage}.xdnw.djunction[id]"))
         a, b, na, nb = (f"v(xdut.{n}{k})" for n in ("a", "b", "na", "nb"))
         pa, pb = f"v({stage}.pa)", f"v({stage}.pb)"
         # (device, model, body, drain, source)

@@ -24,11 +24,14 @@
 *
 * NMOS: nfet_01v8_lvt, each in its own isolated p-well inside the stage's deep n-well, body = gate.
 * Each p-well has its pw2dn diode to the deep n-well, each deep n-well its ps2dn diode from the
-* substrate (VSS). Junction areas from the intended layout: one finger, source and drain
-* diffusions 0.29 um long (contact plus spacing), AS = AD = 0.29 W, PS = PD = 2 (W + 0.29);
-* p-well = device + 0.5 um enclosure each side, i.e. (W + 1.0) x (L + 0.58 + 1.0) um.
-* Deep n-well of a stage holds its four p-wells: 24 um x 12 um estimated. The PMOS n-wells sit
-* outside it (their body is VH, the deep n-well may be tied elsewhere).
+* substrate (VSS), and each stage's PMOS n-well its ps2nw diode from the substrate. The three
+* are the project's copies of the kit's cards (spice/parasitics.sp), since the kit's pw2dn and
+* ps2dn stop ngspice transients past their forward knee. Junction areas from the intended
+* layout: one finger, source and drain diffusions 0.29 um long (contact plus spacing),
+* AS = AD = 0.29 W, PS = PD = 2 (W + 0.29); p-well = device + 0.5 um enclosure each side,
+* i.e. (W + 1.0) x (L + 0.58 + 1.0) um.
+* Deep n-well of a stage holds its four p-wells: 24 um x 12 um estimated. The stage's four PMOS
+* share one n-well outside it (their body is VH, the deep n-well may be tied elsewhere).
 *
 * PMOS body: tied to the stage's high rail VH (its source when conducting). Reason: a PMOS with
 * body = gate would forward-bias its n-well to p+ each cycle and make a vertical PNP into the
@@ -37,6 +40,9 @@
 * overshoot while the switch conducts.
 *
 * Deep n-well ties: chosen by the simulated npn collector current; made in spice/rfwake.sp.
+
+* The sign-off netlist inlines this include, so every deck that places rect gets the cards.
+.include spice/parasitics.sp
 
 .subckt rect RFP RFN VOUT VSS
 + A1 B1 NA1 NB1 R1 DNW1
@@ -86,10 +92,15 @@ XMSP2 PB PA VH VH sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 as=0.4872 ad=0.
 * p-well of each NMOS to the deep n-well (anode p-well = body, cathode DNW):
 *   main: (4 + 1.0) x (0.15 + 1.58) = 8.65 um^2, perimeter 13.46 um
 *   sub:  (0.84 + 1.0) x (0.15 + 1.58) = 3.18 um^2, perimeter 7.14 um
-XDPW1 NB DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=8.65 perim=13.46
-XDPW2 NA DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=8.65 perim=13.46
-XDPW3 NB DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=3.18 perim=7.14
-XDPW4 NA DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=3.18 perim=7.14
+XDPW1 NB DNW rfwake_diode_pw2dn area=8.65 perim=13.46
+XDPW2 NA DNW rfwake_diode_pw2dn area=8.65 perim=13.46
+XDPW3 NB DNW rfwake_diode_pw2dn area=3.18 perim=7.14
+XDPW4 NA DNW rfwake_diode_pw2dn area=3.18 perim=7.14
 * deep n-well to substrate: 24 um x 12 um = 288 um^2, perimeter 72 um
-XDDN SUB DNW sky130_fd_pr__model__parasitic__diode_ps2dn area=288 perim=72
+XDDN SUB DNW rfwake_diode_ps2dn area=288 perim=72
+* PMOS n-well to substrate: the four PMOS in one row along x, each 0.93 um of diffusion
+*   (0.29 + L + 0.29) at 0.27 um spacing, and an n-tap 0.42 um wide at 0.27 um: 5.22 um, by the
+*   widest device's 8 um, plus 0.5 um enclosure each side: 6.22 um x 9.0 um = 56.0 um^2,
+*   perimeter 30.4 um
+XDNW SUB VH rfwake_diode_ps2nw area=56.0 perim=30.4
 .ends rect_stage

@@ -1,46 +1,117 @@
-* rect_npn: the vertical NPN of every DTMOS in rect (design-review finding F1), kept for extracted
-* runs so that LVS compares drawn devices only. Each NMOS n+ region (source or drain) is the
-* emitter, its isolated p-well (= the DTMOS body = its gate) the base, the stage's deep n-well the
-* collector, the substrate VSS the fourth terminal. Model: sky130_fd_pr__npn_05v5_W1p00L1p00
-* (emitter 1 um x 1 um, beta about 39), scaled to each n+ area with the instance multiplier
-* m = n+ area / 1 um^2 (the kit's own 'mult' parameter of this subcircuit only scales its mismatch,
-* not the device, so m is the scaling that acts). n+ areas are rect's AS / AD:
-*   main NMOS  W 4 um x 0.29 um   = 1.16 um^2
-*   sub NMOS   W 0.84 um x 0.29 um = 0.2436 um^2
+* rect_npn: the vertical npn of every DTMOS in rect (n+ emitter, p-well base, deep n-well
+* collector), kept as an overlay at the level above so that LVS compares drawn devices only.
+*
+* Each device is one instance of rect_npn_transport with area = its n+ area in um^2, which is
+* rect's AS or AD (main NMOS 4 um x 0.29 um = 1.16, sub-circuit NMOS 0.84 um x 0.29 um = 0.2436).
+* We place one instance a device, never m copies, because ngspice gives m copies one shared
+* mismatch draw.
+*
+* The overlay carries transport only. Its junctions are rect's own: n+ to p-well is each MOS's
+* source or drain diode (AS, AD), p-well to deep n-well the pw2dn diode and deep n-well to
+* substrate the ps2dn diode. One double count is left: the npn's base current flows beside the
+* MOS source and drain diode's DC current, which it duplicates (about 0.2% of the output current
+* at -10 dBm).
+
+* Transport card from the kit's sky130_fd_pr__npn_05v5_W1p00L1p00 (combined models, bipolar
+* models), per um^2 of emitter. DC, temperature, corner and mismatch terms are the kit's, with
+* the mismatch scaled by area where the kit scales it by its mult parameter. The Q element keeps
+* the kit device's instance name so that the benches' saved collector currents keep their names.
+.subckt rect_npn_transport c b e s area=1
+.param dkisnpn1x1 = 8.7913e-01
++ dkbfnpn1x1 = 9.8501e-01
++ var_is = {1/sw_func_rdn**2*(1+1.58*sw_mm_npn_is*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(area))}
++ var_bf = {(sw_func_pw_rs*sw_pw_rs_mc)**2.2*(1+1.05*sw_mm_npn_bf*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(area))}
++ var_ise = {1-sw_mm_npn_bf*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(area)}
+
+Qsky130_fd_pr__npn_05v5_W1p00L1p00 c b e s rect_npn_transport_model area={area}
+
+.model rect_npn_transport_model npn level = 1
++ tref = 30
+
+* junction capacitance
+* cjc, cje and cjs are zero because rect already holds these junctions once, as the pw2dn
+* diode, the MOS source and drain diode and the ps2dn diode. The kit card's own values
+* (17.3, 5.5 and 30 fF a unit behind rb) counted them a second time.
++ dcap = 2
++ cjc = 0
++ cje = 0
++ cjs = 0
++ fc = 0.5 mjc = 0.33982 mje = 0.44
++ mjs = 0.49 vjc = 0.58758 vje = 0.729 vjs = 0.5348
++ xcjc = 1
+
+* transit time
+* Kept: the MOS junction diodes carry no diffusion charge, so the base charge of the injected
+* electrons is this device's own.
++ itf = '2.6e-03+4e-3' ptf = 20 tf = '7.24041e-011+2e-11'
++ tr = 0 vtf = '0.5+0.2' xtf = '2.0-0.9'
+
+* noise
++ af = 1.523963 kf = 6.1811298e-11
+
+* DC
++ is = '4.5584e-018*dkisnpn1x1*var_is'
++ bf = '39.28*dkbfnpn1x1*var_bf'
++ ise = '3.2947e-016*var_ise'
++ vaf = '100 / var_bf'
++ subs = 1 rb = 602.54 re = 30
++ irb = 7.4e+020 rc = 320.4 rbm = 0
++ nf = 1.0394 ikf = 0.00083757
++ ne = 1.792 ns = 1.0 br = 1 ibc = 0
++ iss = 0 nr = 0.8976 var = 0 ikr = 3.679e-07
++ nkf = 0.5 isc = 0 nc = 2
+
+* temperature
++ xtb = 0 xti = 1.0713 eg = 1.188 gap1 = 0
++ gap2 = 0 ctc = 0
++ cte = 0 cts = 0 tlev = 0 tlevc = 0
++ tvjc = 0 tvje = 0 tvjs = 0
++ tis1 = 0 tise1 = 0 tisc1 = 0
++ tnf1 = 4.208e-005 tnr1 = -0.0011234 tne1 = 0 tnc1 = 0
++ tbf1 = 0.00776 tbr1 = 0 tiss1 = 0 tvaf1 = 0
++ tvar1 = 0 tikf1 = -0.0074 tikr1 = 0 tns1 = 0
++ trb1 = 0 trc1 = 0 tre1 = 0 tirb1 = 0
++ tmjc1 = 0 tmje1 = 0 tmjs1 = 0
++ ttf1 = 0 titf1 = 0 ttr1 = 0 tis2 = 4e-012
++ tise2 = 0 tisc2 = 0 tnf2 = -3.372e-007
++ tnr2 = -2.274e-006
++ tne2 = 0 tnc2 = 0 tbf2 = 6.48e-006 tbr2 = 0
++ tiss2 = 0 tvaf2 = 0 tvar2 = 0 tikf2 = 4e-005
++ tikr2 = 0 tns2 = 0 trb2 = 0 trc2 = 0
++ tre2 = 0 tirb2 = 0 tmjc2 = 0
++ tmje2 = 0 tmjs2 = 0 ttf2 = 0
+.ends rect_npn_transport
+
 * Ports: VSS R1 R2 and, per stage k, Ak Bk NAk NBk DNWk (the same nets as rect's ports).
-* Two junctions are counted twice. The npn's emitter-base junction (n+ to p-well) sits beside the
-* MOSFET's own source and drain junction diodes (AS, AD), and its base-collector junction (p-well
-* to deep n-well) beside rect's pw2dn diode. Both copies conduct when forward-biased, so the
-* simulated rectifier errs towards loss (its output current reads low).
 .subckt rect_npn VSS R1 R2
 + A1 B1 NA1 NB1 DNW1
 + A2 B2 NA2 NB2 DNW2
 + A3 B3 NA3 NB3 DNW3
 * stage 1 (low rail VSS)
-XQ1mn1d DNW1 NB1 A1 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.16
-XQ1mn1s DNW1 NB1 VSS VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.16
-XQ1mn2d DNW1 NA1 B1 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.16
-XQ1mn2s DNW1 NA1 VSS VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.16
-XQ1msn1d DNW1 NB1 NA1 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.2436
-XQ1msn1s DNW1 NB1 VSS VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.2436
-XQ1msn2d DNW1 NA1 NB1 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.2436
-XQ1msn2s DNW1 NA1 VSS VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.2436
+XQ1mn1d DNW1 NB1 A1 VSS rect_npn_transport area=1.16
+XQ1mn1s DNW1 NB1 VSS VSS rect_npn_transport area=1.16
+XQ1mn2d DNW1 NA1 B1 VSS rect_npn_transport area=1.16
+XQ1mn2s DNW1 NA1 VSS VSS rect_npn_transport area=1.16
+XQ1msn1d DNW1 NB1 NA1 VSS rect_npn_transport area=0.2436
+XQ1msn1s DNW1 NB1 VSS VSS rect_npn_transport area=0.2436
+XQ1msn2d DNW1 NA1 NB1 VSS rect_npn_transport area=0.2436
+XQ1msn2s DNW1 NA1 VSS VSS rect_npn_transport area=0.2436
 * stage 2 (low rail R1)
-XQ2mn1d DNW2 NB2 A2 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.16
-XQ2mn1s DNW2 NB2 R1 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.16
-XQ2mn2d DNW2 NA2 B2 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.16
-XQ2mn2s DNW2 NA2 R1 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.16
-XQ2msn1d DNW2 NB2 NA2 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.2436
-XQ2msn1s DNW2 NB2 R1 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.2436
-XQ2msn2d DNW2 NA2 NB2 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.2436
-XQ2msn2s DNW2 NA2 R1 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.2436
+XQ2mn1d DNW2 NB2 A2 VSS rect_npn_transport area=1.16
+XQ2mn1s DNW2 NB2 R1 VSS rect_npn_transport area=1.16
+XQ2mn2d DNW2 NA2 B2 VSS rect_npn_transport area=1.16
+XQ2mn2s DNW2 NA2 R1 VSS rect_npn_transport area=1.16
+XQ2msn1d DNW2 NB2 NA2 VSS rect_npn_transport area=0.2436
+XQ2msn1s DNW2 NB2 R1 VSS rect_npn_transport area=0.2436
+XQ2msn2d DNW2 NA2 NB2 VSS rect_npn_transport area=0.2436
+XQ2msn2s DNW2 NA2 R1 VSS rect_npn_transport area=0.2436
 * stage 3 (low rail R2)
-XQ3mn1d DNW3 NB3 A3 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.16
-XQ3mn1s DNW3 NB3 R2 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.16
-XQ3mn2d DNW3 NA3 B3 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.16
-XQ3mn2s DNW3 NA3 R2 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.16
-XQ3msn1d DNW3 NB3 NA3 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.2436
-XQ3msn1s DNW3 NB3 R2 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.2436
-XQ3msn2d DNW3 NA3 NB3 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.2436
-XQ3msn2s DNW3 NA3 R2 VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.2436
+XQ3mn1d DNW3 NB3 A3 VSS rect_npn_transport area=1.16
+XQ3mn1s DNW3 NB3 R2 VSS rect_npn_transport area=1.16
+XQ3mn2d DNW3 NA3 B3 VSS rect_npn_transport area=1.16
+XQ3mn2s DNW3 NA3 R2 VSS rect_npn_transport area=1.16
+XQ3msn1d DNW3 NB3 NA3 VSS rect_npn_transport area=0.2436
+XQ3msn1s DNW3 NB3 R2 VSS rect_npn_transport area=0.2436
+XQ3msn2d DNW3 NA3 NB3 VSS rect_npn_transport area=0.2436
+XQ3msn2s DNW3 NA3 R2 VSS rect_npn_transport area=0.2436
 .ends rect_npn

@@ -145,10 +145,11 @@ def test_budget_deck_probes_every_part():
     pb = _bench()
     probes = pb.probes()
     terms = [p.term for p in probes]
-    # 18 ports of the npn overlay, 4 pw2dn and 1 ps2dn a stage, every MOS drain and each MOS
-    # source that is not its body
+    # 18 ports of the npn overlay, 4 pw2dn, 1 ps2dn and 1 ps2nw a stage, every MOS drain and
+    # each MOS source that is not its body
     assert terms.count("npn") == 18
     assert terms.count("pw2dn") == 12 and terms.count("ps2dn") == 3
+    assert terms.count("ps2nw") == 3
     assert terms.count("mos_junction") == 3 * (8 + 4)
     deck = pb.deck_text({"SIGNOFF_HEADER": "/kit/h.spice", "SIGNOFF_NETLIST": "/run/c.spice"},
                         0.4, Path("/tmp/b.raw"))
