@@ -30,6 +30,9 @@ KEEP_CYCLES = 200
 NPN_NETS = ["0", "R1", "R2"] + [f"{n}{k}" for k in (1, 2, 3)
                                   for n in ("A", "B", "NA", "NB", "VOUT")]
 _LOW = {1: "0", 2: "r1", 3: "r2"}
+ROLES = {"xmn": "main_nmos", "xmp": "main_pmos", "xmsn": "sub_nmos", "xmsp": "sub_pmos"}
+ROLE_LABELS = {"main_nmos": "main NMOS", "main_pmos": "main PMOS", "sub_nmos": "NMOS sub-circuit",
+               "sub_pmos": "PMOS sub-circuit"}
 
 LABELS = {
     "available": "available at the two ports",
@@ -42,8 +45,12 @@ LABELS = {
     "ps2nw": "PMOS n-well to substrate diodes (ps2nw)",
     "mos_junction": "MOS source and drain junctions",
     "load": "delivered to the load (VOUT times its current)",
-    "remainder": "remainder: MOS conduction and switching",
+    "remainder": "remainder: capacitors and gates over the window",
 }
+for _k in (1, 2, 3):
+    for _role, _label in ROLE_LABELS.items():
+        for _part in ("forward", "reverse"):
+            LABELS[f"channel_{_k}_{_role}_{_part}"] = f"stage {_k} {_label} pair, {_part} channel loss"
 
 
 def probed_path() -> list[str]:
@@ -95,6 +102,13 @@ def probes() -> list[budget.Probe]:
             out.append(budget.Probe("mos_junction", body, drain, f"{m}[ibd]"))
             if source != body:
                 out.append(budget.Probe("mos_junction", body, source, f"{m}[ibs]"))
+        # NMOS draw charge up from the low rail, PMOS push it into the high rail
+        for dev, kind, body, drain, source in mos:
+            m = f"@m.{stage}.{dev}.msky130_fd_pr__{kind}_01v8_lvt"
+            role = ROLES[dev.rstrip("12")]
+            for part in ("forward", "reverse"):
+                out.append(budget.Channel(f"channel_{k}_{role}_{part}", drain, source, f"{m}[id]",
+                                          1 if kind == "pfet" else -1, part))
     return out
 
 
@@ -110,7 +124,10 @@ def save_names() -> list[str]:
     for p in budget_ports():
         names |= {p.source, p.port, p.coil, p.rect, p.current}
     for pr in probes():
-        names |= {x for x in (pr.v_plus, pr.v_minus, pr.current) if x}
+        if isinstance(pr, budget.Channel):
+            names |= {x for x in (pr.drain, pr.source, pr.current) if x}
+        else:
+            names |= {x for x in (pr.v_plus, pr.v_minus, pr.current) if x}
     return sorted(names)
 
 
@@ -157,6 +174,11 @@ def run_point(env: dict, vout: float, work: Path) -> dict:
     return b
 
 
+def channel_sum(b: dict, part: str) -> float:
+    return sum(w for term, w in b["parts"].items()
+               if term.startswith("channel_") and term.endswith(f"_{part}"))
+
+
 def markdown(b: dict, vout: float, corner: str, how: str, run_dir: str, core_s: float) -> str:
     rows = budget.table(b, LABELS)
     lines = [
@@ -183,8 +205,14 @@ def markdown(b: dict, vout: float, corner: str, how: str, run_dir: str, core_s: 
         f"{max(abs(x) for x in b['drift'].values()) * 1e6:.3f} uW between the two "
         f"{KEEP_CYCLES // 2}-cycle halves (the bench fails beyond {budget.SETTLE_TOL:.0%} of "
         "the available power). The MOS source and drain junctions are the n+ and p+ diodes "
-        "inside the transistor models; the remainder holds the channels' conduction and "
-        "switching loss and whatever the capacitors' stored energy changed over the window.",
+        "inside the transistor models. A channel loss is |vds| times the channel current, "
+        "forward while that current runs in the rectified direction (into the NMOS from its "
+        "low rail, out of the PMOS into its high rail) and reverse while it runs back; each "
+        "row is one stage's pair of devices. The remainder holds the gate currents and "
+        "whatever the capacitors' stored energy changed over the window.",
+        "",
+        f"All channels: forward {channel_sum(b, 'forward') * 1e6:.2f} uW, reverse "
+        f"{channel_sum(b, 'reverse') * 1e6:.2f} uW.",
         "",
         f"Run: `signoff sim signoff/budget/budget.toml rect_budget --corner {corner}`, in "
         f"{run_dir}, {core_s:.0f} core-seconds.",
@@ -224,6 +252,8 @@ def main(argv: list[str]) -> int:
     print(f"pce_pct = {100.0 * iv.pce(vout, MODE.rl, ports.dbm_to_w(MODE.p_dbm)):.3f}")
     for label, uw, pct in budget.table(b, {}):
         print(f"{label.replace(', port ', '_').replace(' ', '_')}_uw = {uw:.4f}")
+    print(f"channel_forward_uw = {channel_sum(b, 'forward') * 1e6:.4f}")
+    print(f"channel_reverse_uw = {channel_sum(b, 'reverse') * 1e6:.4f}")
     print(f"closure_uw = {b['closure'] * 1e6:.4f}")
     print(f"core_s = {core_s:.1f}")
     return 0

@@ -4,8 +4,9 @@ Each term is the mean of a product over whole RF cycles of one transient, never 
 drive. At a port with a real source resistance R and open-circuit voltage vs, the wave a matched
 load would see is vs/2, so the reflected power is mean((v - vs/2)^2) / R and the available power
 mean(vs^2) / (4 R); their difference is exactly the power delivered, mean(v * i). The rectifier's
-share is split into the npn overlay, the junction diodes and the load, and what is left is the
-MOS channels' conduction and switching loss.
+share is split into the npn overlay, the junction diodes, each MOS channel's loss in its forward
+and its reverse direction, and the load; what is left is the energy that the capacitors and the
+gates took over the window.
 """
 from __future__ import annotations
 
@@ -79,10 +80,40 @@ class Probe:
     sign: float = 1.0
 
 
+@dataclass(frozen=True)
+class Channel:
+    """One MOS channel's loss |vds| x |id| over the instants of one direction: "forward" while
+    the channel current runs in the rectified direction, "reverse" while it runs against it.
+    The channel current always flows from the higher of drain and source to the lower, so the
+    direction is the sign of vds: forward_sign is +1 if the rectified direction has the drain
+    above the source (PMOS, charging the high rail) and -1 if below (NMOS, drawing from the low
+    rail). ngspice's MOS [id] is the channel current in the device's own orientation, so only
+    its size is used."""
+    term: str
+    drain: str | None
+    source: str | None
+    current: str
+    forward_sign: int
+    part: str
+
+    def __post_init__(self):
+        if self.forward_sign not in (1, -1):
+            raise BudgetError(f"forward_sign must be +1 or -1, got {self.forward_sign}")
+        if self.part not in ("forward", "reverse"):
+            raise BudgetError(f"part must be forward or reverse, got {self.part}")
+
+
+def channel_power(vds: np.ndarray, current: np.ndarray, forward_sign: int, part: str) -> np.ndarray:
+    """|vds| x |id| where the direction given by vds is the part asked for, zero elsewhere."""
+    aligned = forward_sign * vds
+    mask = aligned > 0 if part == "forward" else aligned < 0
+    return np.where(mask, np.abs(vds) * np.abs(current), 0.0)
+
+
 TERMS = ("available", "reflected", "inductor", "rect_in")
 
 
-def budget(data: dict, ports: list[Port], probes: list[Probe], load_v: str, load_i: str,
+def budget(data: dict, ports: list[Port], probes: list, load_v: str, load_i: str,
            r_source: float, t0: float, t1: float, period: float) -> dict:
     """Every term in W, as the mean over [t0, t1] and over its two halves.
 
@@ -130,8 +161,11 @@ def budget(data: dict, ports: list[Port], probes: list[Probe], load_v: str, load
         out_ports[p.name] = terms
 
     parts: dict[str, float] = {}
-    for k, pr in enumerate(probes):
-        y = (v(pr.v_plus) - v(pr.v_minus)) * pr.sign * v(pr.current)
+    for pr in probes:
+        if isinstance(pr, Channel):
+            y = channel_power(v(pr.drain) - v(pr.source), v(pr.current), pr.forward_sign, pr.part)
+        else:
+            y = (v(pr.v_plus) - v(pr.v_minus)) * pr.sign * v(pr.current)
         a, b = window_pair(t, y, t0, t1, period)
         prev = halves.get(pr.term, (0.0, 0.0))
         halves[pr.term] = (prev[0] + a, prev[1] + b)

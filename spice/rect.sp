@@ -78,29 +78,34 @@ XCPB PB RFN sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 *   stage's share of the input resistance; larger W adds body-junction (npn) area and node C.
 XMN1 A NB VL NB sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMN2 B NA VL NA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* main PMOS: W 8 um, L 0.35 um (lvt minimum length): twice the NMOS width for the lower hole
-*   mobility and longer channel.
-XMP1 A PB VH VH sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMP2 B PA VH VH sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-* NMOS sub-circuit: W 0.84 um, L 0.15 um: it only clamps a node loaded by gate capacitance.
-XMSN1 NA NB VL NB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XMSN2 NB NA VL NA sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* main PMOS: W 16 um, L 0.35 um (lvt minimum length). Its forward channel loss was the second
+*   largest term of the ff_hot budget at 8 um; 12, 16 and 24 um gained 0.5, 0.7 and 0.8 points
+*   there, each with the match retuned, so 16 um, and no n+ area is added.
+XMP1 A PB VH VH sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XMP2 B PA VH VH sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* NMOS sub-circuit: W 3.36 um, L 0.15 um. Every cycle the DTMOS body junctions and the npn
+*   base drain charge from the gate nodes, and this clamp puts it back. At 70 C the drain grows,
+*   and with 0.84 um the gate nodes sank (NA1 mean 0.09 V above VL at ff_hot, 0.15 V at 3.36 um).
+*   With the 16 um PMOS, 2.52, 3.36 and 5.04 um read 20.4%, 21.0% and 21.6% at ff_hot, and
+*   5.04 um would hold more n+ area than the main NMOS.
+XMSN1 NA NB VL NB sky130_fd_pr__nfet_01v8_lvt W=3.36 L=0.15 nf=1 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+XMSN2 NB NA VL NA sky130_fd_pr__nfet_01v8_lvt W=3.36 L=0.15 nf=1 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 * PMOS sub-circuit: W 1.68 um, L 0.35 um, same role for the PMOS gates.
 XMSP1 PA PB VH VH sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XMSP2 PB PA VH VH sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * p-well of each NMOS to the deep n-well (anode p-well = body, cathode DNW):
 *   main: (4 + 1.0) x (0.15 + 1.58) = 8.65 um^2, perimeter 13.46 um
-*   sub:  (0.84 + 1.0) x (0.15 + 1.58) = 3.18 um^2, perimeter 7.14 um
+*   sub:  (3.36 + 1.0) x (0.15 + 1.58) = 7.54 um^2, perimeter 12.18 um
 XDPW1 NB DNW rfwake_diode_pw2dn area=8.65 perim=13.46
 XDPW2 NA DNW rfwake_diode_pw2dn area=8.65 perim=13.46
-XDPW3 NB DNW rfwake_diode_pw2dn area=3.18 perim=7.14
-XDPW4 NA DNW rfwake_diode_pw2dn area=3.18 perim=7.14
+XDPW3 NB DNW rfwake_diode_pw2dn area=7.54 perim=12.18
+XDPW4 NA DNW rfwake_diode_pw2dn area=7.54 perim=12.18
 * deep n-well to substrate: 24 um x 12 um = 288 um^2, perimeter 72 um
 XDDN SUB DNW rfwake_diode_ps2dn area=288 perim=72
 * PMOS n-well to substrate: the four PMOS in one row along x, each 0.93 um of diffusion
 *   (0.29 + L + 0.29) at 0.27 um spacing, and an n-tap 0.42 um wide at 0.27 um: 5.22 um, by the
-*   widest device's 8 um, plus 0.5 um enclosure each side: 6.22 um x 9.0 um = 56.0 um^2,
-*   perimeter 30.4 um
-XDNW SUB VH rfwake_diode_ps2nw area=56.0 perim=30.4
+*   widest device's 16 um, plus 0.5 um enclosure each side: 6.22 um x 17.0 um = 105.7 um^2,
+*   perimeter 46.4 um
+XDNW SUB VH rfwake_diode_ps2nw area=105.7 perim=46.4
 .ends rect_stage

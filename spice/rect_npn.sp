@@ -2,15 +2,16 @@
 * collector), kept as an overlay at the level above so that LVS compares drawn devices only.
 *
 * Each device is one instance of rect_npn_transport with area = its n+ area in um^2, which is
-* rect's AS or AD (main NMOS 4 um x 0.29 um = 1.16, sub-circuit NMOS 0.84 um x 0.29 um = 0.2436).
+* rect's AS or AD (main NMOS 4 um x 0.29 um = 1.16, sub-circuit NMOS 3.36 um x 0.29 um = 0.9744).
 * We place one instance a device, never m copies, because ngspice gives m copies one shared
 * mismatch draw.
 *
 * The overlay carries transport only. Its junctions are rect's own: n+ to p-well is each MOS's
 * source or drain diode (AS, AD), p-well to deep n-well the pw2dn diode and deep n-well to
 * substrate the ps2dn diode. One double count is left: the npn's base current flows beside the
-* MOS source and drain diode's DC current, which it duplicates (about 0.2% of the output current
-* at -10 dBm).
+* MOS source and drain diode's DC current, which it duplicates. At -10 dBm, ff_hot, the collector
+* current is 2.5 uA and the current gain about 25 (70 C, VBE 0.7 V), so the base current is about
+* 0.1 uA, 0.2% of the 46 uA output.
 
 * Transport card from the kit's sky130_fd_pr__npn_05v5_W1p00L1p00 (combined models, bipolar
 * models), per um^2 of emitter. DC, temperature, corner and mismatch terms are the kit's, with
@@ -92,26 +93,26 @@ XQ1mn1d DNW1 NB1 A1 VSS rect_npn_transport area=1.16
 XQ1mn1s DNW1 NB1 VSS VSS rect_npn_transport area=1.16
 XQ1mn2d DNW1 NA1 B1 VSS rect_npn_transport area=1.16
 XQ1mn2s DNW1 NA1 VSS VSS rect_npn_transport area=1.16
-XQ1msn1d DNW1 NB1 NA1 VSS rect_npn_transport area=0.2436
-XQ1msn1s DNW1 NB1 VSS VSS rect_npn_transport area=0.2436
-XQ1msn2d DNW1 NA1 NB1 VSS rect_npn_transport area=0.2436
-XQ1msn2s DNW1 NA1 VSS VSS rect_npn_transport area=0.2436
+XQ1msn1d DNW1 NB1 NA1 VSS rect_npn_transport area=0.9744
+XQ1msn1s DNW1 NB1 VSS VSS rect_npn_transport area=0.9744
+XQ1msn2d DNW1 NA1 NB1 VSS rect_npn_transport area=0.9744
+XQ1msn2s DNW1 NA1 VSS VSS rect_npn_transport area=0.9744
 * stage 2 (low rail R1)
 XQ2mn1d DNW2 NB2 A2 VSS rect_npn_transport area=1.16
 XQ2mn1s DNW2 NB2 R1 VSS rect_npn_transport area=1.16
 XQ2mn2d DNW2 NA2 B2 VSS rect_npn_transport area=1.16
 XQ2mn2s DNW2 NA2 R1 VSS rect_npn_transport area=1.16
-XQ2msn1d DNW2 NB2 NA2 VSS rect_npn_transport area=0.2436
-XQ2msn1s DNW2 NB2 R1 VSS rect_npn_transport area=0.2436
-XQ2msn2d DNW2 NA2 NB2 VSS rect_npn_transport area=0.2436
-XQ2msn2s DNW2 NA2 R1 VSS rect_npn_transport area=0.2436
+XQ2msn1d DNW2 NB2 NA2 VSS rect_npn_transport area=0.9744
+XQ2msn1s DNW2 NB2 R1 VSS rect_npn_transport area=0.9744
+XQ2msn2d DNW2 NA2 NB2 VSS rect_npn_transport area=0.9744
+XQ2msn2s DNW2 NA2 R1 VSS rect_npn_transport area=0.9744
 * stage 3 (low rail R2)
 XQ3mn1d DNW3 NB3 A3 VSS rect_npn_transport area=1.16
 XQ3mn1s DNW3 NB3 R2 VSS rect_npn_transport area=1.16
 XQ3mn2d DNW3 NA3 B3 VSS rect_npn_transport area=1.16
 XQ3mn2s DNW3 NA3 R2 VSS rect_npn_transport area=1.16
-XQ3msn1d DNW3 NB3 NA3 VSS rect_npn_transport area=0.2436
-XQ3msn1s DNW3 NB3 R2 VSS rect_npn_transport area=0.2436
-XQ3msn2d DNW3 NA3 NB3 VSS rect_npn_transport area=0.2436
-XQ3msn2s DNW3 NA3 R2 VSS rect_npn_transport area=0.2436
+XQ3msn1d DNW3 NB3 NA3 VSS rect_npn_transport area=0.9744
+XQ3msn1s DNW3 NB3 R2 VSS rect_npn_transport area=0.9744
+XQ3msn2d DNW3 NA3 NB3 VSS rect_npn_transport area=0.9744
+XQ3msn2s DNW3 NA3 R2 VSS rect_npn_transport area=0.9744
 .ends rect_npn

@@ -156,6 +156,49 @@ def test_budget_deck_probes_every_part():
     saved = {w for line in deck.splitlines() if line.startswith(".save") for w in line.split()[1:]}
     for p in probes:
         assert p.current in saved
-        assert p.v_plus is None or p.v_plus in saved
+        for node in ((p.drain, p.source) if isinstance(p, budget.Channel) else (p.v_plus,)):
+            assert node is None or node in saved
     assert "Xdut RFP RFN VOUT 0 rf_path_probed" in deck
     assert deck.count("VQ_") == 18
+
+
+def test_channel_power_splits_by_direction():
+    vds = np.array([0.2, -0.1, 0.0, 0.3, -0.4])
+    i = np.array([1e-3, -2e-3, 5e-3, 3e-3, 1e-3])
+    fwd = budget.channel_power(vds, i, -1, "forward")
+    rev = budget.channel_power(vds, i, -1, "reverse")
+    # NMOS: forward while the drain is below the source
+    assert list(fwd) == pytest.approx([0.0, 2e-4, 0.0, 0.0, 4e-4])
+    assert list(rev) == pytest.approx([2e-4, 0.0, 0.0, 9e-4, 0.0])
+    # PMOS: the other way round
+    assert list(budget.channel_power(vds, i, 1, "forward")) == pytest.approx(list(rev))
+    assert list(budget.channel_power(vds, i, 1, "reverse")) == pytest.approx(list(fwd))
+
+
+def test_channel_probe_rejects_bad_arguments():
+    with pytest.raises(budget.BudgetError):
+        budget.Channel("c", "d", "s", "i", 0, "forward")
+    with pytest.raises(budget.BudgetError):
+        budget.Channel("c", "d", "s", "i", 1, "backward")
+
+
+def test_channel_terms_in_the_budget():
+    data, probes = case()
+    # a channel across port A's rectifier node: 1/700 S, forward on the positive half only
+    data["ich"] = np.abs(data["rA"]) / 700.0
+    probes = probes + [budget.Channel("fwd", "rA", None, "ich", 1, "forward"),
+                       budget.Channel("rev", "rA", None, "ich", 1, "reverse")]
+    b = run(data, probes)
+    assert b["parts"]["fwd"] == pytest.approx(0.7e-3, rel=1e-3)
+    assert b["parts"]["rev"] == pytest.approx(0.7e-3, rel=1e-3)
+    with pytest.raises(budget.BudgetError, match="missing"):
+        run(data, [budget.Channel("x", "rA", None, "nothing", 1, "forward")])
+
+
+def test_budget_deck_probes_every_channel():
+    pb = _bench()
+    channels = [p for p in pb.probes() if isinstance(p, budget.Channel)]
+    assert len(channels) == 3 * 8 * 2
+    assert {p.forward_sign for p in channels if "nmos" in p.term} == {-1}
+    assert {p.forward_sign for p in channels if "pmos" in p.term} == {1}
+    assert all(p.term in pb.LABELS for p in channels)

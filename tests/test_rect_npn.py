@@ -8,13 +8,13 @@ from rfwake.ngspice import parse_measures
 
 F = 954e6
 
-# Cycle means of the RF path's nodes at -10 dBm, phase pi, VOUT forced to 0.435 V, tt, over the
-# last 100 of 1,200 RF cycles (first-cut sizes, match Cm 0.31 pF). RFP and RFN sit at 0 V
-# through the match's inductors.
-BIAS = {"RFP": 0.0, "RFN": 0.0, "VOUT": 0.435, "R1": 0.1603, "R2": 0.3031,
-        "A1": 0.0653, "B1": 0.0654, "NA1": 0.1545, "NB1": 0.1545,
-        "A2": 0.2085, "B2": 0.2085, "NA2": 0.2980, "NB2": 0.2980,
-        "A3": 0.3463, "B3": 0.3463, "NA3": 0.4361, "NB3": 0.4362}
+# Cycle means of the RF path's nodes at -10 dBm, phase pi, VOUT forced to 0.47 V (near the
+# rect_m10 crossing), tt, over the last 100 of 1,200 RF cycles. RFP and RFN sit at 0 V through
+# the match's inductors.
+BIAS = {"RFP": 0.0, "RFN": 0.0, "VOUT": 0.47, "R1": 0.1651, "R2": 0.3213,
+        "A1": 0.0488, "B1": 0.0488, "NA1": 0.1965, "NB1": 0.1965,
+        "A2": 0.2054, "B2": 0.2054, "NA2": 0.3536, "NB2": 0.3536,
+        "A3": 0.3574, "B3": 0.3574, "NA3": 0.5061, "NB3": 0.5062}
 BODIES = ("NA1", "NA3")
 TOLERANCE = 0.01
 
@@ -70,7 +70,7 @@ def capacitances(tmp_path_factory):
 
 
 def test_body_capacitance_is_plausible(capacitances):
-    # Csp 0.5 pF in series with the RF source, gate, pw2dn and junctions: tens to hundreds of fF
+    # Csp 0.5 pF to the held RF input, plus gates, pw2dn and junctions
     for n, c in capacitances["none"].items():
         assert 100e-15 < c < 1e-12, (n, c)
 
@@ -82,7 +82,7 @@ def test_transport_overlay_adds_no_capacitance(capacitances):
 
 def test_kit_subcircuit_overlay_fails_the_same_check(capacitances):
     assert not agrees(capacitances["none"], capacitances["kit"])
-    # its cjc alone is 17.3 fF a unit, 2.81 units on NA1
+    # its cjc alone is 17.3 fF a unit, 4.27 units on NA1
     assert capacitances["kit"]["NA1"] - capacitances["none"]["NA1"] > 20e-15
 
 
