@@ -45,9 +45,6 @@ JUDGE_CYCLES = 1200
 # CI run that had started so were settled by the same judge at 600 cycles, within 0.2% of their
 # 1200-cycle means.
 RUN_CYCLES_NEAR = (600, 1200, 2400)
-# A cold -14 dBm point at ss, 0 C never settled within 1,200 cycles (both points of the first
-# pair in two CI runs), so there its first run is 2,400 cycles, still judged every 1,200.
-RUN_CYCLES_SLOW = (2400, 4800)
 STATE_REACH = 0.15             # V, a new point starts from the previous one if this near
 # The first two points of a phase run side by side, this far either side of its start, so that a
 # start within 2.4 mV of the crossing brackets it in one cold run.
@@ -68,29 +65,27 @@ class Mode:
     starts: dict               # V, first point of each phase, by corner
     step: float                # V, longest step before the crossing is bracketed
     sweep: tuple               # load staircase segments (first, last, step)
-    slow: tuple = ()           # corners whose cold points run RUN_CYCLES_SLOW
 
 
 SWEEP_1MEG = ((0.05, 0.80, 0.05), (0.80, 1.40, 0.02), (1.40, 2.00, 0.01))
-# 10 kohm: the crossing lies near 0.3 V, below the detector's reference start-up, where a rising
+# 10 kohm: the crossing lies near 0.5 V, below the detector's reference start-up, where a rising
 # staircase found its current still creeping after 400 us (25 nA at 0.4 V, tt). Stepping down
 # from 1.0 V gives the started detector's steady current.
 SWEEP_10K = ((1.00, 0.05, 0.025),)
 
-# First points: the crossings of the CI run of this design, one tuple a corner. A start gone
+# First points: the crossings of this design's last runs, one tuple a corner. A start gone
 # stale after a design change costs points, never a figure: the crossing is bracketed by settled
 # points either way. A corner not listed starts from its process's corner (ss, ff), else tt.
 MODES = {
     "m11": Mode(-11.0, (math.pi,), 1e6,
-                {"tt": (1.671,), "ss_cold": (1.764,), "ff_hot": (1.543,)}, 0.1, SWEEP_1MEG),
+                {"tt": (1.672,), "ss_cold": (1.7676,), "ff_hot": (1.5407,)}, 0.1, SWEEP_1MEG),
     "m10": Mode(-10.0, (math.pi,), 10e3,
-                {"tt": (0.324,), "ss_cold": (0.2565,), "ff_hot": (0.338,)}, 0.05, SWEEP_10K),
+                {"tt": (0.494,), "ss_cold": (0.4818,), "ff_hot": (0.4593,)}, 0.05, SWEEP_10K),
     "m14": Mode(-14.0, (math.pi,), 1e6,
-                {"tt": (1.651,), "ss_cold": (1.6605,), "ff_hot": (1.523,)}, 0.1, SWEEP_1MEG,
-                slow=("ss_cold",)),
+                {"tt": (1.593,), "ss_cold": (1.6143,), "ff_hot": (1.4828,)}, 0.1, SWEEP_1MEG),
     "0dbm": Mode(0.0, (math.pi,), 1e6,
-                 {"tt": (1.690,), "ss_cold": (1.785,), "ff_hot": (1.563,)}, 0.05, SWEEP_1MEG),
-    "phase": Mode(-14.0, (math.pi, 0.75 * math.pi), 1e6, {"tt": (1.651, 1.593)}, 0.1,
+                 {"tt": (1.6908,), "ss_cold": (1.7859,), "ff_hot": (1.5617,)}, 0.05, SWEEP_1MEG),
+    "phase": Mode(-14.0, (math.pi, 0.75 * math.pi), 1e6, {"tt": (1.593, 1.3888)}, 0.1,
                   SWEEP_1MEG),
 }
 
@@ -105,11 +100,6 @@ def starts(mode: Mode, corner: str) -> tuple:
         if key in mode.starts:
             return mode.starts[key]
     raise KeyError(f"mode has no tt start: {sorted(mode.starts)}")
-
-
-def cold_runs(mode: Mode, corner: str) -> tuple:
-    """Run lengths of a point with no near state: slow at the corner or its process's."""
-    return RUN_CYCLES_SLOW if set(_corner_keys(corner)[:2]) & set(mode.slow) else RUN_CYCLES
 
 
 # (body, n+) of every NMOS junction of the npn overlay, per stage k; the low rail of stage 1 is
@@ -251,10 +241,8 @@ def run_limited(deck: Path) -> str:
 class RfPoints:
     """Forced points of the RF path at one power and phase; each run is one batch deck."""
 
-    def __init__(self, env: dict, p_dbm: float, phase: float, rl: float, work: Path,
-                 cold: tuple = RUN_CYCLES):
+    def __init__(self, env: dict, p_dbm: float, phase: float, rl: float, work: Path):
         self.env, self.p_dbm, self.phase, self.rl, self.work = env, p_dbm, phase, rl, work
-        self.cold = cold
         self.points: list[iv.Point] = []
         self.line: iv.LoadLine | None = None
         self.states: dict[float, dict] = {}
@@ -279,7 +267,7 @@ class RfPoints:
 
     def run(self, v: float) -> iv.Point:
         state = self._start_state(v)
-        runs = self.cold if state is None else RUN_CYCLES_NEAR
+        runs = RUN_CYCLES if state is None else RUN_CYCLES_NEAR
         judge = JUDGE_CYCLES if state is None else RUN_CYCLES_NEAR[0]
         for k, cycles in enumerate(runs):
             with self.lock:
@@ -355,8 +343,7 @@ def load_sweep(env: dict, segments, hold: float, rl: float, work: Path) -> loadl
 def measure(mode: Mode, env: dict, work: Path):
     """Crossings of every phase of the mode, sharing one load sweep (rerun once with longer
     holds if a crossing needs a hold that did not settle)."""
-    cold = cold_runs(mode, env["SIGNOFF_CORNER"])
-    runners = [RfPoints(env, mode.p_dbm, ph, mode.rl, work / f"phase{k}", cold)
+    runners = [RfPoints(env, mode.p_dbm, ph, mode.rl, work / f"phase{k}")
                for k, ph in enumerate(mode.phases)]
     for r in runners:
         r.work.mkdir(parents=True, exist_ok=True)

@@ -317,24 +317,3 @@ def test_first_point_and_a_far_one_start_cold():
     r.states[1.60] = _settled_state(m, 1.60)
     r.previous = 1.60
     assert r._start_state(1.60 - m.STATE_REACH - 0.01) is None
-
-
-@pytest.mark.parametrize("mode, corner, slow", [
-    ("m14", "ss_cold", True), ("m14", "ss_cold_highvdd", True), ("m14", "tt", False),
-    ("m14", "ff_hot", False), ("m11", "ss_cold", False),
-])
-def test_cold_runs_are_longer_only_where_the_mode_says(mode, corner, slow):
-    m = _bench()
-    runs = m.cold_runs(m.MODES[mode], corner)
-    assert runs == (m.RUN_CYCLES_SLOW if slow else m.RUN_CYCLES)
-
-
-@pytest.mark.parametrize("drift, asked", [(1700, [2400]), (3000, [2400, 4800])])
-def test_a_slow_cold_point_starts_at_2400_cycles(monkeypatch, tmp_path, drift, asked):
-    m = _bench()
-    r, runs = _fake_point_runs(m, monkeypatch, tmp_path, drift_cycles=drift)
-    r.cold = m.RUN_CYCLES_SLOW
-    p = r.run(1.60)
-    assert runs == asked
-    # judged every 1200 cycles: settled at the first whole 1200 past the drift
-    assert p.extra["cycles"] == (2400 if drift < 2400 else 3600)
