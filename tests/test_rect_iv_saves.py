@@ -212,9 +212,11 @@ class _Curve:
     v_low, v_high = 0.05, 2.0
 
 
-@pytest.mark.parametrize("v_cross, n_points", [(1.6500, 2), (1.6400, 4)])
-def test_first_two_points_straddle_the_start(monkeypatch, tmp_path, v_cross, n_points):
+@pytest.mark.parametrize("offset, n_points", [(-0.001, 2), (-0.011, 4)])
+def test_first_two_points_straddle_the_start(monkeypatch, tmp_path, offset, n_points):
     m = _bench()
+    start = m.starts(m.MODES["m14"], "tt")[0]
+    v_cross = start + offset
     calls = []
 
     def run(self, v):
@@ -228,8 +230,7 @@ def test_first_two_points_straddle_the_start(monkeypatch, tmp_path, v_cross, n_p
     monkeypatch.setattr(m.loadline, "load_line", lambda rl, curve: iv.LoadLine(rl=rl))
     env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
     (crossing,), _, _ = m.measure(m.MODES["m14"], env, tmp_path)
-    # m14 starts at 1.651 V at tt
-    assert sorted(calls[:2]) == pytest.approx([1.6486, 1.6534], abs=1e-9)
+    assert sorted(calls[:2]) == pytest.approx([start - 0.0024, start + 0.0024], abs=1e-9)
     assert len(calls) == n_points
     assert crossing.below.v < v_cross < crossing.above.v
     assert crossing.above.v - crossing.below.v <= 0.005 + 1e-12
