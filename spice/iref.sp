@@ -54,16 +54,18 @@ XSK5 SK4 SK4 SK5 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 nf=1 as=0.12 ad=0.12
 XSK6 SK5 SK5 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XSL  S   VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 m=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XCS  S   VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XMSA NB  S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* MSA W 0.84 lifts NB harder, so M2 pulls the PG node (about 1 pF of PMOS gate) down sooner at
+* ss, 0 C. Four times this width still let go after a step to 1.9 V at ff, 70 C.
+XMSA NB  S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.84 L=2 nf=1 as=0.24 ad=0.24 ps=2.42 pd=2.42
 * MSB is two W 1 L 2 in series. A single W 1 L 2 leaked 0.45 to 0.6 nA into NG when off at
 * ff, 70 C, which lifted the unit by 13 % and made it climb with VOUT; the stack cuts that leak.
 XMSB SB  S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMSC NG  S   SB  VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * ---- ready flag
 * One unit through a replica of the NG branch (MRP, MRQ) into the stack MDR (12 x L 7.5), mirrored
-* by MZN into Z against a half-unit copy (MZP, MZQ). Z falls, and RDY rises, once the replica
-* carries more than half its unit and the start-up has let go of S. Half a unit discharges Z twice
-* as fast as the 3/4 copy did, which at ss, 0 C left RDY at 0.78 V on the 1 ms ramp in one draw.
+* by MZN into Z against a 5/8 copy (MZP, MZQ). Z falls, and RDY rises, once the replica carries
+* more than 5/8 of its unit and the start-up has let go of S. The 5/8 copy discharges Z 1.5 times
+* as fast as 3/4 did, which left RDY at 0.78 V on the 1 ms ramp at ss, 0 C in one draw.
 XMRP RP   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=16 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMRQ Y    PC  RP  VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XRD0  Y    Y RD1  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -78,8 +80,8 @@ XRD8  RD8  Y RD9  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0
 XRD9  RD9  Y RD10 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XRD10 RD10 Y RD11 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XRD11 RD11 Y VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMZP ZP   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMZQ Z    PC  ZP  VOUT sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMZP ZP   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=5 L=16 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMZQ Z    PC  ZP  VOUT sky130_fd_pr__pfet_01v8_lvt W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * S low: MZU holds Z at VOUT and MZS opens the pull-down, so RDY stays low during the start-up
 XMZU Z    S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMZS Z    S   ZS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
