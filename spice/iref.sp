@@ -63,9 +63,12 @@ XMSB SB  S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 as=0.29 ad=0.29 
 XMSC NG  S   SB  VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * ---- ready flag
 * One unit through a replica of the NG branch (MRP, MRQ) into the stack MDR (12 x L 7.5), mirrored
-* by MZN into Z against a 5/8 copy (MZP, MZQ). Z falls, and RDY rises, once the replica carries
-* more than 5/8 of its unit and the start-up has let go of S. The 5/8 copy discharges Z 1.5 times
-* as fast as 3/4 did, which left RDY at 0.78 V on the 1 ms ramp at ss, 0 C in one draw.
+* by MZN into Z against a copy of 0.72 of a unit (MZP, MZQ). Z falls, and RDY rises, once the
+* replica carries more than that and the start-up has let go of S.
+* MZP's width sits in the kit's 3 to 5 um model bin, which carries more per um than MRP's W 8 bin,
+* so W 4.8 gives 0.72 of MRP, not 0.6 (the former W 6 gave 0.81, not 3/4). W 5 gave 0.75 but lies
+* on the bin edge. The lower share discharges Z faster, since with 0.81 RDY rose at 0.78 V on the
+* 1 ms ramp at ss, 0 C in one draw.
 XMRP RP   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=16 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMRQ Y    PC  RP  VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XRD0  Y    Y RD1  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -80,8 +83,8 @@ XRD8  RD8  Y RD9  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0
 XRD9  RD9  Y RD10 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XRD10 RD10 Y RD11 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XRD11 RD11 Y VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMZP ZP   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=5 L=16 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMZQ Z    PC  ZP  VOUT sky130_fd_pr__pfet_01v8_lvt W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMZP ZP   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=4.8 L=16 nf=1 as=1.39 ad=1.39 ps=10.18 pd=10.18
+XMZQ Z    PC  ZP  VOUT sky130_fd_pr__pfet_01v8_lvt W=4.8 L=4 nf=1 as=1.39 ad=1.39 ps=10.18 pd=10.18
 * S low: MZU holds Z at VOUT and MZS opens the pull-down, so RDY stays low during the start-up
 XMZU Z    S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMZS Z    S   ZS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
