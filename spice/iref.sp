@@ -39,8 +39,8 @@ XMNB PC  NB  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 as=0.29 ad=0.29 ps
 * is about a fortieth of the injection, instead of letting go at the first nA.
 * The XSN stack is weak on purpose. With VOUT stepped to 1.5 V or more at ff, 70 C, MSA injects
 * far more than the loop can carry, and XSN at a tenth of M1 (or 0.8 of that) then held S low for
-* good with NB at 0.87 to 1.08 V. A fortieth lets go with about three times margin in that
-* ratio.
+* good with NB at 0.87 to 1.08 V. A fortieth lets go with about two times margin in that ratio
+* (with MSA at W 0.84, a twentieth let go after a step to 1.9 V and a fifteenth latched).
 XMS2 S   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XSN0 S   NB  SN1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XSN1 SN1 NB  SN2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -54,21 +54,21 @@ XSK5 SK4 SK4 SK5 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 nf=1 as=0.12 ad=0.12
 XSK6 SK5 SK5 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XSL  S   VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 m=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XCS  S   VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-* MSA W 0.84 lifts NB harder, so M2 pulls the PG node (about 1 pF of PMOS gate) down sooner at
-* ss, 0 C. Four times this width still let go after a step to 1.9 V at ff, 70 C.
+* MSA W 0.84 lifts NB harder, so M2 pulls PG and its 620 um2 of PMOS gate down sooner at ss,
+* 0 C. Twice this width still let go after a step to 1.9 V at ff, 70 C.
 XMSA NB  S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.84 L=2 nf=1 as=0.24 ad=0.24 ps=2.42 pd=2.42
 * MSB is two W 1 L 2 in series. A single W 1 L 2 leaked 0.45 to 0.6 nA into NG when off at
-* ff, 70 C, which lifted the unit by 13 % and made it climb with VOUT; the stack cuts that leak.
+* ff, 70 C, which lifted the unit by 15 % and made it climb with VOUT; the stack cuts that leak.
 XMSB SB  S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMSC NG  S   SB  VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * ---- ready flag
 * One unit through a replica of the NG branch (MRP, MRQ) into the stack MDR (12 x L 7.5), mirrored
 * by MZN into Z against a copy of 0.72 of a unit (MZP, MZQ). Z falls, and RDY rises, once the
 * replica carries more than that and the start-up has let go of S.
-* MZP's width sits in the kit's 3 to 5 um model bin, which carries more per um than MRP's W 8 bin,
-* so W 4.8 gives 0.72 of MRP, not 0.6 (the former W 6 gave 0.81, not 3/4). W 5 gave 0.75 but lies
-* on the bin edge. The lower share discharges Z faster, since with 0.81 RDY rose at 0.78 V on the
-* 1 ms ramp at ss, 0 C in one draw.
+* Below W 7 um the lvt PMOS falls in other model bins, which carry more per um than MRP's W 8.
+* W 4.8 (3 to 5 um bin) gives 0.72 of MRP, not 0.6, and the former W 6 gave 0.81, not 3/4. W 5
+* gave 0.75 but lies on a bin edge. The lower share discharges Z faster: with 0.81, RDY rose at
+* 0.78 V on the 1 ms ramp at ss, 0 C in one draw.
 XMRP RP   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=16 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMRQ Y    PC  RP  VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XRD0  Y    Y RD1  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
