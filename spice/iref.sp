@@ -57,7 +57,7 @@ XCS  S   VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 * MSA W 0.84 lifts NB harder, so M2 pulls PG and its 620 um2 of PMOS gate down sooner at ss,
 * 0 C. Twice this width still let go after a step to 1.9 V at ff, 70 C.
 XMSA NB  S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.84 L=2 nf=1 as=0.24 ad=0.24 ps=2.42 pd=2.42
-* MSB is two W 1 L 2 in series. A single W 1 L 2 leaked 0.45 to 0.6 nA into NG when off at
+* MSB is two W 1 L 2 in series. A single W 1 L 2 leaked 0.4 to 0.6 nA into NG when off at
 * ff, 70 C, which lifted the unit by 15 % and made it climb with VOUT; the stack cuts that leak.
 XMSB SB  S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMSC NG  S   SB  VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -102,7 +102,7 @@ XZN10 ZN10 Y ZN11 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0
 XZN11 ZN11 Y VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * CZ holds Z high through a fast VOUT edge
 XCZ  VOUT Z   sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-* standard-VT NMOS so that Z's low level (0.13 to 0.18 V) leaves it off
+* standard-VT NMOS so that Z's low level (about 0.1 V) leaves it off
 XI1P RDY  Z   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XI1N RDY  Z   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends iref
