@@ -37,7 +37,7 @@ XH   VHI 0 NBH RDYH iref
 .ic v(vh)=0.9 v(vhr)=0.9 v(vhi)=0.9 v(nbh)=0 v(rdyh)=0 v(xh.ng)=0 v(xh.nd1)=0 v(xh.nd2)=0
 + v(xh.nd3)=0 v(xh.nd4)=0 v(xh.nd5)=0 v(xh.nr1)=0 v(xh.nr2)=0 v(xh.nr3)=0
 + v(xh.nx)=0 v(xh.nc)=0 v(xh.pg)=0.9 v(xh.p1)=0.9 v(xh.p2)=0.9 v(xh.p3)=0.9
-+ v(xh.pc)=0.9 v(xh.s)=0.9 v(xh.sk1)=0.75 v(xh.sk2)=0.6 v(xh.sk3)=0.45 v(xh.sk4)=0.3
++ v(xh.pc)=0.9 v(xh.s)=0.9 v(xh.sb)=0.9 v(xh.sk1)=0.75 v(xh.sk2)=0.6 v(xh.sk3)=0.45 v(xh.sk4)=0.3
 + v(xh.sk5)=0.15 v(xh.z)=0.9 v(xh.zs)=0 v(xh.sn1)=0 v(xh.sn2)=0 v(xh.sn3)=0
 VR   VR 0 {vref}
 RR   VR VREF {rref}
@@ -76,6 +76,8 @@ meas tran iref09 FIND iref_na AT=tv09
 * --- 2: 1 ms ramp
 alterparam tramp=1m
 reset
+* reset drops the options, and the default method read one draw 13 mV higher
+option method=gear
 tran 0.5u 1m 0 0.5u uic
 let iref_na = i(vam)*1e9
 meas tran ifin_f FIND iref_na AT=1m

@@ -292,23 +292,61 @@ The committed limiter wakes the host 4.0 to 5.6 us sooner than the first cut.
   ss_cold, outside that row's corner, it stopped with the limiter's overflow of "Operating point
   overflow at ss_cold" (build/ref2_idle_ss_cold). frontend at tt meets function and
   frontend_start_released (build/ref2_frontend_tt).
-- **Start-up margins over the mismatch draws (open).** The startup bench runs the nominal draw
-  only. Run by hand over draws 1 to 30 (scratch copies of the bench's own deck with the mismatch
-  switched on and the trim bench's seeds), iref_startup read 0.863 to 0.920 V at ff_hot and was
-  over 0.9 V in draws 1, 2, 13, 22, 23, 25 and 28. rdy_by_078 read 0.759 to 0.781 V at ss_cold
-  and was over 0.78 V in draw 12 (0.7805 V), set by the core's headroom (previous items).
-  iref_startup at ss_cold (0.736 to 0.835 V) and rdy_by_078 at ff_hot (0.586 to 0.601 V) held
-  in every draw. Cause at ff_hot: the fortieth-share XSN lets go early, and the core then climbs
-  to 90 % with its own time constant. The same draws with XSN at a tenth (and MSB at W 0.42)
-  read 0.736 to 0.845 V at ff_hot, but that start-up latches, and XSN at a twentieth read 0.857
-  to 0.929 V (over 0.9 V in draws 10, 13, 23 and 28), so a share between the two does not
-  recover the margin. A
-  start-up whose hold ends on the core's own current, not on a share of the injection, is still
-  needed. In these runs held_start_ok read 0 in 6 and 12 of the 30 draws at ff_hot and
-  ss_cold, although the held instance started in every draw (34 to 84 nA at the end). The bench
-  compares it with the ramped instance within 10 %, and the two instances draw different
-  mismatch, so that comparison only holds for the nominal draw that the bench runs. The draws
-  are in build/ref2_mc.
+- **Start-up margins over the mismatch draws.** Over 30 draws the startup bench read
+  iref_startup 0.863 to 0.920 V at ff_hot, over 0.9 V in draws 1, 2, 13, 22, 23, 25 and 28, and
+  rdy_by_078 0.759 to 0.7805 V at ss_cold, over 0.78 V in draw 12 (`signoff sim
+  signoff/rfwake.toml startup --corner C --samples 30`). The nominal draw met both.
+
+  The ff_hot reading always came from the 1 ms ramp, and on the 1 s ramp the same draws reached
+  90 % at 0.741 to 0.780 V. In draw 13 the start-up let go at 0.554 V and the core then lagged
+  its static current with a time constant of about 60 us. That lag alone would not reach the
+  limit. The reading went over 0.9 V because iref's whole current still climbed by 9 to 11 %
+  between 0.8 and 1.9 V at ff_hot, so 90 % of the final value came only on that slow climb. Most
+  of the climb was the off-state leak of MSB (then one W 1 L 2, gate S about 10 mV below VOUT)
+  into NG, 0.38 nA at 0.6 V and 0.60 nA at 1.8 V, which the loop multiplies. With MSB's drain
+  moved to VOUT (iref alone, 20 ms ramp, ff_hot, scratch) the unit's rise from 0.8 to 1.85 V fell
+  from 5.9 to 2.6 %.
+
+  At ss_cold the flag was late because the core conducted late. In draw 12 the core carried
+  0.03 nA at 0.68 V and 8.8 nA at 0.72 V while the injectors ran, because PG and its 640 um^2
+  of PMOS gate are pulled down only by M2, whose gate NB the injection lifts. Z then fell with
+  only 1.2 to 1.4 nA of difference between the replica and its copy, and crossed the inverter's
+  threshold at 0.78 V. The copy was meant as 3/4 of the replica but carried 0.81 at ss, 0 C: the
+  kit bins the lvt PMOS by width, and the bins below W 7 um carry more current per um than
+  MRP's W 8 bin (W 6 gives 0.81, W 5 0.75, W 4.8 0.72).
+
+  | attempt | change | iref_startup, ff_hot, 30 draws | rdy_by_078, ss_cold, 30 draws |
+  |---|---|---|---|
+  | before | | 0.863 to 0.920 V (7 over) | 0.759 to 0.7805 V (1 over) |
+  | 1 | MSB as two W 1 L 2 in series, MZP and MZQ W 4 | 0.847 to 0.886 V | 0.746 to 0.776 V |
+  | 2 | as 1, with MSA W 0.84 and MZP, MZQ W 5 | 0.847 to 0.877 V | 0.743 to 0.759 V |
+  | 3 | as 2, with MZP, MZQ W 4.8 | 0.845 to 0.879 V | 0.740 to 0.754 V |
+
+  Attempt 1 met both rows with 4 mV to spare at ss_cold. Attempt 2 widened MSA so that NB is
+  lifted harder and PG slews sooner, and attempt 3 moved the copy off the bin edge. Attempt 3 is
+  kept. The two added devices change the draws of the devices after them, so the draws of the
+  attempts are not those of the first runs. The wider MSA costs latch margin: with VOUT stepped
+  from 0 to 1.9 V in 2 us at ff_hot (iref alone, scratch), XSN at a twentieth of M1 let go and a
+  fifteenth latched, so the fortieth keeps about two times margin (three before). The kept
+  design let go after that step at every corner in the nominal draw and in draws 1 to 10 at
+  ff_hot. Without MSB's leak the unit at ff_hot spreads a little more (iref_unit_spread 11.6 %
+  against 10.9 %), since the leak was common to every draw. The cost is in the flag: on the 1 s
+  ramp RDY now rises at 0.382, 0.386 and 0.469 V at tt, ss_cold and ff_hot (was 0.449, 0.493
+  and 0.503 V), so it marks the replica's headroom even earlier.
+
+  The attempts' runs used the startup deck as it was, whose `reset` before the 1 ms ramp dropped
+  `option method=gear` (one draw read 0.886 V with the default method against 0.873 V with
+  gear). The deck now sets the method again after the reset, and the held instance's .ic names
+  the new node between MSB and MSC. The kept design on that deck is in the table of the section
+  on the reference's start-up rows below.
+- **Held start over the draws.** held_start_ok compares the held instance with the ramped one
+  within 10 %, and the two draw different mismatch, so it read 0 in 11 of 30 draws at ff_hot and
+  17 of 30 at ss_cold although the held instance started in every draw (it ended at 51.8 to
+  81.5 nA and 28.3 to 60.0 nA). The row judges the nominal draw, where it is met. It stays open
+  in signoff/pending.
+- **Model bins.** Many devices in iref sit on a bin edge of the lvt cards (edges at W 1, 3, 5
+  and 7 um and at L 1, 2, 4 and 8 um), for example MQ, MC, MRQ and MZQ at L 4 and M1, M2 and
+  MS2 at L 8. Only the flag's copy was moved off its edge, and the others were not studied.
 - **Scratch runs drew another mismatch.** Rerunning a bench deck by hand gave the opposite result
   (tt sample 6 asserted). Cause: signoff's .spiceinit sets ngbehavior=hsa, which changes how the
   mismatch is drawn. Fix: scratch runs use that .spiceinit.
@@ -559,6 +597,109 @@ The runs are build/rect_a3_BENCH (tt) and build/rect_a3_BENCH_ss and _ff, except
 rect_m11 at tt, which ran from a copy of the same files (build/tree_a3). At ss_cold the
 efficiency gained most (6.7% before the three attempts), and rect_0dbm there moved from 1.803 V
 to 1.8055 V, since the wider devices push more current into the limiter.
+
+### Device cards corrected, and efficiency at every corner
+
+Every rectifier figure above was simulated with the kit's npn subcircuit as the overlay and the
+kit's pw2dn card. Both were wrong for this circuit, and the efficiency row was closed only after
+they were corrected.
+
+- **The npn overlay counted the DTMOS junctions twice.** spice/rect_npn.sp placed the kit's
+  sky130_fd_pr__npn_05v5_W1p00L1p00 with m = n+ area. That subcircuit is a whole standalone
+  device with its own junction capacitances (cjc 17.3 fF, cje 5.5 fF and cjs 30 fF a unit, behind
+  rb 602 ohm), which rect.sp already holds once as the MOS source and drain diodes, pw2dn and
+  ps2dn. The 12 uW npn term of the first power budget was RF current through that false
+  capacitance. Fix: the overlay places the project's card rect_npn_transport, taken from the kit
+  card (combined models, bipolar models) with its DC, transit-time, temperature, corner and
+  mismatch terms and cjc, cje and cjs at zero, one instance a device with area = n+ area on its Q
+  element, so each device draws its own mismatch. tests/test_rect_npn.py holds every rect net at
+  its -10 dBm bias (tt) and reads a body node's capacitance at 954 MHz: NA1 534.38 fF without the
+  overlay and 534.38 fF with it, 594.14 fF (+11.2%) with the kit's subcircuit, which the test's
+  1% check catches.
+- **The p-well diode stopped transients past its knee.** The kit's pw2dn card (combined models,
+  level 3) leaves fcs at 0.5, and ngspice-45 stops a transient with "timestep too small" once a
+  pw2dn is forward-biased past fcs x php (0.267 V at 27 C, 0.234 V at 70 C, 0.293 V at 0 C),
+  whatever the method, step or tolerance. Stage 3's p-wells sit about 0.27 V above their deep
+  n-well, and only the overlay's false 50 fF a node had kept them below the knee. The card's rs
+  (900e-12 over an area in um^2, about 1e-10 ohm) also quantised the forward current: 0 A up to
+  0.55 V and 565 A at 1.2 V (8.65 um^2, tt). Fix: spice/parasitics.sp holds the project's
+  copies of pw2dn and ps2dn (combined models, diode models) with fcs 0.95 and rs 0, every other
+  parameter and corner switch the kit's. The physical p-well resistance, of order 100 ohm, drops
+  under 0.1 mV at these currents. tests/test_parasitics.py checks the capacitance against the
+  kit card within 1% from -1.8 to 0.2 V at 0, 27 and 70 C, a smooth and monotonic forward current
+  from 0.3 to 0.8 V (8.65 nA at 0.5 V, 0.311 uA at 0.6 V, 11.2 uA at 0.7 V), and a one-diode
+  954 MHz transient at 0.34 V forward, on which the kit card stops. An extracted netlist that names
+  the kit's pw2dn or ps2dn must be mapped to rfwake_diode_pw2dn and rfwake_diode_ps2dn.
+- **The PMOS n-wells had no diode to the substrate.** Each stage now has one ps2nw diode from
+  VSS to its high rail, 105.7 um^2 and 46.4 um from the intended row of four PMOS with their
+  n-tap (about 40 fF at 0 V). The combined models hold no such card, so rfwake_diode_ps2nw is the
+  kit's sky130_fd_pr__model__parasitic__diode_ps2nw (ngspice library, parasitic diode models)
+  with cj and cjsw taken from the combined n-well junction corner values (sw_nw_pw_cj,
+  sw_func_nw_pw_cj). At tt it reads 0.9% above the ngspice library's card.
+
+spice/rect.sp includes spice/parasitics.sp, and signoff inlines that include in each bench's
+netlist, so every deck that places rect gets the cards.
+
+With the corrected cards and the first-cut sizes, rect_m10 read 11.9%, 10.7% and 11.6% at tt,
+ss_cold and ff_hot (`signoff sim signoff/rfwake.toml rect_m10 --corner C`). The corrected core
+presents about 0.23 pF a port, not the 0.36 pF that the match had been tuned to.
+
+**Power budget.** benches/power_budget.py now splits each MOS channel's loss into its forward
+part (the channel current in the rectified direction) and its reverse part. ngspice's MOS [id]
+is positive in both directions, so the direction is taken from the sign of vds. In uW of the
+100 uW available (`signoff sim signoff/budget/budget.toml rect_budget --corner C`):
+
+| term | first cut, Cm 0.31 pF, tt | same, ff_hot | kept, tt | kept, ff_hot |
+|---|---|---|---|---|
+| VOUT at the crossing | 0.4367 V | 0.3979 V | 0.4940 V | 0.4593 V |
+| reflected, both ports | 6.45 | 7.74 | 2.02 | 0.80 |
+| inductor series resistance | 12.80 | 12.66 | 12.50 | 12.68 |
+| npn overlay | 0.27 | 0.95 | 0.39 | 1.42 |
+| MOS source and drain junctions | 2.83 | 6.23 | 3.74 | 8.47 |
+| main NMOS, forward | 30.54 | 29.88 | 32.60 | 31.04 |
+| main PMOS, forward | 26.80 | 22.41 | 23.49 | 20.37 |
+| NMOS sub-circuit, forward | 0.57 | 1.88 | 0.37 | 1.48 |
+| every channel, reverse | 0.37 | 1.77 | 0.28 | 2.15 |
+| load | 19.09 | 15.97 | 24.38 | 21.15 |
+
+Reverse flow is not the 70 C loss. The terms that grow from tt to ff_hot are the DTMOS body
+junctions: the source and drain junctions, the npn and the NMOS sub-circuit that puts back the
+charge they drain from the gate nodes. With body = gate the main NMOS body-to-drain junction is
+forward-biased by the gate drive, at 70 C it conducts at a lower bias, and the gate nodes sink
+(NA1's cycle mean 0.090 V above its rail at ff_hot against 0.155 V at tt, forced points with
+Cm 0.31 pF).
+
+**Screening.** One forced point each at ff_hot, -10 dBm, 1,200 cycles, read as
+(I x 10 kohm)^2 / (10 kohm x 100 uW), with the match retuned for each variant: the match alone
+17.5% (16.1% before), main PMOS 12, 16 and 24 um 17.9, 18.2 and 18.3%, NMOS sub-circuit 1.68,
+2.52, 3.36 and 5.04 um (with the 16 um PMOS) 19.7, 20.4, 21.0 and 21.6%. A smaller NMOS-side Csp
+(0.4 pF, a smaller body swing) lost 0.2 points, because it cuts the gate drive with the junction
+current. A larger Cmp or PMOS-side Csp gained nothing.
+
+**Attempts.**
+
+| attempt | change | ff_hot | kept |
+|---|---|---|---|
+| 1 | match tuned to the measured ff_hot input (Rin 1332 ohm, Cin 0.241 pF): 43.6 nH, 0.375 pF | 17.5% (forced point) | no, 2.5 points short |
+| 2 | main PMOS 16 um, NMOS sub-circuit 2.52 um, match 38.0 nH, 0.36 pF | 20.7% (forced point) | no, superseded |
+| 3 | main PMOS 16 um, NMOS sub-circuit 3.36 um, match 37.5 nH, 7.49 ohm, 0.35 pF | 21.1% (rect_m10) | yes |
+
+The match of attempt 3 is tuned to the ff_hot input, the lowest corner, and used unchanged for
+every row and corner (Cm 0.33, 0.35 and 0.37 pF gave 46.09, 46.22 and 46.09 uA at 0.45 V,
+ff_hot). On it rect_m10 reads 24.40%, 23.22% and 21.10% at tt, ss_cold and ff_hot (0.4940,
+0.4818 and 0.4593 V). The sub-circuit's wider n+ area raised the npn collector current at
+ff_hot from about 1.7 to 2.5 uA, 5.5% of the 46 uA output. At 5.04 um the sub-circuit NMOS
+would hold more n+ area than the main NMOS for 0.6 points more, so we stopped at 3.36 um.
+
+On the kept design the -14 dBm points settle from a cold start within 1,200 cycles at every
+corner, against about 2,000 for the earlier attempts, because the stronger sub-circuit clamp
+lifts the gate nodes faster. A cold point at the tt crossing (1.593 V, 2,400 cycles, scratch)
+read 2376.6, 1692.3 and 1894.3 nA over its first three windows and then stayed within
+1899.3 to 1900.5 nA, so the rule of starting only the first points cold and each next one from
+the previous point's state reads the same current as a start from below. The -14 dBm VOUT moved
+down by 40 to 58 mV, since the match is now tuned to a 1.07 kohm input against the former
+2 kohm, and the 3pi/4 crossing fell further (ratio 0.872 against 0.964).
+
 
 ## limiter_ac with the detector as load
 
