@@ -47,10 +47,9 @@ LABELS = {
     "load": "delivered to the load (VOUT times its current)",
     "remainder": "remainder: capacitors and gates over the window",
 }
-for _k in (1, 2, 3):
-    for _role, _label in ROLE_LABELS.items():
-        for _part in ("forward", "reverse"):
-            LABELS[f"channel_{_k}_{_role}_{_part}"] = f"stage {_k} {_label} pair, {_part} channel loss"
+LABELS.update({f"channel_{k}_{role}_{part}": f"stage {k} {label} pair, {part} channel loss"
+               for k in (1, 2, 3) for role, label in ROLE_LABELS.items()
+               for part in ("forward", "reverse")})
 
 
 def probed_path() -> list[str]:

@@ -202,3 +202,11 @@ def test_budget_deck_probes_every_channel():
     assert {p.forward_sign for p in channels if "nmos" in p.term} == {-1}
     assert {p.forward_sign for p in channels if "pmos" in p.term} == {1}
     assert all(p.term in pb.LABELS for p in channels)
+
+
+def test_channel_sum_takes_one_direction():
+    pb = _bench()
+    b = {"parts": {"channel_1_main_nmos_forward": 3.0, "channel_1_main_nmos_reverse": 0.5,
+                   "channel_2_sub_pmos_forward": 1.0, "npn": 7.0}}
+    assert pb.channel_sum(b, "forward") == pytest.approx(4.0)
+    assert pb.channel_sum(b, "reverse") == pytest.approx(0.5)
