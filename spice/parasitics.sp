@@ -5,7 +5,8 @@
 *   pw2dn) stops any transient with "timestep too small". fcs 0.95 lies above fc (0.5) and runs.
 *   Below the knee the capacitance is the kit's.
 * - rs is 900e-12, which ngspice divides by the area in um^2 (about 1e-10 ohm). It quantises the
-*   forward current (zero up to 0.59 V, 565 A at 1.2 V for 8.65 um^2). rs is 0 here. The p-well's
+*   forward current of 8.65 um^2 into steps of 2^-20 A (0 A at 0.55 V, 0.95 uA at 0.60 V,
+*   1.9 uA at 0.65 V, where rs 0 gives 52 nA, 0.31 uA and 1.9 uA). rs is 0 here. The p-well's
 *   physical resistance is of order 100 ohm and drops under 0.1 mV at the currents in rect.
 * Everything else, the corner switches included, is the kit's card.
 * Copies: rfwake_diode_pw2dn, rfwake_diode_ps2dn, rfwake_diode_ps2nw; area in um^2, perim in um.

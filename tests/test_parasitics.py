@@ -16,7 +16,7 @@ CORNERS = [("tt", t) for t in TEMPS] + [("ss", 0.0), ("ff", 70.0)]
 # (project card, kit card, area um^2, perimeter um): rect's main p-well, deep n-well, PMOS n-well
 PW2DN = ("rfwake_diode_pw2dn", "sky130_fd_pr__model__parasitic__diode_pw2dn", 8.65, 13.46)
 PS2DN = ("rfwake_diode_ps2dn", "sky130_fd_pr__model__parasitic__diode_ps2dn", 288.0, 72.0)
-PS2NW = ("rfwake_diode_ps2nw", "sky130_fd_pr__model__parasitic__diode_ps2nw", 56.0, 30.4)
+PS2NW = ("rfwake_diode_ps2nw", "sky130_fd_pr__model__parasitic__diode_ps2nw", 105.7, 46.4)
 
 
 def ps2nw_kit() -> list[str]:
