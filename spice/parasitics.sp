@@ -115,7 +115,7 @@ Djunction a c rfwake_diode_ps2dn_model area = {area} pj = {perim}
 * parameters' n-well junction corner values (sw_nw_pw_cj and sw_func_nw_pw_cj) in place of the
 * ngspice library's own multipliers, which the signoff header does not load. At tt the two agree
 * within 1.1% (cjsw), at ss and ff the sidewall differs by about 9%. fcs and rs stay the kit's.
-* Its rs (900 ohm um^2 over the area, 16 ohm for a stage's n-well) is a real series resistance,
+* Its rs (900 ohm um^2 over the area, 8.5 ohm for a stage's n-well) is a real series resistance,
 * and an n-well in rect sits at its stage's high rail, so it never reaches the forward knee.
 .subckt rfwake_diode_ps2nw a c area=1 perim=1
 Djunction a c rfwake_diode_ps2nw_model area = {area} pj = {perim}
