@@ -2,7 +2,8 @@ rfwake design review
 ====================
 
 The plan was reviewed before design work (F1 to F11), a second time for two cases (C1, C2), and
-again on the first cut (R1 to R13). Each row gives the failing case, its severity, the fix or the
+again on the first cut (R1 to R13), on the schematic closure (R14 to R22, the project's own) and
+on the device models of that closure (R23 to R27). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A run named here is a bench of
 ``signoff/rfwake.toml`` (``signoff sim signoff/rfwake.toml BENCH --corner C`` while designing,
 ``signoff run`` in CI). Every figure is from transistor schematics, since no block is drawn yet.
@@ -126,9 +127,9 @@ reason for none, and the test or run that covers it. A run named here is a bench
        times wider, the NMOS-side Csp 1.0 pF. Reflection fell from 12.0 to 0.5 uW and the load's
        share from 10.5 to 16.0 uW; 51 of the 86 uW into the rectifier is lost in the MOS channels,
        whose gates (their bodies) the junctions clamp near 0.4 V.
-     - rect_m10: the attempts reached 16.1%, 11.5% and 16.3% at tt, ss_cold and ff_hot, but with
-       them rect_m14 did not finish in 40 minutes, so the design keeps the first match and sizes
-       (10.5%, 6.7%, 11.4%); open, in signoff/pending
+     - rect_m10: those attempts reached 16.1%, 11.5% and 16.3% at tt, ss_cold and ff_hot on the
+       kit's npn subcircuit and were taken out. Closed with R23 to R25: 24.40%, 23.22% and
+       21.10% (rect_m10 at every corner, CI)
    * - R4
      - The plan's F1 bounds contradict body = gate, since the body bias is the gate drive.
      - plan
@@ -201,8 +202,9 @@ reason for none, and the test or run that covers it. A run named here is a bench
        of the -10 dBm power was reflected.
      - binding row
      - A match designed from the port admittance measured in the budget's transient cut the
-       reflection to 0.5 uW, but is not in the design (R3, R18).
-     - make power_budget; open with R3
+       reflection to 0.5 uW. The kept match is tuned to the measured ff_hot input of the
+       corrected core (R25), and reflects 2.0 and 0.8 uW at tt and ff_hot.
+     - make power_budget (doc/power-budget.md, doc/power-budget-ff_hot.md)
    * - R15
      - The reference's unit current spread from 0.34 to 33 nA over the 30 draws at tt: MD and MR
        sat near weak inversion, where their ratio hardly depends on NG, so the loop amplified
@@ -219,8 +221,9 @@ reason for none, and the test or run that covers it. A run named here is a bench
      - architecture (F5)
      - None yet. At ss_cold only 26 mV lie between the core's 90% point on the slow ramp and the
        0.78 V of rdy_by_078, less than the flag's own fall time on the 1 ms ramp. WAKE stays
-       released on every ramp.
-     - startup (rdy_by_078 0.670, 0.771 and 0.590 V; no_false_wake_powerup met); open, in
+       released on every ramp. The R20 fix moved RDY earlier still (0.382, 0.386 and 0.469 V
+       against 0.719, 0.754 and 0.728 V).
+     - startup (rdy_by_078 0.660, 0.745 and 0.583 V; no_false_wake_powerup met); open, in
        signoff/pending
    * - R17
      - At ss with the passives low (a crossing) the clamp reached 0.5 mA only at 1.861 V, over
@@ -234,10 +237,13 @@ reason for none, and the test or run that covers it. A run named here is a bench
        clamp level reads a settled but wrong current (0.95 against 0.50 uA at 1.55 V, tt),
        because only leakage pulls such a node down.
      - schedule, wrong figure
-     - The match stays the first one. A near point's start keeps each sub-circuit node at its
-       distance from its clamping rail (rect_iv moved_state), so no start lands above the clamp.
-       Starts from below settle after about 2,000 cycles, too slow for CI; open with R3.
-     - rect_m14 and rect_phase at tt (scratch runs of attempt 3 at -14 dBm, tt)
+     - Only the first two points of a search start cold, from below, and each next point starts
+       from the state that the previous one left, moved to its VOUT with each sub-circuit node
+       kept at its distance from its clamping rail (rect_iv). On the corrected core (R23 to R25)
+       a cold -14 dBm point settles from below within about 400 cycles, and both first points
+       meet the judge at 1,200 cycles at every corner, so the longer first run at ss_cold went.
+     - rect_m14 and rect_phase at every corner in CI; a cold 2,400-cycle point at the tt crossing
+       (scratch, 1899.3 to 1900.5 nA against the bench's bracket of 1920.3 and 1878.3 nA)
    * - R19
      - The inversion core's start-up latched in the cold start at ff_hot: its sink XSN sits on NB
        and counts the injected current, so with the injectors lifting NB it held S low (NB
@@ -272,3 +278,45 @@ reason for none, and the test or run that covers it. A run named here is a bench
        point runs 600 cycles first, the estimate is a parabola through three points, and a cold
        -14 dBm point at ss_cold runs 2,400 cycles first.
      - CI run, 1,556 s on 8 cores
+   * - R23
+     - The npn overlay placed the kit's whole npn_05v5 subcircuit with m = n+ area, so its
+       junction capacitances (cjc 17.3, cje 5.5, cjs 30 fF a unit behind 602 ohm) counted the
+       DTMOS junctions a second time beside rect's own MOS, pw2dn and ps2dn diodes.
+     - binding row pce_m10dbm
+     - The overlay is the project's transport-only card from the kit card, with cjc, cje and cjs
+       zero, one instance a device with area = n+ area on its Q element.
+     - tests/test_rect_npn.py (a body node's capacitance at its -10 dBm bias within 1% with and
+       without the overlay, 11.2% off with the kit's subcircuit)
+   * - R24
+     - Without that false capacitance the rectifier transient stopped ("timestep too small"): the
+       kit's pw2dn card leaves fcs at 0.5 and ngspice-45 stops once a pw2dn passes fcs x php
+       (0.267 V at 27 C). Its rs (about 1e-10 ohm) quantised the forward current.
+     - binding rows, schedule
+     - Project copies of pw2dn and ps2dn (spice/parasitics.sp) with fcs 0.95 and rs 0, every
+       junction kept.
+     - tests/test_parasitics.py (C-V within 1% of the kit card from -1.8 to 0.2 V at 0, 27 and
+       70 C, smooth forward current, a 954 MHz one-diode transient past the knee); every rect
+       bench in CI runs with every junction
+   * - R25
+     - With R23 and R24 fixed, efficiency was decided at ff_hot (15.9% with Cm 0.31 pF), where
+       the DTMOS body junctions drain the gate nodes at 70 C.
+     - binding row pce_m10dbm
+     - The budget splits each channel's forward and reverse loss. Reverse flow is 2.15 uW at
+       ff_hot, so the body junctions are the term. Main PMOS 16 um, NMOS sub-circuit 3.36 um,
+       and one match tuned to the ff_hot input (37.5 nH, 7.49 ohm, 0.35 pF).
+     - rect_m10 at every corner (24.40%, 23.22%, 21.10%); make power_budget at tt and ff_hot
+   * - R26
+     - The burst and cold-start Norton drives were fitted to the old rectifier, and rect_m14 at
+       ss_cold took 1,549 core-seconds from its cold points.
+     - binding rows, CI time
+     - ``make norton`` refits both drives and writes benches/norton_drives.toml and
+       benches/norton_burst.inc; the norton_check bench reruns one fitted point. Each next
+       forced point starts from the previous point's state (R18).
+     - norton_check at tt in CI (row norton_drive_m10, at most 5%; 1.5% at tt, 1.2% and 1.9% at
+       ss_cold and ff_hot outside CI); burst_overshoot and cold_start at every corner
+   * - R27
+     - The PMOS n-wells had no junction to the substrate (about 27 fF a stage).
+     - loading (minor)
+     - One ps2nw diode a stage (105.7 um^2, 46.4 um from the intended layout), the kit's
+       ngspice-library card with the combined n-well corner values.
+     - tests/test_parasitics.py (against the kit card); every rect bench in CI
