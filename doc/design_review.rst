@@ -260,10 +260,12 @@ reason for none, and the test or run that covers it. A run named here is a bench
        first core did worse (iref_startup over 0.9 V in 9 of 30 draws at ff_hot and 7 of 30
        at ss_cold, up to 1.790 V).
      - binding rows, yield
-     - None yet. A hold that ends on the core's own current rather than on a share of the
-       injection is the next step.
-     - startup with 30 samples (signoff sim ... startup --samples 30, outside CI); open, in
-       signoff/pending
+     - MSB's off-state leak into NG made the core's current climb 9 to 11% above 0.8 V at
+       ff_hot, and at ss_cold the flag's copy carried 0.81 of its replica (a model bin edge).
+       MSB is now two W 1 L 2 in series, MSA W 0.84, and the copy W 4.8 (0.72 of the replica).
+     - startup with 30 samples at ff_hot and ss_cold (outside CI): iref_startup 0.843 to
+       0.865 V at ff_hot, rdy_by_078 0.740 to 0.754 V at ss_cold; startup at every corner and
+       the four crossings in CI and make crossings
    * - R21
      - The idle bench stopped at ss_cold_highvdd: the kit's res_xhigh_po overflowed in its
        operating point ('out of range for ^').

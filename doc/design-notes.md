@@ -337,8 +337,13 @@ The committed limiter wakes the host 4.0 to 5.6 us sooner than the first cut.
   The attempts' runs used the startup deck as it was, whose `reset` before the 1 ms ramp dropped
   `option method=gear` (one draw read 0.886 V with the default method against 0.873 V with
   gear). The deck now sets the method again after the reset, and the held instance's .ic names
-  the new node between MSB and MSC. The kept design on that deck is in the table of the section
-  on the reference's start-up rows below.
+  the new node between MSB and MSC. On that deck the kept design reads iref_startup 0.843 to
+  0.865 V at ff_hot and rdy_by_078 0.740 to 0.754 V at ss_cold over the 30 draws, and 0.719,
+  0.754 and 0.856 V and 0.660, 0.745 and 0.583 V on the nominal draw at tt, ss_cold and ff_hot
+  (`signoff sim signoff/rfwake.toml startup --corner C --samples 30`, build/st_30). With the
+  kept design, trip_rise_trimmed over 30 samples read 0.9959 to 1.0042 V and hysteresis 77.0 to
+  90.0 mV at the three corners, and iref_unit_spread 16.6, 17.7 and 11.6 % (trim, 30 samples,
+  before the deck change, which does not touch the trim bench).
 - **Held start over the draws.** held_start_ok compares the held instance with the ramped one
   within 10 %, and the two draw different mismatch, so it read 0 in 11 of 30 draws at ff_hot and
   17 of 30 at ss_cold although the held instance started in every draw (it ended at 51.8 to
@@ -772,51 +777,53 @@ down by 40 to 58 mV, since the match is now tuned to a 1.07 kohm input against t
   ff_hot (the same to 0.1 mV with the one-unit ready flag), against 1.710, 1.802 and 1.590 V
   with the first cut in the CI run (signoff sim burst_overshoot). The lower clamp level sets the
   peak, since VOUT does not overshoot.
+- **Drive refitted to the corrected rectifier.** 277.56 uA behind 10.8 kohm (`make norton`,
+  benches/norton_burst.inc), against 164.5 uA behind 26.9 kohm for the first rectifier. The peak
+  stays at the clamp level: 1.694, 1.785 and 1.575 V at tt, ss_cold and ff_hot (burst_overshoot,
+  build/cs2), and 1.826 V at ss_cold_passives_low (make crossings).
 
 ## cold start
 
 The cold-start bench (benches/cold_start.py) drives the limiter and the detector on 100 pF and
 1 Mohm from VOUT = 0, every node at 0 V, through the rectifier's Norton equivalent at -10 dBm,
-phase pi. ISC and RN are typed into the bench for each corner, and the bench fails at any other
-corner. They come from `make norton`, which forces the RF path (ports, L-matches, rect, npn
-overlay, wire loads) at VOUT 0.3, 0.6, 0.9 and 1.2 V and fits a least-squares line. The trip is
-the moment VTAP rises through VREF at the mid code, which puts VOUT within 3 mV of 1.00 V at every
-corner.
+phase pi. ISC and RN for each corner come from benches/norton_drives.toml, and the bench fails at
+a corner that the file does not hold. `make norton` writes that file and benches/norton_burst.inc
+(the burst's drive, 0 dBm at ss_cold, from 1.2, 1.5 and 1.8 V). It forces the RF path (ports,
+L-matches, rect, npn overlay, wire loads) at VOUT 0.3, 0.6, 0.9 and 1.2 V, fits a least-squares
+line and writes it with its points. The norton_check bench reruns the 0.6 V point in CI and the
+row norton_drive_m10 holds the written line within 5% of it. The trip is the moment VTAP rises
+through VREF at the mid code, which puts VOUT within 18 mV of 1.00 V at every corner.
 
-| corner | forced points, uA (0.3 / 0.6 / 0.9 / 1.2 V) | ISC | RN | worst residual | core-seconds |
-|---|---|---|---|---|---|
-| tt | 32.51 / 31.88 / 30.64 / 28.40 | 34.25 uA | 221.2 kohm | 0.46 uA | 305 |
-| ss_cold | 25.72 / 26.15 / 25.02 / 23.33 | 27.13 uA | 361.6 kohm | 0.68 uA | 589 |
-| ff_hot | 34.13 / 32.82 / 31.09 / 27.98 | 36.55 uA | 148.6 kohm | 0.59 uA | 289 |
+Drives of the corrected rectifier (`make norton`, schematic, every level settled within 1,200
+cycles):
 
-These are schematic runs (`signoff sim benches/norton_fit.toml norton --corner C -D power=-10 -D
-vouts=0.3,0.6,0.9,1.2`). Every level settled within 2,400 cycles and none was stopped. Above
-1.2 V the line is extrapolated and probably reads high, because the current falls faster with
-each step (by 0.6, 1.2 and 2.2 uA a 0.3 V step at tt). That only touches VOUT's approach to the
-clamp, after the trip.
-The fit belongs to the rectifier in spice/rect.sp. A refit for the third efficiency attempt
-(44.1, 36.5 and 46.0 uA behind 109, 170 and 78 kohm at tt, ss_cold and ff_hot) was run once
-with the reference core in moderate-to-strong inversion and its first start-up. WAKE came at
-20.7 and 26.3 us at tt and ss_cold and never at ff_hot (section "detector"). That rectifier is
-not in the design, so that refit is not used.
+| corner | forced points, uA (0.3 / 0.6 / 0.9 / 1.2 V) | ISC | RN | worst residual |
+|---|---|---|---|---|
+| tt | 51.14 / 48.12 / 43.65 / 37.80 | 56.30 uA | 67.4 kohm | 0.72 uA |
+| ss_cold | 49.75 / 46.77 / 42.55 / 37.56 | 54.36 uA | 73.6 kohm | 0.57 uA |
+| ff_hot | 47.81 / 44.26 / 39.19 / 31.91 | 53.99 uA | 56.9 kohm | 1.03 uA |
+| burst, 0 dBm, ss_cold (1.2 / 1.5 / 1.8 V) | 165.18 / 142.51 / 109.83 | 277.56 uA | 10.8 kohm | 3.34 uA |
 
-With CF = 3.6 pF, mirror gain 7, the one-unit ready flag and the reference core in
-moderate-to-strong inversion with its fortieth-share start-up (`signoff sim signoff/rfwake.toml
-cold_start --corner tt,ss_cold,ff_hot`, build/ref2_cold, about 20 core-seconds a corner):
+The first rectifier's drives (34.25 uA behind 221 kohm at tt, 164.5 uA behind 26.9 kohm for the
+burst) were fitted with the kit's npn subcircuit as the overlay. The rerun of the 0.6 V point
+reads 1.5, 1.2 and 1.9% above the written line at tt, ss_cold and ff_hot (norton_check, run at
+the three corners outside CI, build/drives).
+
+With the refitted drives and the reference's new start-up (`signoff sim signoff/rfwake.toml
+cold_start --corner tt,ss_cold,ff_hot`, build/cs2, about 19 core-seconds a corner):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trip after the start (t_trip_us) | 14.3 us | 16.8 us | 13.1 us |
-| VOUT rise from 0.8 to 1.2 V (rise_mv_us) | 27.8 mV/us | 22.4 mV/us | 33.9 mV/us |
-| limiter charge up to the trip (q_lim_pc) | 298 pC | 287 pC | 262 pC |
-| RDY high (t_rdy_us, VOUT then) | 22.2 us, 1.220 V | 28.1 us, 1.260 V | 18.9 us, 1.196 V |
-| trip to WAKE (t_trip_wake_us) | 8.0 us | 11.7 us | 5.9 us |
-| WAKE after the start (t_wake_us), stretch row at most 50 us | 22.3 us | 28.4 us | 19.0 us |
+| trip after the start (t_trip_us) | 12.4 us | 13.9 us | 12.0 us |
+| VOUT rise from 0.8 to 1.2 V (rise_mv_us) | 28.4 mV/us | 23.2 mV/us | 34.5 mV/us |
+| limiter charge up to the trip (q_lim_pc) | 411 pC | 469 pC | 329 pC |
+| RDY high (t_rdy_us, VOUT then) | 18.6 us, 1.163 V | 22.8 us, 1.201 V | 16.0 us, 1.132 V |
+| trip to WAKE (t_trip_wake_us) | 6.3 us | 9.2 us | 4.1 us |
+| WAKE after the start (t_wake_us), stretch row at most 50 us | 18.7 us | 23.1 us | 16.1 us |
 
-With the first core (weak inversion) RDY came 5.0 to 5.4 us sooner and WAKE at 17.0, 23.1 and
-14.0 us. With this core the start-up holds S until about 17 us at tt, and RDY follows about 5 us
-later, while NG falls back from the level MSB pulled it to (the same deck with the reference's
-nodes saved, tt).
+The stronger drive reaches the trip 1.9 to 2.9 us sooner, and the limiter takes the difference,
+since the feed-forward holds the clamp on while VOUT rises. WAKE still waits on RDY, which the
+new start-up raises 3.6 to 5.3 us sooner.
 
 VOUT rises at the full drive (about 0.3 V/us) up to 0.52 to 0.62 V, where the feed-forward turns
 the clamp on, and then creeps at the rate in the table until it reaches the clamp level. The
@@ -875,6 +882,20 @@ resistor needs more sense current. The mirror gain went to 7 and the feed-forwar
 (section "limiter"), which gives 1.840 V and a phase margin of 51.3 deg there. Both cases are
 listed here rather than kept as rows, because a sign-off corner added to signoff/rfwake.toml would
 run every bench there in CI.
+
+The corrected rectifier (section "rect and the match", device cards) and the reference's new
+start-up were run again at the four crossings (`make crossings`, build/crossings). Every row held:
+
+| row | ss_cold_highvdd | ff_hot_lowvdd | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|
+| pce_m10dbm (rect_m10) | 23.19% | 21.09% | 22.50% | 21.71% |
+| vout_m11dbm (rect_m11) | 1.768 V | 1.541 V | 1.802 V | 1.503 V |
+| burst_peak (drive refitted) | 1.785 V | 1.575 V | 1.826 V | 1.531 V |
+| iref_startup | 0.754 V | 0.856 V | 0.754 V | 0.856 V |
+| rdy_by_078 | 0.745 V | 0.583 V | 0.745 V | 0.583 V |
+| limiter_v_clamp, limiter_phase_margin | 1.802 V, 62.0 deg | 1.594 V, 59.1 deg | 1.840 V, 51.3 deg | 1.553 V, 69.4 deg |
+| idle_current | 0.190 uA | 0.275 uA | 0.210 uA | 0.255 uA |
+| function (frontend) | 0.482 us | 0.377 us | 0.488 us | 0.372 us |
 
 ## CI time
 
