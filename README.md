@@ -21,56 +21,60 @@ hysteresis switch directly, so no RTL, Icarus reset test or OpenROAD flow applie
 ## Results
 
 Every figure is from transistor schematics, since no block is drawn yet (none is extracted) and
-the Verilog-A model is not built. All of them come from one CI run: `bash .ci/run`
-on a clean clone of the commit "Rectifier benches: a cold -14 dBm point at ss, 0 C runs 2,400
-cycles first", whose `signoff run signoff/rfwake.toml` ran every bench at the three corners of
-signoff/corners.toml. Limits are the specification's locked rows, and from burst_peak down the
-project's own rows from the design review (doc/design_review.rst).
+the Verilog-A model is not built. All of them come from one CI run: `bash .ci/run` on a clean
+clone of the commit "Pending, review and design notes: efficiency met, the reference's start-up
+over 30 draws met on the corrected startup deck, ...", whose `signoff run signoff/rfwake.toml` ran
+every bench at the three corners of signoff/corners.toml. Limits are the specification's locked
+rows, and from burst_peak down the project's own rows from the design review
+(doc/design_review.rst).
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical, function: WAKE time from trip - 10 mV, -11 dBm, phase pi, 1 Mohm | <= 10 us | 0.472 us | 0.593 us | 0.407 us | met |
-| vout_m11dbm: VOUT at -11 dBm, 1 Mohm and the detector | >= 1.10 V | 1.671 V | 1.764 V | 1.543 V | met |
-| pce_m10dbm: efficiency at -10 dBm into 10 kohm | >= 20% | 10.5% | 6.6% | 11.4% | missed |
-| phase_ratio_m14dbm: VOUT at 3pi/4 over VOUT at pi, -14 dBm | >= 0.60 | 0.964 | | | met |
-| vout_max_0dbm: VOUT at 0 dBm, 1 Mohm | <= 1.90 V | 1.690 V | 1.785 V | 1.563 V | met |
-| vout_m14dbm (stretch): VOUT at -14 dBm, 1 Mohm | >= 1.0 V | 1.651 V | 1.660 V | 1.523 V | met (stretch) |
-| trip_rise_trimmed: rising trip after trim, 30 samples | 0.96 to 1.04 V | 30 of 30 | 30 of 30 | 30 of 30 | met (0.9963 to 1.0044 V over all 90) |
-| hysteresis, 30 samples | 50 to 120 mV | 30 of 30 | 30 of 30 | 30 of 30 | met (73.8 to 93.3 mV over all 90) |
-| trip_rise_untrimmed_sigma (stretch) | reported | 13.4 mV | | | printed |
+| function_typical, function: WAKE time from trip - 10 mV, -11 dBm, phase pi, 1 Mohm | <= 10 us | 0.412 us | 0.480 us | 0.379 us | met |
+| vout_m11dbm: VOUT at -11 dBm, 1 Mohm and the detector | >= 1.10 V | 1.672 V | 1.768 V | 1.541 V | met |
+| pce_m10dbm: efficiency at -10 dBm into 10 kohm | >= 20% | 24.4% | 23.2% | 21.1% | met |
+| phase_ratio_m14dbm: VOUT at 3pi/4 over VOUT at pi, -14 dBm | >= 0.60 | 0.872 | | | met |
+| vout_max_0dbm: VOUT at 0 dBm, 1 Mohm | <= 1.90 V | 1.691 V | 1.786 V | 1.562 V | met |
+| vout_m14dbm (stretch): VOUT at -14 dBm, 1 Mohm | >= 1.0 V | 1.593 V | 1.615 V | 1.483 V | met (stretch) |
+| trip_rise_trimmed: rising trip after trim, 30 samples | 0.96 to 1.04 V | 30 of 30 | 30 of 30 | 30 of 30 | met (0.9958 to 1.0042 V over all 90) |
+| hysteresis, 30 samples | 50 to 120 mV | 30 of 30 | 30 of 30 | 30 of 30 | met (77.0 to 90.0 mV over all 90) |
+| trip_rise_untrimmed_sigma (stretch) | reported | 11.6 mV | | | printed |
 | iref_unit_spread (stretch): sigma over mean of the reference's unit current, 30 samples | reported | 16.6% | | | printed |
-| idle_current: detector and limiter at 1.2 V | <= 0.6 uA | 0.212 uA | | | met |
-| iref_startup: VOUT at 90% of the reference current | <= 0.9 V | 0.763 V | 0.754 V | 0.891 V | met |
+| idle_current: detector and limiter at 1.2 V | <= 0.6 uA | 0.211 uA | | | met |
+| iref_startup: VOUT at 90% of the reference current | <= 0.9 V | 0.719 V | 0.754 V | 0.856 V | met |
 | limiter_phase_margin | >= 45 deg | 59.5 deg | 62.0 deg | 59.1 deg | met |
 | model_vout_error, wake_burst_model | | not built | | | pending |
-| burst_peak: peak VOUT on a 0 dBm burst from VOUT = 0 (Norton drive, no RF) | <= 1.90 V | 1.692 V | 1.784 V | 1.572 V | met |
-| cold_start_wake (stretch): WAKE after a -10 dBm cold start from VOUT = 0 (Norton drive) | <= 50 us | 22.3 us | 28.4 us | 19.0 us | met (stretch) |
-| cold_start_trip_to_wake (stretch) | reported | 8.0 us | 11.7 us | 5.9 us | printed |
-| cold_start_rise (stretch): VOUT rise from 0.8 to 1.2 V | reported | 27.8 mV/us | 22.4 mV/us | 33.9 mV/us | printed |
+| burst_peak: peak VOUT on a 0 dBm burst from VOUT = 0 (Norton drive, no RF) | <= 1.90 V | 1.694 V | 1.785 V | 1.575 V | met |
+| norton_drive_m10: the cold start's Norton drive against a rerun of its 0.6 V point | <= 5% | 1.50% | | | met |
+| cold_start_wake (stretch): WAKE after a -10 dBm cold start from VOUT = 0 (Norton drive) | <= 50 us | 18.7 us | 23.1 us | 16.1 us | met (stretch) |
+| cold_start_trip_to_wake (stretch) | reported | 6.3 us | 9.2 us | 4.1 us | printed |
+| cold_start_rise (stretch): VOUT rise from 0.8 to 1.2 V | reported | 28.4 mV/us | 23.2 mV/us | 34.5 mV/us | printed |
 | no_false_wake: least WAKE/VPU on ramps to trip - 20 mV and with VREF at 0 V or open | >= 0.9 | 0.9997 | 0.9994 | 0.9966 | met |
 | iref_held_start: the reference held off at 0.9 V starts | 1 | 1 | 1 | 1 | met |
-| rdy_by_078: VOUT at RDY on the 1 ms ramp | <= 0.78 V | 0.670 V | 0.771 V | 0.590 V | met |
-| comp_delay: from zero overdrive on a 2 mV/us ramp | <= 2 us | 0.960 us | 0.968 us | 0.883 us | met |
+| rdy_by_078: VOUT at RDY on the 1 ms ramp | <= 0.78 V | 0.660 V | 0.745 V | 0.583 V | met |
+| comp_delay: from zero overdrive on a 2 mV/us ramp | <= 2 us | 0.961 us | 0.968 us | 0.896 us | met |
 | wake_vol: WAKE low level over VPU at VOUT 0.9 V, 47 kohm | <= 0.2 | 0.010 | 0.065 | 0.005 | met |
 | limiter_i_1v2: limiter current at 1.20 V | <= 200 nA | 1.02 nA | 0.16 nA | 6.24 nA | met |
 | limiter_v_clamp: VOUT at 0.5 mA | <= 1.85 V | 1.712 V | 1.802 V | 1.594 V | met |
 | limiter_knee: 0.2 uA to 0.5 mA | <= 150 mV | 89.8 mV | 73.4 mV | 120.3 mV | met |
-| settling_m11: residual of the -11 dBm crossing, % of its load current | <= 2% | 0.041% | 0.050% | 0.056% | met |
-| npn_collector_m11 (stretch): overlay collector current at the -11 dBm crossing | <= 100 nA | 240 nA | 39 nA | 1304 nA | printed |
-| body_bias_m11 (stretch): peak DTMOS body forward bias there | <= 0.45 V | 0.695 V | 0.707 V | 0.653 V | printed |
+| settling_m11: residual of the -11 dBm crossing, % of its load current | <= 2% | 0.0001% | 0.0019% | 0.0059% | met |
+| npn_collector_m11 (stretch): overlay collector current at the -11 dBm crossing | <= 100 nA | 838 nA | 290 nA | 3099 nA | printed |
+| body_bias_m11 (stretch): peak DTMOS body forward bias there | <= 0.45 V | 0.718 V | 0.748 V | 0.667 V | printed |
 
 The -11 dBm and 0 dBm crossings lie where the limiter clamps, so the rectifier could give more than
-the clamp lets VOUT show. The efficiency row is missed: three recorded attempts raised it to 16%
-at tt, but with them the -14 dBm points settle too slowly for CI, so they are not in the design
-(doc/design-notes.md, rect and the match; doc/power-budget.md). The reference's start-up rows are
-met on the nominal draw, but over 30 mismatch draws iref_startup exceeds 0.9 V in 7 at ff_hot
-(signoff/pending, iref_startup_draws).
+the clamp lets VOUT show. Efficiency is met at every corner on the schematic with the corrected
+device cards (the npn overlay carries transport only, and the kit's well diodes are the project's
+copies, spice/parasitics.sp), a 16 um main PMOS, a 3.36 um NMOS sub-circuit and one match tuned to
+the ff_hot input (doc/design-notes.md, rect and the match; doc/power-budget.md and
+doc/power-budget-ff_hot.md). The npn stretch rows stay printed as missed: with body = gate the
+body's forward bias is the gate drive, and junction leakage limits it.
 
-Each bench prints its core time (core_s) in the CI log. CI wall time: 1556 s (26 minutes) for
-`make test` on 8 cores, alone on the machine, with rect_m14 at ss_cold (1,549 core-seconds) setting
-the end. The rectifier benches start each search at the corner's crossing from the last CI run, so a
-design change that moves a crossing by more than a few millivolts costs points and time until the
-starts in benches/rect_iv.py are brought up to date.
+Each bench prints its core time (core_s) in the CI log. CI wall time: 463 s (8 minutes) for
+`make test` on 8 cores, alone on the machine. Every rectifier search closed in its first pair of
+points except rect_phase (four points, 324 core-seconds, the longest bench). The rectifier benches
+start each search at the corner's crossing from the last runs of the design, so a design change
+that moves a crossing by more than a few millivolts costs points and time until the starts in
+benches/rect_iv.py are brought up to date.
 The whole list of what is unmet or not built is signoff/pending, which CI prints.
 
 ## Commands
@@ -84,6 +88,14 @@ The tests (Python tests of the measurement code, then `signoff run` on each conf
 signoff/; this is what CI runs):
 
     make test
+
+Design-time runs outside CI, whose results are recorded under doc/:
+
+| target | what it runs and writes |
+|---|---|
+| `make norton` | forced points of the RF path at -10 dBm (each corner) and 0 dBm (ss_cold), fitted to Norton drives in benches/norton_drives.toml and benches/norton_burst.inc, which the cold-start and burst benches read |
+| `make power_budget` | the rectifier's power budget at the -10 dBm crossing, tt and ff_hot (doc/power-budget.md, doc/power-budget-ff_hot.md) |
+| `make crossings` | each block's shortest benches at the four corner crossings (design notes, corner crossings) |
 
 ## Tools the project needs
 
@@ -99,9 +111,9 @@ signoff/; this is what CI runs):
 
 | folder | what |
 |---|---|
-| spice/ | one block a file: rect, limiter, divider, iref, comp; the levels above (detector, rfwake, and rf_path, the RF part alone for forced-VOUT runs), the npn overlay of the rectifier (rect_npn) and the estimated wire loads |
-| benches/ | ngspice decks and Python command benches, the L-match include |
+| spice/ | one block a file: rect, limiter, divider, iref, comp; the levels above (detector, rfwake, and rf_path, the RF part alone for forced-VOUT runs), the npn overlay of the rectifier (rect_npn), the project's copies of the kit's well diodes (parasitics) and the estimated wire loads |
+| benches/ | ngspice decks and Python command benches, the L-match include, the fitted Norton drives |
 | rfwake/ | measurement code: port bookkeeping, forced-VOUT I-V and its crossing, the limiter and detector load line, efficiency, settling, threshold runs and trim search, reading ngspice output |
 | signoff/ | the configuration (rfwake.toml), the locked limits and corners (copied unchanged), pending |
 | tests/ | pytest tests, cases/ (inputs the project writes) |
-| doc/ | design notes, the review table (design_review.rst) |
+| doc/ | design notes, the review table (design_review.rst), the power budgets |

@@ -930,3 +930,10 @@ start-up were run again at the four crossings (`make crossings`, build/crossings
   the separate 1,200-cycle run. The CI run of that commit took 1,556 s with the same figures
   (rect_m14 at ss_cold 1,549 core-seconds, rect_phase 700). The -14 dBm points at ss_cold are
   still the slowest: their sub-circuit nodes charge for thousands of cycles from the cold start.
+- **CI after the device cards were corrected.** With the corrected cards the -14 dBm cold points
+  settle within 1,200 cycles at every corner, so ss_cold's longer first run went, and every
+  search starts at the kept design's crossings. The CI run of the commit "Pending, review and
+  design notes: efficiency met, ..." took 463 s on 8 cores, alone on the machine. Every rectifier
+  search closed in its first pair of points (93 to 152 core-seconds a bench), except rect_phase
+  (four points, 324 core-seconds). The new norton_check bench took 39 core-seconds. The largest
+  printed settle_pct was 0.208% (rect_phase), inside the 2% of settling_m11.
