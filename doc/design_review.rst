@@ -288,7 +288,7 @@ reason for none, and the test or run that covers it. A run named here is a bench
      - The overlay is the project's transport-only card from the kit card, with cjc, cje and cjs
        zero, one instance a device with area = n+ area on its Q element.
      - tests/test_rect_npn.py (a body node's capacitance at its -10 dBm bias within 1% with and
-       without the overlay, 11.2% off with the kit's subcircuit)
+       without the overlay, 17.4% off with the kit's subcircuit)
    * - R24
      - Without that false capacitance the rectifier transient stopped ("timestep too small"): the
        kit's pw2dn card leaves fcs at 0.5 and ngspice-45 stops once a pw2dn passes fcs x php

@@ -618,9 +618,9 @@ they were corrected.
   card (combined models, bipolar models) with its DC, transit-time, temperature, corner and
   mismatch terms and cjc, cje and cjs at zero, one instance a device with area = n+ area on its Q
   element, so each device draws its own mismatch. tests/test_rect_npn.py holds every rect net at
-  its -10 dBm bias (tt) and reads a body node's capacitance at 954 MHz: NA1 534.38 fF without the
-  overlay and 534.38 fF with it, 594.14 fF (+11.2%) with the kit's subcircuit, which the test's
-  1% check catches.
+  its -10 dBm bias (tt, kept design, VOUT 0.47 V) and reads a body node's capacitance at 954 MHz:
+  NA1 544.82 fF without the overlay and 544.82 fF with it, 639.68 fF (+17.4%) with the kit's
+  subcircuit, which the test's 1% check catches.
 - **The p-well diode stopped transients past its knee.** The kit's pw2dn card (combined models,
   level 3) leaves fcs at 0.5, and ngspice-45 stops a transient with "timestep too small" once a
   pw2dn is forward-biased past fcs x php (0.267 V at 27 C, 0.234 V at 70 C, 0.293 V at 0 C),
