@@ -637,10 +637,11 @@ they were corrected.
   the kit's pw2dn or ps2dn must be mapped to rfwake_diode_pw2dn and rfwake_diode_ps2dn.
 - **The PMOS n-wells had no diode to the substrate.** Each stage now has one ps2nw diode from
   VSS to its high rail, 105.7 um^2 and 46.4 um from the intended row of four PMOS with their
-  n-tap (about 37 fF at 0 V, estimated from cj and cjsw). The combined models hold no such card, so rfwake_diode_ps2nw is the
-  kit's sky130_fd_pr__model__parasitic__diode_ps2nw (ngspice library, parasitic diode models)
-  with cj and cjsw taken from the combined n-well junction corner values (sw_nw_pw_cj,
-  sw_func_nw_pw_cj). At tt it reads 0.9% above the ngspice library's card.
+  n-tap (about 37 fF at 0 V, estimated from cj and cjsw). The combined models hold no such
+  card, so rfwake_diode_ps2nw is the kit's sky130_fd_pr__model__parasitic__diode_ps2nw (ngspice
+  library, parasitic diode models) with cj and cjsw taken from the combined n-well junction
+  corner values (sw_nw_pw_cj, sw_func_nw_pw_cj). At tt it reads 0.9% above the ngspice
+  library's card.
 
 spice/rect.sp includes spice/parasitics.sp, and signoff inlines that include in each bench's
 netlist, so every deck that places rect gets the cards.
