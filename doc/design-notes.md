@@ -822,9 +822,9 @@ cold_start --corner tt,ss_cold,ff_hot`, build/cs2, about 19 core-seconds a corne
 | trip to WAKE (t_trip_wake_us) | 6.3 us | 9.2 us | 4.1 us |
 | WAKE after the start (t_wake_us), stretch row at most 50 us | 18.7 us | 23.1 us | 16.1 us |
 
-The stronger drive reaches the trip 1.9 to 2.9 us sooner, and the limiter takes the difference,
+The stronger drive reaches the trip 1.1 to 2.9 us sooner, and the limiter takes the difference,
 since the feed-forward holds the clamp on while VOUT rises. WAKE still waits on RDY, which the
-new start-up raises 3.6 to 5.3 us sooner.
+new start-up raises 2.9 to 5.3 us sooner.
 
 VOUT rises at the full drive (about 0.3 V/us) up to 0.52 to 0.62 V, where the feed-forward turns
 the clamp on, and then creeps at the rate in the table until it reaches the clamp level. The
