@@ -2,10 +2,11 @@
 from __future__ import annotations
 
 import math
-import re
 import tomllib
 from dataclasses import dataclass
 from typing import Sequence
+
+from rfwake.ngspice import SimulationError, parse_measures
 
 MIN_POINTS = 3
 
@@ -90,25 +91,14 @@ def parse_levels(text: str) -> list[float]:
 
 # Fitted drives file
 
-_FIELD = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
-
-
 def parse_fit_log(text: str) -> NortonFit:
     """The fit that benches/norton_fit.py printed: ISC, RN and its points, refitted from the
     points and checked against the printed ISC and RN. A missing figure, a garbled number or
     printed values that disagree with the points fail."""
-    values = {}
-    for line in str(text).splitlines():
-        m = _FIELD.match(line.strip())
-        if not m:
-            continue
-        try:
-            values[m.group(1)] = float(m.group(2))
-        except ValueError as exc:
-            raise NortonError(f"garbled figure: {line.strip()!r}") from exc
-    for key in ("isc_ua", "rn_kohm"):
-        if key not in values:
-            raise NortonError(f"the fit log has no {key}")
+    try:
+        values = parse_measures(str(text), ("isc_ua", "rn_kohm"))
+    except SimulationError as exc:
+        raise NortonError(f"the fit log: {exc}") from exc
     points = []
     k = 1
     while f"point{k}_vout_v" in values:
