@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff frontend crossings norton power_budget lock pending clean
+.PHONY: all test pytest layout signoff frontend crossings norton power_budget lock pending clean
 
 all: test
 
@@ -22,11 +22,24 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
+# Layouts: each block's Magic Tcl script places the kit's device generators and draws the wiring;
+# it writes build/layout/CELL.mag (with its generated device cells) and build/layout/CELL.gds.
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := rect limiter
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; tail -20 build/layout/$*.log; exit 1; }
+
 # signoff runs every configuration whole; only SIGNOFF PASS is signed off.
-signoff: lock
+signoff: lock layout
 	@for c in $(RUN_CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run -j $(JOBS) $$c || exit 1; done
 
-test: pytest pending signoff
+test: pytest pending layout signoff
 
 frontend:
 	$(SIGNOFF) sim signoff/rfwake.toml frontend --corner tt

@@ -60,6 +60,7 @@ def probed_path() -> list[str]:
              "Xrect RFP RFN VOUT VSS A1 B1 NA1 NB1 R1 VOUT A2 B2 NA2 NB2 R2 VOUT "
              "A3 B3 NA3 NB3 VOUT rect",
              "Xnpn " + " ".join(inner) + " rect_npn",
+             "Xwell VSS R1 R2 VOUT NA1 NB1 VOUT NA2 NB2 VOUT NA3 NB3 VOUT rect_wells",
              "Xwire RFP RFN VOUT VSS R1 R2 A1 B1 NA1 NB1 A2 B2 NA2 NB2 A3 B3 NA3 NB3 rect_wires"]
     for net, q in zip(NPN_NETS, inner):
         outer = "VSS" if net == "0" else ("VOUT" if net.startswith("VOUT") else net)
@@ -80,15 +81,16 @@ def probes() -> list[budget.Probe]:
     out = [budget.Probe("npn", _net(n), None, f"i(v.xdut.vq_{n.lower()})") for n in NPN_NETS]
     for k in (1, 2, 3):
         stage = f"xdut.xrect.xs{k}"
+        wells = f"xdut.xwell.xs{k}"
         dnw = "v(vout)"
         for j, body in ((1, "nb"), (2, "na"), (3, "nb"), (4, "na")):
             out.append(budget.Probe(
                 "pw2dn", f"v(xdut.{body}{k})", dnw,
-                f"@d.{stage}.xdpw{j}.djunction[id]"))
-        out.append(budget.Probe("ps2dn", None, dnw, f"@d.{stage}.xddn.djunction[id]"))
+                f"@d.{wells}.xdpw{j}.djunction[id]"))
+        out.append(budget.Probe("ps2dn", None, dnw, f"@d.{wells}.xddn.djunction[id]"))
         low = None if _LOW[k] == "0" else f"v(xdut.{_LOW[k]})"
         high = "v(vout)" if k == 3 else f"v(xdut.r{k})"
-        out.append(budget.Probe("ps2nw", None, high, f"@d.{stage}.xdnw.djunction[id]"))
+        out.append(budget.Probe("ps2nw", None, high, f"@d.{wells}.xdnw.djunction[id]"))
         a, b, na, nb = (f"v(xdut.{n}{k})" for n in ("a", "b", "na", "nb"))
         pa, pb = f"v({stage}.pa)", f"v({stage}.pb)"
         # (device, model, body, drain, source)

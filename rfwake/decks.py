@@ -75,6 +75,7 @@ def rf_path_circuit(header: str, netlist: str, p_total_dbm: float, phase_rad: fl
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice/rect_npn.sp'}",
+        f".include {ROOT / 'spice/rect_wells.sp'}",
         f".include {ROOT / 'spice/rect_wires.sp'}",
         f".include {ROOT / 'spice/rf_path.sp'}",
         f".include {ROOT / 'benches/match.inc'}",

@@ -23,13 +23,10 @@
 * bottom plate c1 on RFP or RFN, the low-impedance side driven by the match.
 *
 * NMOS: nfet_01v8_lvt, each in its own isolated p-well inside the stage's deep n-well, body = gate.
-* Each p-well has its pw2dn diode to the deep n-well, each deep n-well its ps2dn diode from the
-* substrate (VSS), and each stage's PMOS n-well its ps2nw diode from the substrate. The three
-* are the project's copies of the kit's cards (spice/parasitics.sp), since the kit's pw2dn and
-* ps2dn stop ngspice transients past their forward knee. Junction areas from the intended
-* layout: one finger, source and drain diffusions 0.29 um long (contact plus spacing),
-* AS = AD = 0.29 W, PS = PD = 2 (W + 0.29); p-well = device + 0.5 um enclosure each side,
-* i.e. (W + 1.0) x (L + 0.58 + 1.0) um.
+* The well junctions (pw2dn, ps2dn, ps2nw) are the overlay rect_wells at the level above.
+* Junction areas from the intended layout: one finger, source and drain diffusions 0.29 um long
+* (contact plus spacing), AS = AD = 0.29 W, PS = PD = 2 (W + 0.29); p-well = device + 0.5 um
+* enclosure each side, i.e. (W + 1.0) x (L + 0.58 + 1.0) um.
 * Deep n-well of a stage holds its four p-wells: 24 um x 12 um estimated. The stage's four PMOS
 * share one n-well outside it (their body is VH, the deep n-well may be tied elsewhere).
 *
@@ -41,29 +38,28 @@
 *
 * Deep n-well ties: chosen by the simulated npn collector current; made in spice/rfwake.sp.
 
-* The sign-off netlist inlines this include, so every deck that places rect gets the cards.
-.include spice/parasitics.sp
-
 .subckt rect RFP RFN VOUT VSS
 + A1 B1 NA1 NB1 R1 DNW1
 + A2 B2 NA2 NB2 R2 DNW2
 + A3 B3 NA3 NB3 DNW3
 
 * stage 1: VSS -> R1 ; stage 2: R1 -> R2 ; stage 3: R2 -> VOUT
-Xs1 RFP RFN VSS R1   A1 B1 NA1 NB1 DNW1 VSS rect_stage
-Xs2 RFP RFN R1  R2   A2 B2 NA2 NB2 DNW2 VSS rect_stage
-Xs3 RFP RFN R2  VOUT A3 B3 NA3 NB3 DNW3 VSS rect_stage
+Xs1 RFP RFN VSS R1   A1 B1 NA1 NB1 rect_stage
+Xs2 RFP RFN R1  R2   A2 B2 NA2 NB2 rect_stage
+Xs3 RFP RFN R2  VOUT A3 B3 NA3 NB3 rect_stage
 
-* Deep n-well ties: the DNWk ports are tied at the level above (spice/rfwake.sp, the Xrect line),
-* so that the choice stays visible beside the npn overlay whose collectors they are.
+* VSS (the substrate) and DNWk (the deep n-wells) join no drawn device: they are the overlays'
+* nets (rect_npn, rect_wells), tied at the level above (spice/rfwake.sp, the Xrect line), so that
+* the ties stay visible beside the npn collectors that they are.
 .ends rect
 
-* One stage. VL low rail, VH high rail, DNW the deep n-well, SUB the substrate (VSS).
-.subckt rect_stage RFP RFN VL VH A B NA NB DNW SUB
-* Cmp = 1.0 pF (the paper's value): 22.4 um x 22.4 um at 2 fF/um^2; large against the main
-*   node's device capacitance (about 60 fF) so most of Vp reaches A and B.
-XCA A  RFP sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-XCB B  RFN sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+* One stage. VL low rail, VH high rail.
+.subckt rect_stage RFP RFN VL VH A B NA NB
+* Cmp = 1.0 pF (the paper's value): two MIM units of 15.8 um x 15.8 um, the unit of Csp, so a
+*   stage's capacitors match; large against the main node's device capacitance (about 60 fF) so
+*   most of Vp reaches A and B.
+XCA A  RFP sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 m=2
+XCB B  RFN sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 m=2
 * Csp = 0.5 pF (the paper's value): 15.8 um x 15.8 um. The sub-circuit node drives the main NMOS
 *   gate, its p-well and two n+ junctions (about 60 fF with the wire): 0.5 pF passes about 90% of
 *   Vp to it. A first cut with 0.25 pF lost about 20% of the gate swing and, worse, left the
@@ -94,18 +90,4 @@ XMSN2 NB NA VL NA sky130_fd_pr__nfet_01v8_lvt W=3.36 L=0.15 nf=1 as=0.9744 ad=0.
 XMSP1 PA PB VH VH sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XMSP2 PB PA VH VH sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
-* p-well of each NMOS to the deep n-well (anode p-well = body, cathode DNW):
-*   main: (4 + 1.0) x (0.15 + 1.58) = 8.65 um^2, perimeter 13.46 um
-*   sub:  (3.36 + 1.0) x (0.15 + 1.58) = 7.54 um^2, perimeter 12.18 um
-XDPW1 NB DNW rfwake_diode_pw2dn area=8.65 perim=13.46
-XDPW2 NA DNW rfwake_diode_pw2dn area=8.65 perim=13.46
-XDPW3 NB DNW rfwake_diode_pw2dn area=7.54 perim=12.18
-XDPW4 NA DNW rfwake_diode_pw2dn area=7.54 perim=12.18
-* deep n-well to substrate: 24 um x 12 um = 288 um^2, perimeter 72 um
-XDDN SUB DNW rfwake_diode_ps2dn area=288 perim=72
-* PMOS n-well to substrate: the four PMOS in one row along x, each 0.93 um of diffusion
-*   (0.29 + L + 0.29) at 0.27 um spacing, and an n-tap 0.42 um wide at 0.27 um: 5.22 um, by the
-*   widest device's 16 um, plus 0.5 um enclosure each side: 6.22 um x 17.0 um = 105.7 um^2,
-*   perimeter 46.4 um
-XDNW SUB VH rfwake_diode_ps2nw area=105.7 perim=46.4
 .ends rect_stage
