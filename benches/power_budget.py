@@ -57,11 +57,10 @@ def probed_path() -> list[str]:
     spice/rf_path.sp, so the same .ic applies."""
     inner = [f"{n}_q" for n in NPN_NETS]
     lines = [".subckt rf_path_probed RFP RFN VOUT VSS",
-             "Xrect RFP RFN VOUT VSS A1 B1 NA1 NB1 R1 VOUT A2 B2 NA2 NB2 R2 VOUT "
-             "A3 B3 NA3 NB3 VOUT rect",
+             "Xrect RFP RFN VOUT VSS A1 B1 NA1 NB1 PA1 PB1 R1 VOUT A2 B2 NA2 NB2 PA2 PB2 R2 "
+             "VOUT A3 B3 NA3 NB3 PA3 PB3 VOUT rect",
              "Xnpn " + " ".join(inner) + " rect_npn",
-             "Xwell VSS R1 R2 VOUT NA1 NB1 VOUT NA2 NB2 VOUT NA3 NB3 VOUT rect_wells",
-             "Xwire RFP RFN VOUT VSS R1 R2 A1 B1 NA1 NB1 A2 B2 NA2 NB2 A3 B3 NA3 NB3 rect_wires"]
+             "Xwell VSS R1 R2 VOUT NA1 NB1 VOUT NA2 NB2 VOUT NA3 NB3 VOUT rect_wells"]
     for net, q in zip(NPN_NETS, inner):
         outer = "VSS" if net == "0" else ("VOUT" if net.startswith("VOUT") else net)
         lines.append(f"VQ_{net} {outer} {q} 0")
@@ -92,7 +91,7 @@ def probes() -> list[budget.Probe]:
         high = "v(vout)" if k == 3 else f"v(xdut.r{k})"
         out.append(budget.Probe("ps2nw", None, high, f"@d.{wells}.xdnw.djunction[id]"))
         a, b, na, nb = (f"v(xdut.{n}{k})" for n in ("a", "b", "na", "nb"))
-        pa, pb = f"v({stage}.pa)", f"v({stage}.pb)"
+        pa, pb = f"v(xdut.pa{k})", f"v(xdut.pb{k})"
         # (device, model, body, drain, source)
         mos = [("xmn1", "nfet", nb, a, low), ("xmn2", "nfet", na, b, low),
                ("xmsn1", "nfet", nb, na, low), ("xmsn2", "nfet", na, nb, low),

@@ -121,7 +121,7 @@ def state_nodes() -> list[str]:
     out = ["xdut.r1", "xdut.r2"]
     for k in (1, 2, 3):
         out += [f"xdut.a{k}", f"xdut.b{k}", f"xdut.na{k}", f"xdut.nb{k}",
-                f"xdut.xrect.xs{k}.pa", f"xdut.xrect.xs{k}.pb"]
+                f"xdut.pa{k}", f"xdut.pb{k}"]
     return out
 
 
@@ -225,7 +225,7 @@ def moved_state(state: dict, v_old: float, v: float) -> dict:
         low = _RAIL[k]
         for node in (f"xdut.na{k}", f"xdut.nb{k}"):
             out[node] = new_rails[low] + state[node] - old_rails[low]
-        for node in (f"xdut.xrect.xs{k}.pa", f"xdut.xrect.xs{k}.pb"):
+        for node in (f"xdut.pa{k}", f"xdut.pb{k}"):
             out[node] = new_rails[high[k]] + state[node] - old_rails[high[k]]
     return out
 

@@ -62,7 +62,7 @@ def rect_initial_state(v0: float) -> str:
         vl, vh = (k - 1) * v0 / 3, k * v0 / 3
         ics += [f"v(xdut.na{k})={vl:.5f}", f"v(xdut.nb{k})={vl:.5f}",
                 f"v(xdut.a{k})={(vl + vh) / 2:.5f}", f"v(xdut.b{k})={(vl + vh) / 2:.5f}",
-                f"v(xdut.xrect.xs{k}.pa)={vh:.5f}", f"v(xdut.xrect.xs{k}.pb)={vh:.5f}"]
+                f"v(xdut.pa{k})={vh:.5f}", f"v(xdut.pb{k})={vh:.5f}"]
     return ".ic " + " ".join(ics)
 
 
@@ -76,7 +76,6 @@ def rf_path_circuit(header: str, netlist: str, p_total_dbm: float, phase_rad: fl
         f".include {netlist}",
         f".include {ROOT / 'spice/rect_npn.sp'}",
         f".include {ROOT / 'spice/rect_wells.sp'}",
-        f".include {ROOT / 'spice/rect_wires.sp'}",
         f".include {ROOT / 'spice/rf_path.sp'}",
         f".include {ROOT / 'benches/match.inc'}",
         *rf_ports(p_total_dbm, phase_rad),

@@ -2,11 +2,13 @@
 * after "RF Energy Harvesting using Cross-coupled Rectifier and DT MOS on SOTB with Phase Effect
 * of Paired RF Inputs", section 2.2 (the architecture, rect).
 *
-* Ports: RFP RFN VOUT VSS, then the nets that the npn overlay (rect_npn, design-review finding F1)
-* and the wire-load estimate (rect_wires) need, stage by stage:
+* Ports: RFP RFN VOUT VSS, then the nets that the overlays (rect_npn, design-review finding F1, and
+* rect_wells) and the benches need, stage by stage:
 *   Ak Bk    main nodes of stage k (n+ drains of the main NMOS pair), fed from RFP / RFN via Cmp
 *   NAk NBk  nodes of stage k's NMOS floating sub-circuit, fed from RFP / RFN via Csp; they drive
 *            the main NMOS gates and, DTMOS, every NMOS body (p-well) of the stage
+*   PAk PBk  nodes of stage k's PMOS floating sub-circuit; they drive the main PMOS gates (ports so
+*            that a bench can start and save them by the same name, schematic or extracted)
 *   R1 R2    rails between the stages (stage 1 sits on VSS, stage 3 delivers VOUT)
 *   DNWk     deep n-well of stage k (collector of its npn overlay)
 *
@@ -39,14 +41,14 @@
 * Deep n-well ties: chosen by the simulated npn collector current; made in spice/rfwake.sp.
 
 .subckt rect RFP RFN VOUT VSS
-+ A1 B1 NA1 NB1 R1 DNW1
-+ A2 B2 NA2 NB2 R2 DNW2
-+ A3 B3 NA3 NB3 DNW3
++ A1 B1 NA1 NB1 PA1 PB1 R1 DNW1
++ A2 B2 NA2 NB2 PA2 PB2 R2 DNW2
++ A3 B3 NA3 NB3 PA3 PB3 DNW3
 
 * stage 1: VSS -> R1 ; stage 2: R1 -> R2 ; stage 3: R2 -> VOUT
-Xs1 RFP RFN VSS R1   A1 B1 NA1 NB1 rect_stage
-Xs2 RFP RFN R1  R2   A2 B2 NA2 NB2 rect_stage
-Xs3 RFP RFN R2  VOUT A3 B3 NA3 NB3 rect_stage
+Xs1 RFP RFN VSS R1   A1 B1 NA1 NB1 PA1 PB1 rect_stage
+Xs2 RFP RFN R1  R2   A2 B2 NA2 NB2 PA2 PB2 rect_stage
+Xs3 RFP RFN R2  VOUT A3 B3 NA3 NB3 PA3 PB3 rect_stage
 
 * VSS (the substrate) and DNWk (the deep n-wells) join no drawn device: they are the overlays'
 * nets (rect_npn, rect_wells), tied at the level above (spice/rfwake.sp, the Xrect line), so that
@@ -54,7 +56,7 @@ Xs3 RFP RFN R2  VOUT A3 B3 NA3 NB3 rect_stage
 .ends rect
 
 * One stage. VL low rail, VH high rail.
-.subckt rect_stage RFP RFN VL VH A B NA NB
+.subckt rect_stage RFP RFN VL VH A B NA NB PA PB
 * Cmp = 1.0 pF (the paper's value): two MIM units of 15.8 um x 15.8 um, the unit of Csp, so a
 *   stage's capacitors match; large against the main node's device capacitance (about 60 fF) so
 *   most of Vp reaches A and B.

@@ -9,10 +9,9 @@
 * npn's base-collector junction) in every stage, while with VOUT they stay 0.87 and 0.39 V
 * reverse in stages 1 and 2 and within 0.08 V of zero in stage 3. The collector currents of the
 * two choices were not compared in simulation.
-Xrect RFP RFN VOUT VSS A1 B1 NA1 NB1 R1 VOUT A2 B2 NA2 NB2 R2 VOUT A3 B3 NA3 NB3 VOUT rect
+Xrect RFP RFN VOUT VSS A1 B1 NA1 NB1 PA1 PB1 R1 VOUT A2 B2 NA2 NB2 PA2 PB2 R2 VOUT A3 B3 NA3 NB3 PA3 PB3 VOUT rect
 Xnpn  VSS R1 R2 A1 B1 NA1 NB1 VOUT A2 B2 NA2 NB2 VOUT A3 B3 NA3 NB3 VOUT rect_npn
 Xwell VSS R1 R2 VOUT NA1 NB1 VOUT NA2 NB2 VOUT NA3 NB3 VOUT rect_wells
-Xwire RFP RFN VOUT VSS R1 R2 A1 B1 NA1 NB1 A2 B2 NA2 NB2 A3 B3 NA3 NB3 rect_wires
 Xlim  VOUT VSS limiter
 Xdet  VOUT VSS VREF T3 T2 T1 T0 WAKE detector
 .ends rfwake

@@ -55,7 +55,7 @@ def test_point_deck_from_state_uses_it():
     deck = m.point_deck(ENV, -11.0, math.pi, 1.5, 600, Path("/tmp/p.raw"), state)
     ic = [line for line in deck.splitlines() if line.startswith(".ic ")]
     assert len(ic) == 1
-    assert "v(xdut.xrect.xs3.pb)=1.900000" in ic[0] and "v(xdut.r1)=0.000000" in ic[0]
+    assert "v(xdut.pb3)=1.900000" in ic[0] and "v(xdut.r1)=0.000000" in ic[0]
 
 
 def _raw(n=401, ic_len=None, drop=None, peak=None):
@@ -267,7 +267,7 @@ def _settled_state(m, vout):
         lo, hi = rails[k - 1], rails[k]
         s.update({f"xdut.a{k}": (lo + hi) / 2, f"xdut.b{k}": (lo + hi) / 2,
                   f"xdut.na{k}": lo + 0.25, f"xdut.nb{k}": lo + 0.25,
-                  f"xdut.xrect.xs{k}.pa": hi - 0.26, f"xdut.xrect.xs{k}.pb": hi - 0.26})
+                  f"xdut.pa{k}": hi - 0.26, f"xdut.pb{k}": hi - 0.26})
     return s
 
 
@@ -296,7 +296,7 @@ def test_near_point_starts_from_the_moved_state():
     r.previous = 1.60
     start = r._start_state(1.62)
     assert start["xdut.nb2"] == pytest.approx(1.62 / 3 + 0.25, abs=1e-12)
-    assert start["xdut.xrect.xs3.pb"] == pytest.approx(1.62 - 0.26, abs=1e-12)
+    assert start["xdut.pb3"] == pytest.approx(1.62 - 0.26, abs=1e-12)
 
 
 @pytest.mark.parametrize("previous", [1.50, 1.60])

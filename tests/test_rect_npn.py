@@ -34,13 +34,11 @@ def kit_copy(tmp_path):
 def body_capacitance(tmp_path, name: str, overlay) -> dict:
     """Capacitance (F) of each body node in BODIES at 954 MHz, every rect net held at its bias."""
     lines = [f"* body capacitance, {name}", *header("tt", 27.0),
-             f".include {ROOT / 'spice/rect.sp'}", f".include {ROOT / 'spice/rect_wires.sp'}",
-             f".include {ROOT / 'spice/rect_wells.sp'}"]
+             f".include {ROOT / 'spice/rect.sp'}", f".include {ROOT / 'spice/rect_wells.sp'}"]
     if overlay is not None:
         lines.append(f".include {overlay}")
-    lines += ["Xrect RFP RFN VOUT 0 A1 B1 NA1 NB1 R1 VOUT A2 B2 NA2 NB2 R2 VOUT A3 B3 NA3 NB3 "
-              "VOUT rect",
-              "Xwire RFP RFN VOUT 0 R1 R2 A1 B1 NA1 NB1 A2 B2 NA2 NB2 A3 B3 NA3 NB3 rect_wires",
+    lines += ["Xrect RFP RFN VOUT 0 A1 B1 NA1 NB1 PA1 PB1 R1 VOUT A2 B2 NA2 NB2 PA2 PB2 R2 VOUT "
+              "A3 B3 NA3 NB3 PA3 PB3 VOUT rect",
               "Xwell 0 R1 R2 VOUT NA1 NB1 VOUT NA2 NB2 VOUT NA3 NB3 VOUT rect_wells"]
     if overlay is not None:
         lines.append("Xnpn 0 R1 R2 A1 B1 NA1 NB1 VOUT A2 B2 NA2 NB2 VOUT A3 B3 NA3 NB3 VOUT "
