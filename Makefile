@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all test pytest layout signoff frontend crossings norton power_budget lock pending clean
+.PHONY: all test pytest layout signoff frontend crossings norton power_budget match_input match_sensitivity layout_png lock pending clean
 
 all: test
 
@@ -34,6 +34,12 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -20 build/layout/$*.log; exit 1; }
+
+# Small PNGs of the layouts for doc/, outside CI (the klayout module of $(KLAYOUT_PYTHON)).
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout_png: layout
+	@for c in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/$$c.gds doc/$$c-layout.png 700 || exit 1; done
 
 # signoff runs every configuration whole; only SIGNOFF PASS is signed off.
 signoff: lock layout
@@ -73,6 +79,20 @@ power_budget:
 	$(SIGNOFF) sim signoff/budget/budget.toml rect_budget --corner tt,ff_hot -j 2 --out $(BUDGET_OUT)
 	cp $(BUDGET_OUT)/spec/rect_budget/tt/power_budget/power-budget.md doc/power-budget.md
 	cp $(BUDGET_OUT)/spec/rect_budget/ff_hot/power_budget/power-budget.md doc/power-budget-ff_hot.md
+
+# The off-core match, outside CI. match_input reads the rectifier's input at -10 dBm with VOUT
+# forced to MATCH_VOUT (the rect_m10 crossing at tt) and prints the L-match arithmetic;
+# match_sensitivity reruns vout_m11dbm and pce_m10dbm at tt with both Cm at -10% and +10% and
+# writes doc/match-sensitivity.md.
+MATCH_CONFIG := signoff/match/match.toml
+MATCH_VOUT ?= 0.494
+
+match_input: layout
+	$(SIGNOFF) sim $(MATCH_CONFIG) match_input --corner tt -D vout=$(MATCH_VOUT) --out build/match_input
+
+match_sensitivity: layout
+	$(SIGNOFF) sim $(MATCH_CONFIG) rect_m11 rect_m10 --corner tt,tt_cm_low,tt_cm_high -j 3 --out build/match
+	$(PYTHON) benches/match_table.py build/match/spec/values.csv doc/match-sensitivity.md
 
 clean:
 	rm -rf build .pytest_cache

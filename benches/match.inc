@@ -21,9 +21,10 @@
 *   and 0.36 pF (a linear sweep of L and Cm). At ff_hot the forced point read 46.09, 46.22 and
 *   46.09 uA with Cm 0.33, 0.35 and 0.37 pF, so 0.35 pF.
 *   Expected inductor loss about Q / Q_L = 15% of the available power when matched.
-* Ports: SRC (the 50 ohm source's output) RECT (RFP or RFN) GND.
-.subckt rf_match SRC RECT GND
+* Ports: SRC (the 50 ohm source's output) RECT (RFP or RFN) GND; cm_scale scales Cm for the
+* sensitivity run (make match_sensitivity).
+.subckt rf_match SRC RECT GND cm_scale=1
 Lm  SRC  NLM 37.5n
 RLm NLM  RECT 7.49
-Cm  RECT GND 0.35p
+Cm  RECT GND {0.35p*cm_scale}
 .ends rf_match

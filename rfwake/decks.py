@@ -3,25 +3,44 @@ conditions): the two L-matched 50 ohm RF ports, and the host side (WAKE pull-up,
 source resistance, trim straps through 10 kohm)."""
 from __future__ import annotations
 
+import math
+import os
 from pathlib import Path
+from typing import Mapping
 
 from rfwake import ports
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def cm_scale(env: Mapping[str, str] = os.environ) -> float:
+    """The match's shunt capacitor over its nominal value: a corner's parameter cm_scale (the
+    match's sensitivity run), else 1."""
+    text = env.get("SIGNOFF_CM_SCALE")
+    if text is None:
+        return 1.0
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"cm_scale is not a number: {text!r}") from None
+    if not (math.isfinite(value) and 0.5 <= value <= 2.0):
+        raise ValueError(f"cm_scale must lie within 0.5 to 2, got {value}")
+    return value
+
+
 def rf_ports(p_total_dbm: float, phase_rad: float, rfp: str = "RFP", rfn: str = "RFN") -> list[str]:
     """Two 50 ohm sources, half the total available power each, port B = port A + phase, each
     through one rf_match (benches/match.inc) onto the rectifier's inputs."""
     drive = ports.port_drive(p_total_dbm, phase_rad)
+    scale = cm_scale()
     return [
         f"* ports: {p_total_dbm:g} dBm in total, phase difference {phase_rad:.6f} rad",
         f"VPA SRCA 0 SIN({drive.sin_args('A')})",
         "RSA SRCA PA 50",
-        f"XMA PA {rfp} 0 rf_match",
+        f"XMA PA {rfp} 0 rf_match cm_scale={scale:g}",
         f"VPB SRCB 0 SIN({drive.sin_args('B')})",
         "RSB SRCB PB 50",
-        f"XMB PB {rfn} 0 rf_match",
+        f"XMB PB {rfn} 0 rf_match cm_scale={scale:g}",
     ]
 
 

@@ -40,6 +40,14 @@ def pce(vout: float, rl: float, pin_w: float) -> float:
     return vout * vout / (rl * pin_w)
 
 
+def vout_at_pce(pce_fraction: float, rl: float, pin_w: float) -> float:
+    """VOUT at which a load RL takes the fraction pce_fraction of Pin: sqrt(pce RL Pin)."""
+    for name, x in (("pce", pce_fraction), ("rl", rl), ("pin", pin_w)):
+        if not math.isfinite(x) or x <= 0:
+            raise MeasurementError(f"{name} must be positive and finite, got {x}")
+    return math.sqrt(pce_fraction * rl * pin_w)
+
+
 def tolerance(vout: float, rl: float) -> float:
     """Settling tolerance in A: 0.5% of the load-line current plus 1 nA."""
     if rl <= 0:

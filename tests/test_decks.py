@@ -30,3 +30,21 @@ def test_rf_ports_phase_and_amplitude():
     ph_b = float(sb.rstrip(")").split()[-1])
     assert amp_a == pytest.approx(2 * math.sqrt(50 * 1e-4), rel=1e-6)   # 0.1414 V at -10 dBm
     assert ph_b == pytest.approx(180.0)
+
+
+def test_cm_scale_from_the_corner():
+    assert decks.cm_scale({}) == 1.0
+    assert decks.cm_scale({"SIGNOFF_CM_SCALE": "0.9"}) == 0.9
+    assert decks.cm_scale({"SIGNOFF_CM_SCALE": "1.1"}) == 1.1
+    for bad in ("", "ten", "0.1", "nan", "-1"):
+        with pytest.raises(ValueError):
+            decks.cm_scale({"SIGNOFF_CM_SCALE": bad})
+
+
+def test_rf_ports_pass_the_scale_to_both_matches(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CM_SCALE", "0.9")
+    lines = decks.rf_ports(-10.0, 3.14159)
+    assert [ln for ln in lines if ln.startswith("XM")] == [
+        "XMA PA RFP 0 rf_match cm_scale=0.9", "XMB PB RFN 0 rf_match cm_scale=0.9"]
+    monkeypatch.delenv("SIGNOFF_CM_SCALE")
+    assert "XMA PA RFP 0 rf_match cm_scale=1" in decks.rf_ports(-10.0, 3.14159)

@@ -32,6 +32,16 @@ def test_pce_known_answer():
         iv.pce(0.5, 1e4, -1e-4)
 
 
+def test_vout_at_pce_known_answer():
+    # 20% of 100 uW into 10 kohm: sqrt(20 uW x 10 kohm) = 0.4472 V, and back again
+    v = iv.vout_at_pce(0.20, 10e3, 100e-6)
+    assert v == pytest.approx(0.447214, rel=1e-5)
+    assert iv.pce(v, 10e3, 100e-6) == pytest.approx(0.20, rel=1e-12)
+    for bad in ((0.0, 10e3, 1e-4), (0.2, -10e3, 1e-4), (0.2, 10e3, float("nan"))):
+        with pytest.raises(iv.MeasurementError):
+            iv.vout_at_pce(*bad)
+
+
 def test_tolerance():
     assert iv.tolerance(1.0, 1e6) == pytest.approx(0.005e-6 + 1e-9)
     assert iv.tolerance(-1.0, 1e6) == pytest.approx(0.005e-6 + 1e-9)

@@ -1,0 +1,47 @@
+"""rect alone at -10 dBm: its output current with VOUT forced where 10 kohm takes 20% of the power."""
+from __future__ import annotations
+
+import resource
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from rfwake import iv, ports  # noqa: E402
+from rfwake.ngspice import SimulationError, signoff_env  # noqa: E402
+import norton_fit  # noqa: E402
+
+P_DBM = -10.0
+RL = 10e3
+PCE = 0.20
+
+
+def main() -> int:
+    t_cpu = time.process_time()
+    try:
+        env = signoff_env()
+        v = iv.vout_at_pce(PCE, RL, ports.dbm_to_w(P_DBM))
+        work = Path(env["SIGNOFF_DIR"]) / "rect_iout"
+        work.mkdir(parents=True, exist_ok=True)
+        with open(work / "points.txt", "w") as log:
+            i, residual, cycles = norton_fit.settled_current(env, P_DBM, v, work, log)
+    except (SimulationError, iv.MeasurementError, norton_fit.LevelStopped) as exc:
+        print(f"rect_iout failed: {exc}", file=sys.stderr)
+        return 1
+    child = resource.getrusage(resource.RUSAGE_CHILDREN)
+    core_s = time.process_time() - t_cpu + child.ru_utime + child.ru_stime
+    print(f"* {P_DBM:g} dBm, phase pi, VOUT forced to {v:.4f} V")
+    print(f"vout_v = {v:.4f}")
+    print(f"i_load_ua = {v / RL * 1e6:.3f}")
+    print(f"i_out_ua = {i * 1e6:.3f}")
+    print(f"settle_na = {residual * 1e9:.2f}")
+    print(f"cycles = {cycles}")
+    print(f"core_s = {core_s:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
