@@ -76,6 +76,15 @@ with the later of RDY and the trip, and the feed-forward's creep sets both. WAKE
 15.7 / 20.6 / 13.2 us with 2.7 pF and gain 6 (cold_start, scratch copies for the first and last).
 The committed limiter wakes the host 4.0 to 5.6 us sooner than the first cut.
 
+### Layout
+
+- **MIM spacing.** Magic flagged capm.11 on the metal3 island that takes CF's top plate down to
+  metal2: it sat 0.9 um from the lower unit's capm, and the rule asks 1.34 um from any unrelated
+  metal3. Fix: the island and its via stack moved 1 um further down.
+- **Stale cell.** After that move the same error came back at the old place. Cause: `load limiter`
+  in build/layout/ read the previous run's limiter.mag, so the script painted over the old wiring.
+  Fix: layout/limiter.tcl deletes limiter.mag before it loads the cell.
+
 ## detector
 
 - **Reference loop without a defined point.** The first triode "resistor" MR had its gate on NB;
