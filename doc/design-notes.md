@@ -938,3 +938,15 @@ start-up were run again at the four crossings (`make crossings`, build/crossings
   search closed in its first pair of points (93 to 152 core-seconds a bench), except rect_phase
   (four points, 324 core-seconds). The new norton_check bench took 39 core-seconds. The largest
   printed settle_pct was 0.208% (rect_phase), inside the 2% of settling_m11.
+
+## rect layout
+
+- **Devices landed 0.265 um off their intended centres.** Magic's getcell places an instance by
+  the generator's fixed bounding box, which is smaller than its well. Fix: the script reads the
+  placed instance's box and moves it so that the box centre (the device origin) is where it
+  should be.
+- **Abutting PMOS guard rings failed Magic's DRC.** Contacts of two cells may not abut. Fix: the
+  rings are 0.3 um apart and joined on li.
+- **MIM units 17.0 um apart failed capm.11.** A MIM cap must be 1.34 um from any metal 3 that is
+  not its own bottom plate, which includes the next unit's plate and the node spines. Fix: a 17.4
+  um unit pitch and the capacitor columns 1.37 um clear of the spines.
