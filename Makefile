@@ -66,17 +66,18 @@ crossings:
 NORTON_CONFIG := benches/norton_fit.toml
 NORTON_OUT := build/norton
 
-norton:
+norton: layout
 	$(SIGNOFF) sim $(NORTON_CONFIG) norton --corner tt,ss_cold,ff_hot -D power=-10 -D vouts=0.3,0.6,0.9,1.2 -j 3 --out $(NORTON_OUT)/cold_start
 	$(SIGNOFF) sim $(NORTON_CONFIG) norton --corner ss_cold -D power=0 -D vouts=1.2,1.5,1.8 --out $(NORTON_OUT)/burst
 	$(PYTHON) benches/norton_write.py benches/norton_drives.toml benches/norton_burst.inc cold_start=-10:$(NORTON_OUT)/cold_start burst=0:$(NORTON_OUT)/burst
 
 # The rectifier's power budget at the rect_m10 crossing, tt and ff_hot, outside CI: writes
-# doc/power-budget.md and doc/power-budget-ff_hot.md.
+# doc/power-budget.md and doc/power-budget-ff_hot.md. It probes devices by name, so it runs the
+# schematic.
 BUDGET_OUT := build/power_budget
 
 power_budget:
-	$(SIGNOFF) sim signoff/budget/budget.toml rect_budget --corner tt,ff_hot -j 2 --out $(BUDGET_OUT)
+	$(SIGNOFF) sim signoff/budget/budget.toml rect_budget --corner tt,ff_hot --schematic -j 2 --out $(BUDGET_OUT)
 	cp $(BUDGET_OUT)/spec/rect_budget/tt/power_budget/power-budget.md doc/power-budget.md
 	cp $(BUDGET_OUT)/spec/rect_budget/ff_hot/power_budget/power-budget.md doc/power-budget-ff_hot.md
 

@@ -27,8 +27,8 @@ def main(argv: list[str]) -> int:
     view.load_layer_props(str(lyp))
     view.max_hier()
     view.zoom_fit()
-    box = view.box()
-    height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
+    box = view.cellview(0).cell.dbbox()
+    height = max(100, int(width * 1.08 * box.height() / max(box.width(), 1e-9)))
     view.save_image(str(png), width, height)
     if not png.is_file() or png.stat().st_size == 0:
         print(f"plot_layout: {png} was not written", file=sys.stderr)

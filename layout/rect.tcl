@@ -94,7 +94,7 @@ set pgate_y(-1) 34.8; set pgate_y(1) 34.0
 # cross-coupled nodes is not mirrored: the two gate tracks lie one track apart.
 
 proc stage {k y0} {
-    global ngate_y pgate_y main_of nsub_of
+    global ngate_y pgate_y main_of nsub_of psub_of
 
     foreach s {-1 1} {
         set o [expr {-$s}]
@@ -189,6 +189,7 @@ proc stage {k y0} {
 
         put_label $main_of($s)$k [expr {$s * 7.3}] [expr {$y0 + 20.0}] metal3
         put_label $nsub_of($s)$k [expr {$s * 6.5}] [expr {$y0 + 6.0}] metal3
+        put_label $psub_of($s)$k [expr {$s * 6.5}] [expr {$y0 + 32.0}] metal3
     }
     put_label DNW$k -6.58 [expr {$y0 + 7.15}] metal1
 

@@ -9,20 +9,22 @@
 *   1.9 uA at 0.65 V, where rs 0 gives 52 nA, 0.31 uA and 1.9 uA). rs is 0 here. The p-well's
 *   physical resistance is of order 100 ohm and drops under 0.1 mV at the currents in rect.
 * Everything else, the corner switches included, is the kit's card.
+* c scales cj and cjsw: 1 is the kit's junction, 0 its current alone, for an overlay whose
+* capacitance the layout's extraction already holds.
 * Copies: rfwake_diode_pw2dn, rfwake_diode_ps2dn, rfwake_diode_ps2nw; area in um^2, perim in um.
 
 * p-well to deep n-well
 * From the kit's sky130_fd_pr__model__parasitic__diode_pw2dn (combined models, diode models).
-.subckt rfwake_diode_pw2dn a c area=1 perim=1
+.subckt rfwake_diode_pw2dn a c area=1 perim=1 c=1
 Djunction a c rfwake_diode_pw2dn_model area = {area} pj = {perim}
 .model rfwake_diode_pw2dn_model d
 + level = 3
 + tlevc = 1
 + area = 1e12
-+ cj = {sw_pw_dnw_cj*1e-12}
++ cj = {sw_pw_dnw_cj*1e-12*c}
 + mj = 0.33982
 + pb = 0.58758
-+ cjsw = {3.743e-010*1e-6*sw_func_pw_dnw_cj}
++ cjsw = {3.743e-010*1e-6*sw_func_pw_dnw_cj*c}
 + mjsw = 0.23357
 + php = 0.5348
 + fcs = 0.95
@@ -62,16 +64,16 @@ Djunction a c rfwake_diode_pw2dn_model area = {area} pj = {perim}
 
 * substrate to deep n-well
 * From the kit's sky130_fd_pr__model__parasitic__diode_ps2dn (combined models, diode models).
-.subckt rfwake_diode_ps2dn a c area=1 perim=1
+.subckt rfwake_diode_ps2dn a c area=1 perim=1 c=1
 Djunction a c rfwake_diode_ps2dn_model area = {area} pj = {perim}
 .model rfwake_diode_ps2dn_model d
 + level = 3
 + tlevc = 1
 + area = 1e12
-+ cj = {sw_dnw_sub_cj*1e-12}
++ cj = {sw_dnw_sub_cj*1e-12*c}
 + mj = 0.49
 + pb = 0.5348
-+ cjsw = {8.1664e-010*1e-6*sw_func_dnw_sub_cj}
++ cjsw = {8.1664e-010*1e-6*sw_func_dnw_sub_cj*c}
 + mjsw = 0.20024
 + php = 0.5348
 + fcs = 0.95
@@ -117,16 +119,16 @@ Djunction a c rfwake_diode_ps2dn_model area = {area} pj = {perim}
 * within 1.1% (cjsw), at ss and ff the sidewall differs by about 9%. fcs and rs stay the kit's.
 * Its rs (900 ohm um^2 over the area, 8.5 ohm for a stage's n-well) is a real series resistance,
 * and an n-well in rect sits at its stage's high rail, so it never reaches the forward knee.
-.subckt rfwake_diode_ps2nw a c area=1 perim=1
+.subckt rfwake_diode_ps2nw a c area=1 perim=1 c=1
 Djunction a c rfwake_diode_ps2nw_model area = {area} pj = {perim}
 .model rfwake_diode_ps2nw_model d
 + level = 3
 + tlevc = 1
 + area = 1e12
-+ cj = {sw_nw_pw_cj*1e-12}
++ cj = {sw_nw_pw_cj*1e-12*c}
 + mj = 0.4509
 + pb = 0.5348
-+ cjsw = {5.822e-010*1e-6*sw_func_nw_pw_cj}
++ cjsw = {5.822e-010*1e-6*sw_func_nw_pw_cj*c}
 + mjsw = 0.2433
 + php = 0.5348
 + cta = 0.00165

@@ -26,11 +26,8 @@
 *
 * NMOS: nfet_01v8_lvt, each in its own isolated p-well inside the stage's deep n-well, body = gate.
 * The well junctions (pw2dn, ps2dn, ps2nw) are the overlay rect_wells at the level above.
-* Junction areas from the intended layout: one finger, source and drain diffusions 0.29 um long
-* (contact plus spacing), AS = AD = 0.29 W, PS = PD = 2 (W + 0.29); p-well = device + 0.5 um
-* enclosure each side, i.e. (W + 1.0) x (L + 0.58 + 1.0) um.
-* Deep n-well of a stage holds its four p-wells: 24 um x 12 um estimated. The stage's four PMOS
-* share one n-well outside it (their body is VH, the deep n-well may be tied elsewhere).
+* Junction areas as drawn (layout/rect.tcl; the extraction gives the same): one finger, source
+* and drain diffusions 0.29 um long, AS = AD = 0.29 W, PS = PD = 2 (W + 0.29).
 *
 * PMOS body: tied to the stage's high rail VH (its source when conducting). Reason: a PMOS with
 * body = gate would forward-bias its n-well to p+ each cycle and make a vertical PNP into the

@@ -160,3 +160,26 @@ def test_transient_runs_past_the_knee(tmp_path, temp):
 def test_kit_card_stops_past_the_knee(tmp_path):
     with pytest.raises(SimulationError, match="(?i)timestep too small"):
         one_diode_transient(tmp_path, PW2DN[1])
+
+
+@pytest.mark.parametrize("diode", [PW2DN, PS2DN, PS2NW], ids=["pw2dn", "ps2dn", "ps2nw"])
+def test_current_alone_copy(tmp_path, diode):
+    """c=0 (the overlay beside an extracted layout): no capacitance, and the same current as the
+    full copy at 0.5 V forward and 1.5 V reverse, 70 C."""
+    card, _, area, perim = diode
+    lines = [f"* c=0 {card}", *header("tt", 70.0), f".include {ROOT / 'spice/parasitics.sp'}",
+             "VF f 0 dc 0.5 ac 1", "VZ z 0 dc 0.5 ac 1",
+             f"XF f 0 {card} area={area} perim={perim}",
+             f"XZ z 0 {card} area={area} perim={perim} c=0",
+             ".control", "set num_threads=1",
+             f"ac lin 1 {F:g} {F:g}",
+             f"let cf = -imag(i(vf))/(2*pi*{F:g})", f"let cz = -imag(i(vz))/(2*pi*{F:g})",
+             "print cf cz", "op", "let iff = -i(vf)", "let izf = -i(vz)", "print iff izf",
+             "alter vf dc=-1.5", "alter vz dc=-1.5", "op", "let ifr = -i(vf)", "let izr = -i(vz)",
+             "print ifr izr", ".endc", ".end"]
+    out, _ = run(tmp_path, f"c0_{card}", lines)
+    m = parse_measures(out, ["cf", "cz", "iff", "izf", "ifr", "izr"])
+    assert m["cf"] > 1e-15 * area * 0.03
+    assert abs(m["cz"]) < 1e-6 * m["cf"]
+    assert m["izf"] == pytest.approx(m["iff"], rel=1e-6) and m["iff"] > 0
+    assert m["izr"] == pytest.approx(m["ifr"], rel=1e-6) and m["ifr"] < 0
