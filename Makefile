@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all test pytest layout signoff frontend crossings norton power_budget match_input match_sensitivity layout_png lock pending clean
+.PHONY: all test pytest layout signoff frontend crossings norton power_budget match_input match_sensitivity mim_check layout_png lock pending clean
 
 all: test
 
@@ -39,7 +39,7 @@ build/layout/%.gds: layout/%.tcl
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 layout_png: layout
-	@for c in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/$$c.gds doc/$$c-layout.png 700 || exit 1; done
+	@for c in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/$$c.gds doc/$$c-layout.png 400 || exit 1; done
 
 # signoff runs every configuration whole; only SIGNOFF PASS is signed off.
 signoff: lock layout
@@ -86,7 +86,7 @@ power_budget:
 # match_sensitivity reruns vout_m11dbm and pce_m10dbm at tt with both Cm at -10% and +10% and
 # writes doc/match-sensitivity.md.
 MATCH_CONFIG := signoff/match/match.toml
-MATCH_VOUT ?= 0.494
+MATCH_VOUT ?= 0.49
 
 match_input: layout
 	$(SIGNOFF) sim $(MATCH_CONFIG) match_input --corner tt -D vout=$(MATCH_VOUT) --out build/match_input
@@ -94,6 +94,11 @@ match_input: layout
 match_sensitivity: layout
 	$(SIGNOFF) sim $(MATCH_CONFIG) rect_m11 rect_m10 --corner tt,tt_cm_low,tt_cm_high -j 3 --out build/match
 	$(PYTHON) benches/match_table.py build/match/spec/values.csv doc/match-sensitivity.md
+
+# rect_m10 at tt on the extracted netlist with and without Magic's metal overlap across each MIM
+# unit, outside CI: the figures go to the design notes.
+mim_check: layout
+	$(SIGNOFF) sim $(MATCH_CONFIG) rect_m10 rect_m10_mim --corner tt -j 2 --out build/mim_check
 
 clean:
 	rm -rf build .pytest_cache

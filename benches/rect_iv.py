@@ -80,7 +80,7 @@ MODES = {
     "m11": Mode(-11.0, (math.pi,), 1e6,
                 {"tt": (1.672,), "ss_cold": (1.7676,), "ff_hot": (1.5407,)}, 0.1, SWEEP_1MEG),
     "m10": Mode(-10.0, (math.pi,), 10e3,
-                {"tt": (0.494,), "ss_cold": (0.4818,), "ff_hot": (0.4593,)}, 0.05, SWEEP_10K),
+                {"tt": (0.4998,), "ss_cold": (0.4897,), "ff_hot": (0.4589,)}, 0.05, SWEEP_10K),
     "m14": Mode(-14.0, (math.pi,), 1e6,
                 {"tt": (1.593,), "ss_cold": (1.6143,), "ff_hot": (1.4828,)}, 0.1, SWEEP_1MEG),
     "0dbm": Mode(0.0, (math.pi,), 1e6,
