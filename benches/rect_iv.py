@@ -78,14 +78,14 @@ SWEEP_10K = ((1.00, 0.05, 0.025),)
 # points either way. A corner not listed starts from its process's corner (ss, ff), else tt.
 MODES = {
     "m11": Mode(-11.0, (math.pi,), 1e6,
-                {"tt": (1.672,), "ss_cold": (1.7676,), "ff_hot": (1.5407,)}, 0.1, SWEEP_1MEG),
+                {"tt": (1.6726,), "ss_cold": (1.7686,), "ff_hot": (1.5402,)}, 0.1, SWEEP_1MEG),
     "m10": Mode(-10.0, (math.pi,), 10e3,
                 {"tt": (0.4998,), "ss_cold": (0.4897,), "ff_hot": (0.4589,)}, 0.05, SWEEP_10K),
     "m14": Mode(-14.0, (math.pi,), 1e6,
-                {"tt": (1.593,), "ss_cold": (1.6143,), "ff_hot": (1.4828,)}, 0.1, SWEEP_1MEG),
+                {"tt": (1.6463,), "ss_cold": (1.7353,), "ff_hot": (1.5021,)}, 0.1, SWEEP_1MEG),
     "0dbm": Mode(0.0, (math.pi,), 1e6,
-                 {"tt": (1.6908,), "ss_cold": (1.7859,), "ff_hot": (1.5617,)}, 0.05, SWEEP_1MEG),
-    "phase": Mode(-14.0, (math.pi, 0.75 * math.pi), 1e6, {"tt": (1.593, 1.3888)}, 0.1,
+                 {"tt": (1.6898,), "ss_cold": (1.7852,), "ff_hot": (1.5601,)}, 0.05, SWEEP_1MEG),
+    "phase": Mode(-14.0, (math.pi, 0.75 * math.pi), 1e6, {"tt": (1.6463, 1.5174)}, 0.1,
                   SWEEP_1MEG),
 }
 
