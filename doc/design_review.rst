@@ -2,11 +2,13 @@ rfwake design review
 ====================
 
 The plan was reviewed before design work (F1 to F11), a second time for two cases (C1, C2), and
-again on the first cut (R1 to R13), on the schematic closure (R14 to R22, the project's own) and
-on the device models of that closure (R23 to R27). Each row gives the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. A run named here is a bench of
-``signoff/rfwake.toml`` (``signoff sim signoff/rfwake.toml BENCH --corner C`` while designing,
-``signoff run`` in CI). Every figure is from transistor schematics, since no block is drawn yet.
+again on the first cut (R1 to R13), on the schematic closure (R14 to R22, the project's own), on
+the device models of that closure (R23 to R27) and on the drawn rect and limiter (R28 to R33).
+Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. A run named here is a bench of ``signoff/rfwake.toml`` (``signoff sim
+signoff/rfwake.toml BENCH --corner C`` while designing, ``signoff run`` in CI). Figures up to R27
+are from transistor schematics. From R28 on, rect and limiter are extracted (capacitance only)
+and the detector's blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -116,9 +118,10 @@ reason for none, and the test or run that covers it. A run named here is a bench
    * - R2
      - The tank is steep: 60 fF less on each gate node halves the current at one point.
      - extracted rows
-     - None yet. The match is to be tuned to the extracted core at tt and used unchanged, with
-       VOUT and efficiency at +-10% of the match capacitors recorded.
-     - open until the rectifier is drawn
+     - The match is tuned to the extracted core at tt (38.9 nH, 7.77 ohm, 0.28 pF from Rin
+       1134 ohm and Cin 0.394 pF, benches/match.inc) and used unchanged at every row and corner.
+     - ``make match_sensitivity`` (doc/match-sensitivity.md): pce_m10dbm 24.73% and 24.68% with
+       both Cm at -10% and +10%, against 24.98%; rect_m10 at every corner in CI
    * - R3
      - Efficiency at -10 dBm is about 14% against 20%, and retuning the match does not move it.
      - binding row
@@ -322,3 +325,48 @@ reason for none, and the test or run that covers it. A run named here is a bench
      - One ps2nw diode a stage (105.7 um^2, 46.4 um from the intended layout), the kit's
        ngspice-library card with the combined n-well corner values.
      - tests/test_parasitics.py (against the kit card); every rect bench in CI
+   * - R28
+     - Magic extracts no well diode but a linear capacitance of every well (120 aF/um^2), so with
+       the kit's full junctions in the overlay each well would be counted twice; left in rect,
+       the diodes would fail LVS.
+     - extracted rows
+     - The well diodes moved to the overlay rect_wells above rect, with the drawn areas, and
+       carry their current only (c=0 on the project's copies); the extraction holds the charge.
+     - tests/test_parasitics.py (c=0: no capacitance, the same current forward and reverse);
+       signoff run signoff/rect.toml (LVS); every rect bench in CI
+   * - R29
+     - Magic's extraction adds metal 4 over metal 3 across every MIM unit beside the MIM device
+       (726 fF in all, about 5% of each unit), which the top plate shields in silicon.
+     - extracted rows (minor)
+     - None in the sign-off, which simulates the extraction as it is (signoff/pending,
+       mim_plate_extraction, a tool row).
+     - ``make mim_check``: rect_m10 at tt 24.93% without it, 24.98% with it
+   * - R30
+     - RFP and RFN must see equal parasitics, or the phase rows and the two ports' match part.
+     - binding rows
+     - The two phases of each stage are drawn as mirror images about the rails, with the RF
+       feeds on metal 4 down the two outer edges. Only the crossing of the cross-coupled nodes
+       is not mirrored (0.3 to 0.4 fF between NA and NB, PA and PB).
+     - ``make match_input``: Rin and Cin of ports A and B within 0.2%; rect_phase at tt in CI
+       (phase_ratio_m14dbm 0.922, extracted)
+   * - R31
+     - Each DTMOS needs its p-well tap on its gate and its own p-well in the deep n-well; a
+       missed tie or a shared p-well changes the body and the npn overlay's base.
+     - binding rows
+     - Each NMOS's guard ring is its p-well tap, tied to the gate by a contact on the ring, and
+       n-well fills the deep n-well around the four p-wells.
+     - signoff run signoff/rect.toml (DRC and LVS, which compares every body terminal)
+   * - R32
+     - A strap of a MIM unit landing on the wrong node spine is a slip that the script's
+       coordinates make easy, and the schematic's simulation cannot see it.
+     - layout
+     - LVS against spice/rect.sp, with the slip planted as a layout fault.
+     - [[fault]] csp_on_main_node in signoff/rect.toml (tests/faults/rect_csp_on_main_node.patch):
+       each stage's PMOS Csp strapped to the main node's spine, caught by LVS
+   * - R33
+     - Every MOS gate is contacted at one end, and the extraction is capacitance only, so the
+       16 um main PMOS's poly resistance (a few hundred ohm estimated, about 30 ps against a
+       1.05 ns cycle) is not simulated.
+     - loading (minor)
+     - None: estimated, not extracted.
+     - estimate only

@@ -22,7 +22,7 @@ def test_table_puts_each_value_in_its_column():
     text = match_table.table(match_table.read_values(GOOD))
     assert "| vout_m11dbm | 1.65 V | 1.672 V | 1.69 V |" in text
     assert "| pce_m10dbm | 23.1 % | 24.4 % | 22 % |" in text
-    assert "extracted netlist" in text and "function" not in text
+    assert "as extracted" in text and "function" not in text
 
 
 def test_missing_or_garbled_values_fail():

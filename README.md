@@ -96,6 +96,10 @@ Design-time runs outside CI, whose results are recorded under doc/:
 | `make norton` | forced points of the RF path at -10 dBm (each corner) and 0 dBm (ss_cold), fitted to Norton drives in benches/norton_drives.toml and benches/norton_burst.inc, which the cold-start and burst benches read |
 | `make power_budget` | the rectifier's power budget at the -10 dBm crossing, tt and ff_hot (doc/power-budget.md, doc/power-budget-ff_hot.md) |
 | `make crossings` | each block's shortest benches at the four corner crossings (design notes, corner crossings) |
+| `make match_input` | the rectifier's input at -10 dBm, tt, extracted, and the L-match arithmetic (recorded in benches/match.inc) |
+| `make match_sensitivity` | vout_m11dbm and pce_m10dbm at tt with both match capacitors at -10% and +10% (doc/match-sensitivity.md) |
+| `make mim_check` | rect_m10 at tt without Magic's metal overlap across the MIM units (design notes, extracted core) |
+| `make layout_png` | the layout pictures doc/rect-layout.png and doc/limiter-layout.png |
 
 ## Tools the project needs
 
@@ -105,13 +109,17 @@ Design-time runs outside CI, whose results are recorded under doc/:
   line is the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
   that failed stands in signoff/pending, which CI prints.
 - ngspice (45), with the SKY130 kit under $PDK_ROOT (sky130A).
+- Magic (8.3), which draws rect and limiter from layout/*.tcl (`make layout`, also part of
+  `make test`); signoff runs Magic, netgen and KLayout for DRC, LVS and extraction.
+- KLayout's Python module (in $PYTHON_EXE) for `make layout_png`.
 - Python 3 with numpy and pytest (matplotlib for the plots); .ci/run installs the Python packages.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| spice/ | one block a file: rect, limiter, divider, iref, comp; the levels above (detector, rfwake, and rf_path, the RF part alone for forced-VOUT runs), the npn overlay of the rectifier (rect_npn), the project's copies of the kit's well diodes (parasitics) and the estimated wire loads |
+| spice/ | one block a file: rect, limiter, divider, iref, comp; the levels above (detector, rfwake, and rf_path, the RF part alone for forced-VOUT runs), the overlays of the rectifier (rect_npn, the npn of each DTMOS; rect_wells, its well junctions), the project's copies of the kit's well diodes (parasitics) and the detector's estimated wire loads |
+| layout/ | Magic Tcl scripts that draw rect and limiter from the kit's device generators, and the script of the layout pictures |
 | benches/ | ngspice decks and Python command benches, the L-match include, the fitted Norton drives |
 | rfwake/ | measurement code: port bookkeeping, forced-VOUT I-V and its crossing, the limiter and detector load line, efficiency, settling, threshold runs and trim search, reading ngspice output |
 | signoff/ | the configuration (rfwake.toml), the locked limits and corners (copied unchanged), pending |

@@ -959,3 +959,34 @@ start-up were run again at the four crossings (`make crossings`, build/crossings
 - **MIM units 17.0 um apart failed capm.11.** A MIM cap must be 1.34 um from any metal 3 that is
   not its own bottom plate, which includes the next unit's plate and the node spines. Fix: a 17.4
   um unit pitch and the capacitor columns 1.37 um clear of the spines.
+
+## Extracted core
+
+- **Well diodes against Magic's extraction.** Magic extracts no p-well, deep n-well or n-well
+  diode, so pw2dn, ps2dn and ps2nw moved from rect into the overlay rect_wells at the level above,
+  with areas from the drawn wells. Magic does extract a linear capacitance of every well
+  (120 aF/um^2: 4.6 fF from NA1's two p-wells to DNW1, 16.6 fF from DNW1 to VSS, 24 fF on R1 with
+  its PMOS n-well). With the kit's full junctions beside it each well would be counted twice, so
+  the overlay's copies carry only the junctions' current (c=0 in spice/parasitics.sp). The cost is
+  that the extraction's value stands for the junction's charge: for the p-wells 0.12 fF/um^2
+  against the kit's 0.38 fF/um^2 at zero bias (about 0.27 at their reverse bias), about 3 fF less
+  on each sub-circuit node of about 545 fF.
+- **The limiter's n-well.** Its junction to the substrate (486 um^2, VOUT to VSS) is in the
+  extraction as capacitance only. Its reverse current, under 1 pA at 70 C by the ps2nw card, is
+  not modelled.
+- **Metal overlap across the MIM units.** Magic's extraction adds metal 4 over metal 3
+  (84 aF/um^2 and its fringe) across every MIM unit beside the MIM device: 47.7 fF beside each
+  1.0 pF Cmp, about 23 fF beside each 0.5 pF Csp and 163 fF beside the limiter's 1.8 pF CF, 726 fF
+  in all. In silicon the top plate lies between the two metals and shields it, so the extracted
+  coupling capacitors read about 5% high. The sign-off simulates the extraction as it is.
+  `make mim_check` reruns rect_m10 at tt without that capacitance: 24.93% against 24.98% with it
+  (VOUT 0.4993 against 0.4998 V), so the rows do not hang on it (signoff/pending,
+  mim_plate_extraction).
+- **Wire loads dropped, match detuned.** Dropping the estimated wire loads (20 fF on each RF port)
+  moved pce at tt from 24.40% to 23.12% with the ff_hot-tuned match of the schematic (rect_m10, tt,
+  `signoff sim --schematic`), so the match is as steep as R2 says. Fix: the match is retuned to
+  the extracted core at tt (`make match_input`): Rin 1134 ohm and Cin 0.394 pF at VOUT 0.49 V, so
+  38.9 nH, 7.77 ohm and 0.28 pF (benches/match.inc keeps the arithmetic). On the extracted core
+  rect_m10 then reads 24.98%, 23.98% and 21.06% at tt, ss_cold and ff_hot. With both Cm at -10%
+  and +10% it reads 24.73% and 24.68% at tt, and vout_m11dbm moves by 1 mV
+  (doc/match-sensitivity.md).
