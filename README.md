@@ -20,61 +20,79 @@ hysteresis switch directly, so no RTL, Icarus reset test or OpenROAD flow applie
 
 ## Results
 
-Every figure is from transistor schematics, since no block is drawn yet (none is extracted) and
-the Verilog-A model is not built. All of them come from one CI run: `bash .ci/run` on a clean
-clone of the commit "Pending, review and design notes: efficiency met, the reference's start-up
-over 30 draws met on the corrected startup deck, ...", whose `signoff run signoff/rfwake.toml` ran
-every bench at the three corners of signoff/corners.toml. Limits are the specification's locked
-rows, and from burst_peak down the project's own rows from the design review
-(doc/design_review.rst).
+rect and limiter are drawn (layout/rect.tcl, layout/limiter.tcl) and every bench that places them
+simulates their extracted netlists (Magic, capacitance only); the detector's blocks (divider,
+iref, comp) are schematics with estimated wire loads, and the Verilog-A model is not built. In the
+source column, E means rect and limiter extracted, and S schematic only. All figures come from
+one CI run: `bash .ci/run` on a clean clone of the commit "Norton drives refitted on the
+extracted core; ...", whose `signoff run` ran every bench at the three corners of
+signoff/corners.toml. Limits are the specification's locked rows, and from burst_peak down the
+project's own rows from the design review (doc/design_review.rst).
 
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| function_typical, function: WAKE time from trip - 10 mV, -11 dBm, phase pi, 1 Mohm | <= 10 us | 0.412 us | 0.480 us | 0.379 us | met |
-| vout_m11dbm: VOUT at -11 dBm, 1 Mohm and the detector | >= 1.10 V | 1.672 V | 1.768 V | 1.541 V | met |
-| pce_m10dbm: efficiency at -10 dBm into 10 kohm | >= 20% | 24.4% | 23.2% | 21.1% | met |
-| phase_ratio_m14dbm: VOUT at 3pi/4 over VOUT at pi, -14 dBm | >= 0.60 | 0.872 | | | met |
-| vout_max_0dbm: VOUT at 0 dBm, 1 Mohm | <= 1.90 V | 1.691 V | 1.786 V | 1.562 V | met |
-| vout_m14dbm (stretch): VOUT at -14 dBm, 1 Mohm | >= 1.0 V | 1.593 V | 1.615 V | 1.483 V | met (stretch) |
-| trip_rise_trimmed: rising trip after trim, 30 samples | 0.96 to 1.04 V | 30 of 30 | 30 of 30 | 30 of 30 | met (0.9958 to 1.0042 V over all 90) |
-| hysteresis, 30 samples | 50 to 120 mV | 30 of 30 | 30 of 30 | 30 of 30 | met (77.0 to 90.0 mV over all 90) |
-| trip_rise_untrimmed_sigma (stretch) | reported | 11.6 mV | | | printed |
-| iref_unit_spread (stretch): sigma over mean of the reference's unit current, 30 samples | reported | 16.6% | | | printed |
-| idle_current: detector and limiter at 1.2 V | <= 0.6 uA | 0.211 uA | | | met |
-| iref_startup: VOUT at 90% of the reference current | <= 0.9 V | 0.719 V | 0.754 V | 0.856 V | met |
-| limiter_phase_margin | >= 45 deg | 59.5 deg | 62.0 deg | 59.1 deg | met |
-| model_vout_error, wake_burst_model | | not built | | | pending |
-| burst_peak: peak VOUT on a 0 dBm burst from VOUT = 0 (Norton drive, no RF) | <= 1.90 V | 1.694 V | 1.785 V | 1.575 V | met |
-| norton_drive_m10: the cold start's Norton drive against a rerun of its 0.6 V point | <= 5% | 1.50% | | | met |
-| cold_start_wake (stretch): WAKE after a -10 dBm cold start from VOUT = 0 (Norton drive) | <= 50 us | 18.7 us | 23.1 us | 16.1 us | met (stretch) |
-| cold_start_trip_to_wake (stretch) | reported | 6.3 us | 9.2 us | 4.1 us | printed |
-| cold_start_rise (stretch): VOUT rise from 0.8 to 1.2 V | reported | 28.4 mV/us | 23.2 mV/us | 34.5 mV/us | printed |
-| no_false_wake: least WAKE/VPU on ramps to trip - 20 mV and with VREF at 0 V or open | >= 0.9 | 0.9997 | 0.9994 | 0.9966 | met |
-| iref_held_start: the reference held off at 0.9 V starts | 1 | 1 | 1 | 1 | met |
-| rdy_by_078: VOUT at RDY on the 1 ms ramp | <= 0.78 V | 0.660 V | 0.745 V | 0.583 V | met |
-| comp_delay: from zero overdrive on a 2 mV/us ramp | <= 2 us | 0.961 us | 0.968 us | 0.896 us | met |
-| wake_vol: WAKE low level over VPU at VOUT 0.9 V, 47 kohm | <= 0.2 | 0.010 | 0.065 | 0.005 | met |
-| limiter_i_1v2: limiter current at 1.20 V | <= 200 nA | 1.02 nA | 0.16 nA | 6.24 nA | met |
-| limiter_v_clamp: VOUT at 0.5 mA | <= 1.85 V | 1.712 V | 1.802 V | 1.594 V | met |
-| limiter_knee: 0.2 uA to 0.5 mA | <= 150 mV | 89.8 mV | 73.4 mV | 120.3 mV | met |
-| settling_m11: residual of the -11 dBm crossing, % of its load current | <= 2% | 0.0001% | 0.0019% | 0.0059% | met |
-| npn_collector_m11 (stretch): overlay collector current at the -11 dBm crossing | <= 100 nA | 838 nA | 290 nA | 3099 nA | printed |
-| body_bias_m11 (stretch): peak DTMOS body forward bias there | <= 0.45 V | 0.718 V | 0.748 V | 0.667 V | printed |
+| row | limit | tt | ss_cold | ff_hot | source | state |
+|---|---|---|---|---|---|---|
+| function_typical, function: WAKE time from trip - 10 mV, -11 dBm, phase pi, 1 Mohm | <= 10 us | 0.408 us | 0.473 us | 0.379 us | E | met |
+| vout_m11dbm: VOUT at -11 dBm, 1 Mohm and the detector | >= 1.10 V | 1.673 V | 1.769 V | 1.540 V | E | met |
+| pce_m10dbm: efficiency at -10 dBm into 10 kohm | >= 20% | 24.98% | 23.98% | 21.05% | E | met |
+| phase_ratio_m14dbm: VOUT at 3pi/4 over VOUT at pi, -14 dBm | >= 0.60 | 0.922 | | | E | met |
+| vout_max_0dbm: VOUT at 0 dBm, 1 Mohm | <= 1.90 V | 1.690 V | 1.785 V | 1.560 V | E | met |
+| vout_m14dbm (stretch): VOUT at -14 dBm, 1 Mohm | >= 1.0 V | 1.646 V | 1.735 V | 1.502 V | E | met (stretch) |
+| trip_rise_trimmed: rising trip after trim, 30 samples | 0.96 to 1.04 V | 30 of 30 | 30 of 30 | 30 of 30 | S | met (0.9958 to 1.0042 V over all 90) |
+| hysteresis, 30 samples | 50 to 120 mV | 30 of 30 | 30 of 30 | 30 of 30 | S | met (77.0 to 90.0 mV over all 90) |
+| trip_rise_untrimmed_sigma (stretch) | reported | 11.6 mV | | | S | printed |
+| iref_unit_spread (stretch): sigma over mean of the reference's unit current, 30 samples | reported | 16.6% | | | S | printed |
+| idle_current: detector and limiter at 1.2 V | <= 0.6 uA | 0.211 uA | | | E | met |
+| iref_startup: VOUT at 90% of the reference current | <= 0.9 V | 0.719 V | 0.754 V | 0.856 V | E | met |
+| limiter_phase_margin | >= 45 deg | 60.4 deg | 62.9 deg | 60.1 deg | E | met |
+| model_vout_error, wake_burst_model | | not built | | | | pending |
+| burst_peak: peak VOUT on a 0 dBm burst from VOUT = 0 (Norton drive, no RF) | <= 1.90 V | 1.693 V | 1.784 V | 1.573 V | E | met |
+| norton_drive_m10: the cold start's Norton drive against a rerun of its 0.6 V point | <= 5% | 1.36% | | | E | met |
+| cold_start_wake (stretch): WAKE after a -10 dBm cold start from VOUT = 0 (Norton drive) | <= 50 us | 18.9 us | 23.3 us | 16.4 us | E | met (stretch) |
+| cold_start_trip_to_wake (stretch) | reported | 6.1 us | 9.1 us | 3.7 us | E | printed |
+| cold_start_rise (stretch): VOUT rise from 0.8 to 1.2 V | reported | 27.3 mV/us | 22.4 mV/us | 32.8 mV/us | E | printed |
+| no_false_wake: least WAKE/VPU on ramps to trip - 20 mV and with VREF at 0 V or open | >= 0.9 | 0.9997 | 0.9994 | 0.9966 | E | met |
+| iref_held_start: the reference held off at 0.9 V starts | 1 | 1 | 1 | 1 | E | met |
+| rdy_by_078: VOUT at RDY on the 1 ms ramp | <= 0.78 V | 0.660 V | 0.745 V | 0.583 V | E | met |
+| comp_delay: from zero overdrive on a 2 mV/us ramp | <= 2 us | 0.961 us | 0.968 us | 0.896 us | S | met |
+| wake_vol: WAKE low level over VPU at VOUT 0.9 V, 47 kohm | <= 0.2 | 0.010 | 0.065 | 0.005 | S | met |
+| limiter_i_1v2: limiter current at 1.20 V | <= 200 nA | 1.03 nA | 0.16 nA | 6.26 nA | E | met |
+| limiter_v_clamp: VOUT at 0.5 mA | <= 1.85 V | 1.712 V | 1.802 V | 1.594 V | E | met |
+| limiter_knee: 0.2 uA to 0.5 mA | <= 150 mV | 89.8 mV | 73.3 mV | 120.5 mV | E | met |
+| settling_m11: residual of the -11 dBm crossing, % of its load current | <= 2% | 0.0004% | 0.0002% | 0.0007% | E | met |
+| npn_collector_m11 (stretch): overlay collector current at the -11 dBm crossing | <= 100 nA | 1236 nA | 531 nA | 3569 nA | E | printed |
+| body_bias_m11 (stretch): peak DTMOS body forward bias there | <= 0.45 V | 0.729 V | 0.762 V | 0.671 V | E | printed |
+
+The drawn blocks have their own configurations, signoff/rect.toml and signoff/limiter.toml, and
+both end in SIGNOFF PASS in that CI run: zero DRC errors (the kit's KLayout deck and Magic's full
+rules), an LVS match, and one row on the block alone, extracted.
+
+| block | size | row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| rect | 53.8 x 209.3 um (11,269 um^2) | rect_iout_m10: output current at -10 dBm with VOUT forced to 0.447 V | >= 44.72 uA | 50.64 uA | | 46.22 uA (least) |
+| limiter | 41.8 x 105.7 um (4,417 um^2) | limiter_v_clamp: VOUT at 0.5 mA | <= 1.85 V | | 1.802 V (most) | |
+
+![rect layout](doc/rect-layout.png) ![limiter layout](doc/limiter-layout.png)
+
+The pictures come from `make layout_png`. The layout fault of signoff/rect.toml (a PMOS Csp unit
+strapped to the main node in every stage, tests/faults/rect_csp_on_main_node.patch) is caught by
+LVS in the same run.
 
 The -11 dBm and 0 dBm crossings lie where the limiter clamps, so the rectifier could give more than
-the clamp lets VOUT show. Efficiency is met at every corner on the schematic with the corrected
-device cards (the npn overlay carries transport only, and the kit's well diodes are the project's
-copies, spice/parasitics.sp), a 16 um main PMOS, a 3.36 um NMOS sub-circuit and one match tuned to
-the ff_hot input (doc/design-notes.md, rect and the match; doc/power-budget.md and
-doc/power-budget-ff_hot.md). The npn stretch rows stay printed as missed: with body = gate the
-body's forward bias is the gate drive, and junction leakage limits it.
+the clamp lets VOUT show. The off-core match is tuned to the extracted core at tt and used at every
+row and corner (benches/match.inc, `make match_input`); with both its capacitors at -10% and +10%
+efficiency at tt reads 24.73% and 24.68% (doc/match-sensitivity.md). The npn stretch rows stay
+printed as missed: with body = gate the body's forward bias is the gate drive, and junction leakage
+limits it. Magic's extraction counts metal overlap across each MIM unit that the top plate shields
+in silicon (about 5% of each unit); without it rect_m10 reads 24.93% at tt against 24.98%
+(`make mim_check`, design notes).
 
-Each bench prints its core time (core_s) in the CI log. CI wall time: 463 s (8 minutes) for
-`make test` on 8 cores, alone on the machine. Every rectifier search closed in its first pair of
-points except rect_phase (four points, 324 core-seconds, the longest bench). The rectifier benches
-start each search at the corner's crossing from the last runs of the design, so a design change
-that moves a crossing by more than a few millivolts costs points and time until the starts in
-benches/rect_iv.py are brought up to date.
+Each bench prints its core time (core_s) in the CI log. CI wall time: 808 s (13.5 minutes) for
+`make test` on 8 cores, alone on the machine, with the layouts, DRC, LVS and extraction. Every
+rectifier search closed in its first pair of points except rect_phase (four points, 342
+core-seconds, the longest bench). The rectifier benches start each search at the corner's
+crossing from the last runs of the design, so a design change that moves a crossing by more than
+a few millivolts costs points and time until the starts in benches/rect_iv.py are brought up to
+date.
 The whole list of what is unmet or not built is signoff/pending, which CI prints.
 
 ## Commands
