@@ -112,7 +112,7 @@ Design-time runs outside CI, whose results are recorded under doc/:
 | target | what it runs and writes |
 |---|---|
 | `make norton` | forced points of the RF path at -10 dBm (each corner) and 0 dBm (ss_cold), fitted to Norton drives in benches/norton_drives.toml and benches/norton_burst.inc, which the cold-start and burst benches read |
-| `make power_budget` | the rectifier's power budget at the -10 dBm crossing, tt and ff_hot (doc/power-budget.md, doc/power-budget-ff_hot.md) |
+| `make power_budget` | the rectifier's power budget at the -10 dBm crossing, tt and ff_hot, on the schematic, which the match tuned to the extracted core leaves detuned (doc/power-budget.md, doc/power-budget-ff_hot.md; design notes, extracted core) |
 | `make crossings` | each block's shortest benches at the four corner crossings (design notes, corner crossings) |
 | `make match_input` | the rectifier's input at -10 dBm, tt, extracted, and the L-match arithmetic (recorded in benches/match.inc) |
 | `make match_sensitivity` | vout_m11dbm and pce_m10dbm at tt with both match capacitors at -10% and +10% (doc/match-sensitivity.md) |

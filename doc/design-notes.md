@@ -990,3 +990,11 @@ start-up were run again at the four crossings (`make crossings`, build/crossings
   rect_m10 then reads 24.98%, 23.98% and 21.06% at tt, ss_cold and ff_hot. With both Cm at -10%
   and +10% it reads 24.73% and 24.68% at tt, and vout_m11dbm moves by 1 mV
   (doc/match-sensitivity.md).
+- **The power budget stays on the schematic.** benches/power_budget.py probes each device by
+  name, and the extraction renumbers them, so `make power_budget` runs the schematic. The match
+  is tuned to the extracted core, which presents about 0.12 pF more at each port (Cin 0.394
+  against 0.276 pF on the schematic, `make match_input`), so the
+  schematic is detuned: its crossing reads 16.9% at tt and 17.5% at ff_hot, with 9.4 uW
+  reflected at each port at ff_hot (doc/power-budget.md, doc/power-budget-ff_hot.md), against
+  24.98% and 21.05% extracted. The budget's split of the losses is therefore the schematic's, not
+  the signed-off core's. Not mended: the probes would need the extracted devices' names.
