@@ -7,16 +7,18 @@ Cm's) give the input in parallel form; the L-match arithmetic follows from the m
 from __future__ import annotations
 
 import math
-import resource
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from rfwake import decks, iv, match, ports  # noqa: E402
-from rfwake.ngspice import SimulationError, read_raw, run_deck, signoff_env  # noqa: E402
+from rfwake.ngspice import (  # noqa: E402
+    SimulationError, cpu_seconds_since, read_raw, run_deck, signoff_env)
+import rect_iv  # noqa: E402
 
 P_DBM = -10.0
 F = ports.F_CARRIER
@@ -43,22 +45,15 @@ def deck(env: dict, v: float, raw: Path) -> str:
     ]) + "\n"
 
 
-def wave(data: dict, name: str):
-    for key in (name, f"i({name})"):
-        if key in data:
-            return data[key]
-    raise SimulationError(f"vector {name} is not in the raw file")
-
-
 def port_input(data: dict, t0: float, t1: float, port: str) -> tuple[float, float]:
     """(R, C) into rect at one port. The source's branch current flows into its + terminal, so
     the inductor's current towards rect is its negative."""
     t = data["time"]
     rf, src, cm = {"a": ("v(rfp)", "i(vpa)", "@c.xma.cm[i]"),
                    "b": ("v(rfn)", "i(vpb)", "@c.xmb.cm[i]")}[port]
-    v = match.fundamental(t, wave(data, rf), F, t0, t1)
-    i = (match.fundamental(t, -wave(data, src), F, t0, t1)
-         - match.fundamental(t, wave(data, cm), F, t0, t1))
+    v = match.fundamental(t, rect_iv.vector(data, rf), F, t0, t1)
+    i = (match.fundamental(t, -rect_iv.vector(data, src), F, t0, t1)
+         - match.fundamental(t, rect_iv.vector(data, cm), F, t0, t1))
     return match.parallel_rc(v, i, F)
 
 
@@ -86,7 +81,7 @@ def main(argv: list[str]) -> int:
         if t[-1] < CYCLES * T * (1 - 1e-9):
             raise SimulationError(f"the run stopped at {t[-1] / T:.0f} of {CYCLES} cycles")
         t1 = min(CYCLES * T, float(t[-1]))
-        means = iv.window_means(t, wave(data, "i(vforce)"), 0.0, t1, T)[1:]
+        means = iv.window_means(t, rect_iv.vector(data, "i(vforce)"), 0.0, t1, T)[1:]
         settle = iv.judge_settling(means, iv.current_tolerance(means[-1]))
         if not settle.settled:
             raise iv.MeasurementError(f"the point has not settled after {CYCLES} cycles "
@@ -99,8 +94,7 @@ def main(argv: list[str]) -> int:
     except (SimulationError, iv.MeasurementError, match.MatchError) as exc:
         print(f"match_input failed: {exc}", file=sys.stderr)
         return 1
-    child = resource.getrusage(resource.RUSAGE_CHILDREN)
-    core_s = time.process_time() - t_cpu + child.ru_utime + child.ru_stime
+    core_s = cpu_seconds_since(t_cpu)
     print(f"* {env['SIGNOFF_CORNER']}, {P_DBM:g} dBm, phase pi, VOUT forced to {v:.4f} V, "
           f"match Cm x {decks.cm_scale():g}")
     print(f"i_out_ua = {means[-1] * 1e6:.4f}")

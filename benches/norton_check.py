@@ -1,7 +1,6 @@
 """One fitted point of the cold-start drive rerun on the rectifier: python3 benches/norton_check.py"""
 from __future__ import annotations
 
-import resource
 import sys
 import time
 from pathlib import Path
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from rfwake import iv, norton  # noqa: E402
-from rfwake.ngspice import SimulationError, signoff_env  # noqa: E402
+from rfwake.ngspice import SimulationError, cpu_seconds_since, signoff_env  # noqa: E402
 import norton_fit  # noqa: E402
 
 DRIVES = ROOT / "benches/norton_drives.toml"
@@ -35,18 +34,14 @@ def main() -> int:
         power, _, _, points = drives[DRIVE][env["SIGNOFF_CORNER"]]
         if not any(abs(v - VOUT_CHECK) < 1e-6 for v, _ in points):
             raise norton.NortonError(f"{VOUT_CHECK} V is not a fitted point of the drive")
-        work = Path(env["SIGNOFF_DIR"]) / "norton_check"
-        work.mkdir(parents=True, exist_ok=True)
-        with open(work / "points.txt", "w") as log:
-            i, residual, cycles = norton_fit.settled_current(env, power, VOUT_CHECK, work, log)
+        i, residual, cycles = norton_fit.settled_point(env, power, VOUT_CHECK, "norton_check")
         typed = isc - VOUT_CHECK / rn
         err = drive_error_pct(typed, i)
     except (SimulationError, iv.MeasurementError, norton.NortonError,
             norton_fit.LevelStopped) as exc:
         print(f"norton_check failed: {exc}", file=sys.stderr)
         return 1
-    child = resource.getrusage(resource.RUSAGE_CHILDREN)
-    core_s = time.process_time() - t_cpu + child.ru_utime + child.ru_stime
+    core_s = cpu_seconds_since(t_cpu)
     print(f"* {DRIVE} drive at {power:g} dBm, VOUT {VOUT_CHECK} V: typed against the rerun")
     print(f"i_typed_ua = {typed * 1e6:.4f}")
     print(f"i_rerun_ua = {i * 1e6:.4f}")

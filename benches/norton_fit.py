@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import math
-import resource
 import sys
 import time
 from pathlib import Path
@@ -11,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rfwake import decks, iv, norton, ports  # noqa: E402
-from rfwake.ngspice import SimulationError, read_raw, run_deck, signoff_env  # noqa: E402
+from rfwake.ngspice import (  # noqa: E402
+    SimulationError, cpu_seconds_since, read_raw, run_deck, signoff_env)
 
 sys.path.insert(0, str(ROOT / "benches"))
 import rect_iv  # noqa: E402
@@ -89,6 +89,14 @@ def settled_current(env: dict, p_dbm: float, v: float, work: Path, log) -> tuple
                               f"(residual {s.residual * 1e9:.2f} nA, tolerance {tol * 1e9:.2f} nA)")
 
 
+def settled_point(env: dict, p_dbm: float, v: float, name: str) -> tuple:
+    """settled_current of one level in its own folder $SIGNOFF_DIR/name, logged to points.txt."""
+    work = Path(env["SIGNOFF_DIR"]) / name
+    work.mkdir(parents=True, exist_ok=True)
+    with open(work / "points.txt", "w") as log:
+        return settled_current(env, p_dbm, v, work, log)
+
+
 def main(argv: list[str]) -> int:
     if len(argv) != 3:
         print("usage: norton_fit.py P_DBM VOUT1,VOUT2,VOUT3[,...]", file=sys.stderr)
@@ -124,8 +132,7 @@ def main(argv: list[str]) -> int:
     except (SimulationError, iv.MeasurementError, norton.NortonError) as exc:
         print(f"norton_fit failed: {exc}", file=sys.stderr)
         return 1
-    child = resource.getrusage(resource.RUSAGE_CHILDREN)
-    core_s = time.process_time() - t_cpu + child.ru_utime + child.ru_stime
+    core_s = cpu_seconds_since(t_cpu)
 
     print(f"* {env['SIGNOFF_CORNER']}, {p_dbm:g} dBm, phase pi; point k: forced VOUT, settled "
           "current, settling residual, cycles, residual of the fit")

@@ -8,7 +8,6 @@ lines in uW and writes power-budget.md in $SIGNOFF_DIR.
 from __future__ import annotations
 
 import math
-import resource
 import sys
 import time
 from pathlib import Path
@@ -19,7 +18,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import rect_iv  # noqa: E402
 from rfwake import budget, decks, iv, ports  # noqa: E402
-from rfwake.ngspice import SimulationError, read_raw, run_deck, signoff_env  # noqa: E402
+from rfwake.ngspice import (  # noqa: E402
+    SimulationError, cpu_seconds_since, read_raw, run_deck, signoff_env)
 
 MODE = rect_iv.MODES["m10"]
 T = rect_iv.T
@@ -238,8 +238,7 @@ def main(argv: list[str]) -> int:
             vout = crossings[0].v
             how = "the rect_m10 crossing found by this run"
         b = run_point(env, vout, work)
-        child = resource.getrusage(resource.RUSAGE_CHILDREN)
-        core_s = time.process_time() - t_cpu + child.ru_utime + child.ru_stime
+        core_s = cpu_seconds_since(t_cpu)
         run_dir = Path(env["SIGNOFF_DIR"]).resolve()
         if run_dir.is_relative_to(ROOT):
             run_dir = run_dir.relative_to(ROOT)

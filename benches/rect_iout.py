@@ -1,7 +1,6 @@
 """rect alone at -10 dBm: its output current with VOUT forced where 10 kohm takes 20% of the power."""
 from __future__ import annotations
 
-import resource
 import sys
 import time
 from pathlib import Path
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from rfwake import iv, ports  # noqa: E402
-from rfwake.ngspice import SimulationError, signoff_env  # noqa: E402
+from rfwake.ngspice import SimulationError, cpu_seconds_since, signoff_env  # noqa: E402
 import norton_fit  # noqa: E402
 
 P_DBM = -10.0
@@ -24,15 +23,11 @@ def main() -> int:
     try:
         env = signoff_env()
         v = iv.vout_at_pce(PCE, RL, ports.dbm_to_w(P_DBM))
-        work = Path(env["SIGNOFF_DIR"]) / "rect_iout"
-        work.mkdir(parents=True, exist_ok=True)
-        with open(work / "points.txt", "w") as log:
-            i, residual, cycles = norton_fit.settled_current(env, P_DBM, v, work, log)
+        i, residual, cycles = norton_fit.settled_point(env, P_DBM, v, "rect_iout")
     except (SimulationError, iv.MeasurementError, norton_fit.LevelStopped) as exc:
         print(f"rect_iout failed: {exc}", file=sys.stderr)
         return 1
-    child = resource.getrusage(resource.RUSAGE_CHILDREN)
-    core_s = time.process_time() - t_cpu + child.ru_utime + child.ru_stime
+    core_s = cpu_seconds_since(t_cpu)
     print(f"* {P_DBM:g} dBm, phase pi, VOUT forced to {v:.4f} V")
     print(f"vout_v = {v:.4f}")
     print(f"i_load_ua = {v / RL * 1e6:.3f}")

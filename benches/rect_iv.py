@@ -11,7 +11,6 @@ prints "name = number" lines and exits non-zero with the reason on stderr on any
 from __future__ import annotations
 
 import math
-import resource
 import sys
 import threading
 import time
@@ -25,7 +24,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rfwake import decks, iv, loadline, ports, trim  # noqa: E402
-from rfwake.ngspice import SimulationError, read_raw, run_deck, signoff_env  # noqa: E402
+from rfwake.ngspice import (  # noqa: E402
+    SimulationError, cpu_seconds_since, read_raw, run_deck, signoff_env)
 
 T = 1.0 / ports.F_CARRIER
 # 160 steps a cycle. At -11 dBm, VOUT 1.65 V (tt) the 100-cycle means scattered by about 25 nA
@@ -407,8 +407,7 @@ def main(argv: list[str]) -> int:
     except (SimulationError, iv.MeasurementError) as exc:
         print(f"rect_iv {name} failed: {exc}", file=sys.stderr)
         return 1
-    child = resource.getrusage(resource.RUSAGE_CHILDREN)
-    core_s = time.process_time() - t_cpu + child.ru_utime + child.ru_stime
+    core_s = cpu_seconds_since(t_cpu)
 
     c, fig = crossings[0], figs[0]
     if name == "phase":

@@ -7,7 +7,9 @@ from __future__ import annotations
 
 import os
 import re
+import resource
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -162,3 +164,10 @@ def signoff_env() -> dict[str, str]:
     if missing:
         raise SimulationError("not run by signoff: missing " + ", ".join(missing))
     return {k: os.environ[k] for k in keys}
+
+
+def cpu_seconds_since(t_cpu_start: float) -> float:
+    """CPU seconds of this process since time.process_time() read t_cpu_start, plus every
+    ngspice child it has waited for."""
+    child = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() - t_cpu_start + child.ru_utime + child.ru_stime

@@ -1,11 +1,14 @@
 """Tests of the ngspice runner and readers: a known RC answer, and failure on missing or garbled output."""
 import shutil
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from rfwake.ngspice import SimulationError, parse_measures, read_raw, run_deck
+from rfwake.ngspice import SimulationError, cpu_seconds_since, parse_measures, read_raw, run_deck
 
 CASES = Path(__file__).parent / "cases"
 
@@ -93,3 +96,14 @@ def test_measure_lines_from_pipe_session():
         parse_measures("", ["m_q"])
     with pytest.raises(SimulationError):
         parse_measures("m_q = \n", ["m_q"])
+
+
+def test_cpu_seconds_since_counts_own_and_child_time():
+    start = time.process_time()
+    before = cpu_seconds_since(start)
+    subprocess.run([sys.executable, "-c",
+                    "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.3: pass"],
+                   check=True)
+    after = cpu_seconds_since(start)
+    # the waited-for child's 0.3 s appears; a factor of 2 either way does not pass
+    assert 0.25 < after - before < 0.6
