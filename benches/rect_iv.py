@@ -245,8 +245,7 @@ class RfPoints:
         self.env, self.p_dbm, self.phase, self.rl, self.work = env, p_dbm, phase, rl, work
         self.points: list[iv.Point] = []
         self.line: iv.LoadLine | None = None
-        self.states: dict[float, dict] = {}
-        self.previous: float | None = None     # V, the point settled last
+        self.previous: tuple[float, dict] | None = None     # (V, end state), settled last
         self.cycles = 0
         self.n = 0
         self.lock = threading.Lock()
@@ -254,9 +253,10 @@ class RfPoints:
     def _start_state(self, v: float) -> dict | None:
         # The state that the previous point left, moved to the new VOUT, as the sweep would go
         # on from it. Only the first points start cold, from below their clamp levels.
-        if self.previous is None or abs(self.previous - v) > STATE_REACH:
+        if self.previous is None or abs(self.previous[0] - v) > STATE_REACH:
             return None
-        return moved_state(self.states[self.previous], self.previous, v)
+        v_old, state = self.previous
+        return moved_state(state, v_old, v)
 
     def tolerance(self, v: float, i_rect: float) -> float:
         # Near the crossing the rectifier current equals the load, so 0.5% of either is the
@@ -299,8 +299,7 @@ class RfPoints:
                 if s.settled:
                     t_stop = min(end * T, t_end)
                     with self.lock:
-                        self.states[v] = end_state(data, t_stop)
-                        self.previous = v
+                        self.previous = (v, end_state(data, t_stop))
                     p = iv.Point(v=v, i=means[-1], residual=s.residual, windows=len(means),
                                  extra={"raw": raw, "t0": t_stop - iv.WINDOW_CYCLES * T,
                                         "t1": t_stop, "cycles": end})

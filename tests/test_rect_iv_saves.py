@@ -203,7 +203,7 @@ def test_a_near_point_that_has_not_settled_runs_again_longer(monkeypatch, tmp_pa
     r.run(1.60)
     r2, asked2 = _fake_point_runs(m, monkeypatch, tmp_path / "b", drift_cycles=700)
     (tmp_path / "b").mkdir()
-    r2.states, r2.previous = dict(r.states), r.previous
+    r2.previous = r.previous
     r2.run(1.61)
     assert asked2 == [600, 1200]
 
@@ -292,8 +292,7 @@ def test_moved_state_rejects_a_vout_at_zero():
 def test_near_point_starts_from_the_moved_state():
     m = _bench()
     r = m.RfPoints({}, -14.0, math.pi, 1e6, Path("."))
-    r.states[1.60] = _settled_state(m, 1.60)
-    r.previous = 1.60
+    r.previous = (1.60, _settled_state(m, 1.60))
     start = r._start_state(1.62)
     assert start["xdut.nb2"] == pytest.approx(1.62 / 3 + 0.25, abs=1e-12)
     assert start["xdut.pb3"] == pytest.approx(1.62 - 0.26, abs=1e-12)
@@ -303,10 +302,11 @@ def test_near_point_starts_from_the_moved_state():
 def test_next_point_starts_from_the_previous_not_the_nearest(previous):
     m = _bench()
     r = m.RfPoints({}, -14.0, math.pi, 1e6, Path("."))
+    states = {}
     for v, lift in ((1.50, 0.01), (1.60, 0.02)):
-        r.states[v] = _settled_state(m, v)
-        r.states[v]["xdut.na1"] += lift
-    r.previous = previous
+        states[v] = _settled_state(m, v)
+        states[v]["xdut.na1"] += lift
+    r.previous = (previous, states[previous])
     lift = 0.01 if previous == 1.50 else 0.02
     assert r._start_state(1.58)["xdut.na1"] == pytest.approx(0.25 + lift, abs=1e-12)
 
@@ -315,6 +315,5 @@ def test_first_point_and_a_far_one_start_cold():
     m = _bench()
     r = m.RfPoints({}, -14.0, math.pi, 1e6, Path("."))
     assert r._start_state(1.60) is None
-    r.states[1.60] = _settled_state(m, 1.60)
-    r.previous = 1.60
+    r.previous = (1.60, _settled_state(m, 1.60))
     assert r._start_state(1.60 - m.STATE_REACH - 0.01) is None
