@@ -1,8 +1,4 @@
-"""Post script of the plain decks: core_s from ngspice's own CPU count in the deck's run.log.
-
-Each deck ends its control block with `rusage time`, which prints the circuit's analysis time
-so far ("Total analysis time (seconds) = X", cumulative over its analyses).
-"""
+"""Post script of the plain decks: core_s from ngspice's own CPU count in run.log."""
 from __future__ import annotations
 
 import os

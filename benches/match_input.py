@@ -1,9 +1,4 @@
-"""The rectifier's input at the carrier, and the L-match for it: python3 benches/match_input.py VOUT
-
-One forced point at -10 dBm, phase pi, from the rectifier's start state. Over the last 100 cycles
-the fundamental of each port's voltage and of the current into rect (the inductor's current less
-Cm's) give the input in parallel form; the L-match arithmetic follows from the mean of the two.
-"""
+"""The rectifier's input at the carrier, and the L-match for it: python3 benches/match_input.py VOUT"""
 from __future__ import annotations
 
 import math

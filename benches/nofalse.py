@@ -1,17 +1,4 @@
-"""nofalse: no false wake while VOUT comes up or VREF is absent (signoff command bench;
-design-review finding F5).
-
-Run by signoff once per corner from the project root (cells: limiter, divider, iref, comp).
-The rising trip at the corner is measured first at the mid code (the trim bench's threshold run);
-then the detector and limiter, VOUT forced from a bench source through 10 ohm, see:
-  ramp_1ms   VOUT 0 -> trip - 20 mV in 1 ms, then held 200 us
-  ramp_20us  VOUT 0 -> trip - 20 mV in 20 us, then held 200 us
-  vref0      VREF = 0 V (source at 0 through its resistance), VOUT 0 -> 1.9 V in 1 ms, held 200 us
-  vref_open  VREF left floating (no source), VOUT 0 -> 1.9 V in 1 ms, held 200 us
-WAKE must stay released (>= 0.9 VPU) throughout each run.
-Prints: wake_min_frac (least WAKE / VPU over all runs), one wake_min_<run> per run, vtrip_mid,
-core_s. Exits non-zero on any failed run.
-"""
+"""No false wake while VOUT comes up or VREF is absent."""
 from __future__ import annotations
 
 import os

@@ -1,10 +1,4 @@
-"""Power budget of the RF path at the -10 dBm, 10 kohm operating point (signoff command bench):
-python3 benches/power_budget.py [VOUT]
-
-Without VOUT we first find the rect_m10 crossing with rect_iv's own search, then run one forced
-point there with every product the budget needs saved over its last cycles. Prints "name = number"
-lines in uW and writes power-budget.md in $SIGNOFF_DIR.
-"""
+"""Power budget of the RF path at -10 dBm, 10 kohm: python3 benches/power_budget.py [VOUT]"""
 from __future__ import annotations
 
 import math

@@ -1,13 +1,4 @@
-"""Power budget of the RF path at one forced VOUT, from cycle means of v*i products.
-
-Each term is the mean of a product over whole RF cycles of one transient, never a formula of the
-drive. At a port with a real source resistance R and open-circuit voltage vs, the wave a matched
-load would see is vs/2, so the reflected power is mean((v - vs/2)^2) / R and the available power
-mean(vs^2) / (4 R); their difference is exactly the power delivered, mean(v * i). The rectifier's
-share is split into the npn overlay, the junction diodes, each MOS channel's loss in its forward
-and its reverse direction, and the load; what is left is the energy that the capacitors and the
-gates took over the window.
-"""
+"""Power budget of the RF path at one forced VOUT, from cycle means of v*i products."""
 from __future__ import annotations
 
 import math

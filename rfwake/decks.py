@@ -1,6 +1,4 @@
-"""Deck fragments shared by the benches that drive the whole front end (the architecture, bench
-conditions): the two L-matched 50 ohm RF ports, and the host side (WAKE pull-up, VREF through its
-source resistance, trim straps through 10 kohm)."""
+"""Deck fragments shared by the benches that drive the whole front end."""
 from __future__ import annotations
 
 import math

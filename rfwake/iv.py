@@ -1,17 +1,4 @@
-"""Forced-VOUT I-V measurement of the rectifier and its crossing with the load.
-
-We force VOUT from a bench source through 10 ohm and take the rectifier's output current as the
-charge over whole windows of 100 RF cycles divided by the window's duration. A point is settled
-when (a) the last two window means differ by less than tol = 0.5% of VOUT/RL + 1 nA, and (b) the
-tail still left, extrapolated as an exponential from three spaced windows, is below tol too. A
-point that does not settle within the bench's count limit fails the run.
-
-The load is VOUT/RL plus the current that the limiter and the detector draw at that VOUT
-(LoadLine). The crossing is bracketed by settled points on both sides, at most 5 mV apart, and
-solved inside the bracket with the rectifier current taken as linear between the two points. A
-crossing that the points do not bracket is a failure, never an extrapolation. Efficiency is
-pce = VOUT^2 / (RL * Pin), Pin the total available power.
-"""
+"""Forced-VOUT I-V of the rectifier, its settling rule and its crossing with the load."""
 from __future__ import annotations
 
 import math

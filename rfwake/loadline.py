@@ -1,11 +1,4 @@
-"""The limiter and detector current against a forced VOUT, for the rectifier's load line.
-
-We force VOUT as a staircase of holds in one transient from uic (an operating point of the
-kit's res_xhigh_po can overflow). Each hold is cut into windows; the first ones hold the step
-and the limiter gate's fast response and are dropped, the rest are judged with the rectifier's
-settling rule (the tolerance is in read_holds). Between holds the current is
-interpolated linearly in its logarithm, which follows the limiter's exponential clamp.
-"""
+"""The limiter and detector current against a forced VOUT, for the rectifier's load line."""
 from __future__ import annotations
 
 import math
@@ -118,6 +111,7 @@ class LoadCurve:
     def _value(self, k: int, v: float) -> float:
         a, b = self.holds[k], self.holds[k + 1]
         x = (v - a.v) / (b.v - a.v)
+        # log interpolation follows the limiter's exponential clamp
         if a.i > 0.0 and b.i > 0.0:
             return math.exp(math.log(a.i) + x * (math.log(b.i) - math.log(a.i)))
         return a.i + x * (b.i - a.i)

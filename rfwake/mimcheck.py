@@ -1,9 +1,4 @@
-"""The extracted netlist without Magic's metal 4 to metal 3 overlap inside each MIM unit.
-
-Magic's sky130 extraction counts metal 4 over metal 3 (84 aF/um^2 and its fringe) across every
-MIM unit beside the MIM device itself, while the top plate between them shields it. This strips
-every wiring capacitor that joins the two plates of a MIM device of the same subcircuit, for a
-check of how much that capacitance moves a figure."""
+"""The extracted netlist without Magic's metal 4 to metal 3 overlap inside each MIM unit."""
 from __future__ import annotations
 
 import re

@@ -1,8 +1,4 @@
-"""Running ngspice in batch mode and reading what it writes.
-
-Every reader here fails loudly: a missing file, a truncated raw file, an unparsed
-"name = value" line or an ngspice error is a SimulationError, never an empty result.
-"""
+"""Running ngspice in batch mode and reading what it writes."""
 from __future__ import annotations
 
 import os

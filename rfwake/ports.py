@@ -1,10 +1,4 @@
-"""Port bookkeeping for the rectifier benches (the architecture, bench conditions).
-
-Two 50 ohm ports each carry half of the total available power P_total, so each source's
-open-circuit amplitude is 2 * sqrt(R_S * P_total): available power Voc^2 / (8 R_S) = P_total / 2.
-Port B's phase is port A's plus the phase difference: pi drives the rectifier in antiphase
-(differentially), 0 in phase.
-"""
+"""Port bookkeeping for the rectifier benches."""
 from __future__ import annotations
 
 import math

@@ -1,11 +1,4 @@
-"""Threshold runs of the detector and the production trim search built on them.
-
-VOUT comes from a bench source and is held below the trip until the reference's ready flag (RDY)
-and the comparator's enable (EN) are high, then ramped through the trip; the trip is VOUT where
-WAKE crosses 0.5 VPU. Every run of one sample uses the same header lines and netlist, so every
-run draws the same mismatch; only `.temp` and the pull-up value change between the trim runs at
-27 C and the runs at the corner.
-"""
+"""Threshold runs of the detector and the production trim search built on them."""
 from __future__ import annotations
 
 import math

@@ -1,11 +1,4 @@
-"""Production trim of the detector's rising threshold, and the ramp-crossing reader.
-
-The divider's 4-bit code raises the rising trip by one LSB (about 8 mV at VOUT) per step
-(a 1 on a trim pin shorts that segment, lowering the resistance under VTAP). Production trim,
-as the architecture's bench conditions state: one run at the mid code 1000 (8), a code computed
-from its trip and the LSB, then steps only around that code (design-review finding F11) until
-the code nearest the target is bracketed, and the code whose trip is nearest 1.00 V is kept.
-"""
+"""Production trim of the detector's rising threshold, and the ramp-crossing reader."""
 from __future__ import annotations
 
 import math
