@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all test pytest layout signoff frontend crossings norton power_budget match_input match_sensitivity mim_check layout_png lock pending clean
+.PHONY: all test pytest layout signoff frontend crossings norton power_budget match_input match_sensitivity mim_check phase_sweep trim_samples layout_png lock pending clean
 
 all: test
 
@@ -99,6 +99,30 @@ match_sensitivity: layout
 # unit, outside CI: the figures go to the design notes.
 mim_check: layout
 	$(SIGNOFF) sim $(MATCH_CONFIG) rect_m10 rect_m10_mim --corner tt -j 2 --out build/mim_check
+
+# The phase sweep, outside CI: VOUT against the ports' phase difference from pi to 0 at tt, at
+# -14 and -10 dBm, rect and limiter extracted. Writes doc/phase-sweep.md and its plot. A phase
+# with no settled crossing stays in the table as such, and the target then fails.
+PHASE_CONFIG := signoff/phase/phase.toml
+PHASE_OUT := build/phase
+PHASES := 1,0.875,0.75,0.5,0.25,0
+PHASE_POWERS := -14 -10
+
+phase_sweep: layout
+	@status=0; \
+	for p in $(PHASE_POWERS); do \
+	  rm -rf $(PHASE_OUT)/p$$p; \
+	  $(SIGNOFF) sim $(PHASE_CONFIG) phase_sweep --corner tt -D power=$$p -D phases=$(PHASES) --out $(PHASE_OUT)/p$$p || status=1; \
+	done; \
+	$(PYTHON) benches/phase_doc.py doc/phase-sweep.md doc/phase-sweep.png $(PHASE_POWERS:%=$(PHASE_OUT)/p%/spec/phase_sweep/tt/phase_sweep.csv) || status=1; \
+	exit $$status
+
+# The trim bench's 30 mismatch samples at tt, outside CI: doc/trim-samples.md and its plot.
+TRIM_OUT := build/trim_samples
+
+trim_samples:
+	$(SIGNOFF) sim signoff/rfwake.toml trim --corner tt --samples 30 -j 3 --out $(TRIM_OUT)
+	$(PYTHON) benches/trim_samples_doc.py $(TRIM_OUT)/spec/values.csv doc/trim-samples.md doc/trim-samples.png
 
 clean:
 	rm -rf build .pytest_cache
