@@ -118,6 +118,8 @@ Design-time runs outside CI, whose results are recorded under doc/:
 | `make match_sensitivity` | vout_m11dbm and pce_m10dbm at tt with both match capacitors at -10% and +10% (doc/match-sensitivity.md) |
 | `make mim_check` | rect_m10 at tt without Magic's metal overlap across the MIM units (design notes, extracted core) |
 | `make layout_png` | the layout pictures doc/rect-layout.png and doc/limiter-layout.png |
+| `make phase_sweep` | VOUT against the ports' phase difference from pi to 0 at tt, -14 and -10 dBm, rect and limiter extracted (signoff/phase/phase.toml; doc/phase-sweep.md, doc/phase-sweep.png) |
+| `make trim_samples` | the trim bench's 30 mismatch samples at tt: trimmed rising trip and hysteresis (doc/trim-samples.md, doc/trim-samples.png) |
 
 ## Tools the project needs
 

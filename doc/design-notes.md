@@ -998,3 +998,36 @@ start-up were run again at the four crossings (`make crossings`, build/crossings
   reflected at each port at ff_hot (doc/power-budget.md, doc/power-budget-ff_hot.md), against
   24.98% and 21.05% extracted. The budget's split of the losses is therefore the schematic's, not
   the signed-off core's. Not mended: the probes would need the extracted devices' names.
+
+## Phase sweep
+
+`make phase_sweep` searches the crossing at each phase as the rectifier's rows do, at tt, -14 and
+-10 dBm, rect and limiter extracted (doc/phase-sweep.md). From pi down to pi/2 every phase
+settles: at -14 dBm VOUT falls from 1.646 V at pi to 0.914 V at pi/2, and at -10 dBm the clamp
+holds it within 63 mV of its value at pi. The load staircase reaches -0.3 V so that a crossing at
+or below 0 V can be bracketed.
+
+- **A moved state at pi/2 was no near state.** In the first run of the target the points started
+  from the previous point's state moved to the new VOUT, as rect_iv's points do. At pi/2,
+  -14 dBm, a point at 0.906 V started so fell from 600 to 290 nA in 2,400 cycles, while cold
+  points at 0.898 and 0.902 V had settled at 1.21 and 1.16 uA. Cause: with the weaker
+  differential drive the clamps of the floating sub-circuit nodes hardly conduct, so those nodes
+  do not sit one swing from their rail as the move assumes. Fix: every point of the phase sweep
+  starts cold. The pi/2 search at -14 dBm then closed with four points (0.9144 V), and at
+  -10 dBm the crossing at pi/2 read 1.6124 V against 1.6123 V from moved states. The target
+  took 3,072 core-seconds (1,647 at -14 dBm, 1,425 at -10 dBm) and 20 minutes on three ngspice
+  processes.
+- **No crossing at pi/4 and 0 (open).** At both powers the points at pi/4 and at 0 do not settle
+  in runs of 1,200, 2,400 and 4,800 cycles. At pi/4, -10 dBm, the current at 0.402 V rose from
+  0.35 to 1.1 uA over the first 2,000 cycles and then fell to zero by 4,800. At 0, -10 dBm, a
+  single run of 20,000 cycles at -17.6 mV (outside the bench) took the current from -1.6 uA
+  to +25 nA, crossing zero near 8,000 cycles, with NA2 and NA3 still rising by about 3 mV every
+  1,000 cycles at the end. Cause: near 0 the ports drive the rectifier mostly in common mode,
+  and the floating sub-circuit nodes (about 0.5 pF each) charge from junction and leakage
+  currents of a few nA, so they need far more cycles than a forced point is given. The sweep
+  therefore gives no VOUT there, and the table says so. Not mended: a longer run would be
+  several thousand core-seconds a point with no sign yet of where the nodes stop.
+- **The judge can take a slow swing's flat stretch as settled.** At pi/4, -14 dBm, the point at
+  0.3024 V was judged settled at 4,800 cycles (158.6 nA, the last windows rising by 11 nA over
+  500 cycles), while the point 4.8 mV below it read 178 nA and did not settle. The search failed
+  on that second point of its first pair, so no crossing rests on the first.
