@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all test pytest layout signoff frontend crossings norton power_budget match_input match_sensitivity mim_check layout_png lock pending clean
+.PHONY: all test pytest layout model signoff frontend crossings norton power_budget match_input match_sensitivity mim_check layout_png lock pending clean
 
 all: test
 
@@ -41,8 +41,18 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout_png: layout
 	@for c in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/$$c.gds doc/$$c-layout.png 400 || exit 1; done
 
+# The Verilog-A model (model/rfwake.va), which signoff/rfwake.toml loads into every simulation
+# through [spice] osdi.
+OPENVAF ?= openvaf
+
+model: build/model/rfwake.osdi
+
+build/model/rfwake.osdi: model/rfwake.va
+	@mkdir -p build/model
+	$(OPENVAF) model/rfwake.va -o $@
+
 # signoff runs every configuration whole; only SIGNOFF PASS is signed off.
-signoff: lock layout
+signoff: lock layout model
 	@for c in $(RUN_CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run -j $(JOBS) $$c || exit 1; done
 
 test: pytest pending layout signoff
