@@ -1,19 +1,17 @@
 burst_overshoot: 0 dBm burst from VOUT = 0, limiter and detector driven by the rectifier's Norton equivalent
-* Figure vpeak: the highest VOUT over 150 us, V (project row burst_peak, at most 1.90 V).
-* The rectifier is replaced by its Norton equivalent at 0 dBm, ss_cold (IN in parallel with RN),
-* switched on at t = 0 with every node at 0 V. ISC and RN come from benches/norton_burst.inc, which
-* `make norton` writes from settled forced points of the RF path at 1.2, 1.5 and 1.8 V. Below 1.2 V
-* the line is extrapolated.
-* The run stops at 150 us. If VOUT still rises by 1 mV or more over the last 5 us, the peak was not
-* reached: vpeak_at_end = 1 is printed and vpeak is not.
+* vpeak is printed only if VOUT rose by less than 1 mV over the last 5 us (else vpeak_at_end = 1)
 .include spice/detector.sp
 .include benches/norton_burst.inc
+
+* rectifier's Norton drive at 0 dBm, ss_cold, from make norton
 IN   0 VOUT DC {isc}
 RN   VOUT 0 {rn}
 CL   VOUT 0 100p
 RL   VOUT 0 1meg
+
 XLIM VOUT 0 limiter
 XDET VOUT 0 VREF T3 T2 T1 T0 WAKE detector
+
 * host side and mid code 1000
 VPU  PU 0 {vdd}
 RPU  PU WAKE 47k

@@ -1,25 +1,21 @@
 comp_ramp: comparator delay on a 2 mV/us VTAP ramp and WAKE's VOL at VOUT 0.9 V (design-review F10, F6)
-* The comparator with its own reference (iref for NB and RDY) and the divider as HYS's load; VTAP
-* comes from a bench source so the overdrive is known.
-*   0 - 150 us  VOUT 0 -> 1.00 V in 20 us, VTAP 0.56 V: the reference starts, the comparator sits
-*               pre-trip. The transient starts from zero (uic): no operating point is solved (the
-*               kit's res_xhigh_po model can overflow in Newton iterations of one at ss_cold).
-* 150 - 550 us  VTAP 0.56 -> 0.64 V at 0.2 mV/us: the comparator's near-static trip (its
-*               distance from VREF's node voltage is printed as offset_mv)
-* 550 - 560 us  VTAP back to 0.56 V, held to 650 us: released again
-* 650 - 690 us  VTAP 0.56 -> 0.64 V at 2 mV/us: delay = WAKE through 0.5 VPU minus the time VTAP
-*               crosses the near-static trip (zero overdrive)
-* 700 - 710 us  VOUT falls to 0.90 V with VTAP held above VREF; VOL read at 760 us (<= 0.2 VPU)
+* The delay is timed from the comparator's own near-static trip, taken first on a 0.2 mV/us ramp.
 .include spice/iref.sp
 .include spice/comp.sp
 .include spice/divider.sp
+
+* VOUT up from 0 with uic, since an operating point can overflow res_xhigh_po at ss_cold
 VS   VS 0 PWL(0 0 20u 1.0 700u 1.0 710u 0.9)
 RS   VS VOUT 10
+* VTAP: slow ramp, release, 2 mV/us ramp
 VT   VTAP 0 PWL(0 0.56 150u 0.56 550u 0.64 560u 0.56 650u 0.56 690u 0.64)
+
 Xiref VOUT 0 NB RDY iref
 Xcomp VOUT 0 VREF VTAP NB RDY HYS WAKE comp
-* the divider loads HYS as in the detector; its own tap goes to a node of its own here
+* the divider as HYS's load only
 Xdiv  VOUT VTAPD 0 T3 T2 T1 T0 HYS divider
+
+* host side and mid code 1000
 RT3 T3 VOUT 10k
 RT2 T2 0 10k
 RT1 T1 0 10k

@@ -1,18 +1,13 @@
 limiter_ac: loop gain of the shunt limiter by .ac at four clamp currents, 100 pF on VOUT
-* Row limiter_phase_margin (figure pm_deg, the least of the four phase margins).
-* The rectifier seen from VOUT: a current source ic with an output resistance rsrc = 1 V / ic (an
-* open-circuit voltage about 1 V above the clamped VOUT; 1 Mohm at 1 uA, 1 kohm at 1 mA). rsrc is
-* AC-coupled through 1 F, so it carries no DC current and the clamp current is ic exactly.
-* The loop is broken at the limiter's port by a series voltage injection (Middlebrook): 0 V at DC,
-* so the operating point is kept, and T = -v(ext)/v(vl) = Z_ext * Y_limiter, the return ratio of the
-* shunt loop (the limiter is a one-port, so every current it draws passes the injection point).
-* Phase margin = 180 deg + phase of T at its first falling 0 dB crossing. With no crossing the margin
-* is not defined: crossing_X = 0 is printed and pm_X_deg is not.
+* Loop broken at the limiter's port by a series voltage injection, T = -v(ext)/v(vl).
 .include spice/limiter.sp
+
+* rectifier as ic behind 1 V / ic, AC-coupled through 1 F so the clamp current is ic exactly
 Iin   0 ext dc 1u
 Rsrc  ext rb 1meg
 Cblk  rb 0 1
 Cload ext 0 100p
+
 Vinj  ext vl dc 0 ac 1
 Xlim  vl 0 limiter
 .control
@@ -26,6 +21,8 @@ let vout_v = vector(4)
 let t0_v = vector(4)
 let ugf_v = vector(4)
 let pm_v = vector(4)
+
+* phase margin at the first falling 0 dB crossing, one clamp current a pass
 let j = 0
 while j < 4
   let icur = cur[j]
@@ -61,7 +58,8 @@ while j < 4
   let pm_v[j] = pm
   let j = j + 1
 end
-* Figures, one name each; a clamp current without a 0 dB crossing prints crossing_X = 0 and no margin.
+
+* figures; a current with no crossing prints crossing_X = 0 and no margin
 let pmin = 1e9
 let ncross = 0
 let m = vout_v[0]

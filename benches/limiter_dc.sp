@@ -1,22 +1,19 @@
 limiter_dc: shunt limiter current against VOUT at the bench's corner (design-review F2)
-* VOUT forced by a bench source. Figures:
-*   i_1v2_na  limiter current at VOUT 1.20 V, nA: mean over 500 to 600 us of a transient that ramps
-*             VOUT from 0 to 1.20 V in 100 us and holds it (the gate node relaxes in about 22 us)
-*   v_0u2_v   VOUT where the limiter draws 0.2 uA (DC sweep, 1 mV steps)
-*   v_clamp_v VOUT where it draws the full clamp design current, 0.5 mA
-*   knee_mv   v_clamp_v - v_0u2_v, mV
-*   i_1v4_na, i_1v6_na  the current at 1.40 V and 1.60 V (DC), nA, the load seen by the rectifier
 .include spice/limiter.sp
 Vout vout 0 dc 1.2 pwl(0 0 100u 1.2 1 1.2)
 Xlim vout 0 limiter
 .save i(vout) v(vout)
 .control
 set num_threads=1
+
+* current at 1.2 V from a transient, after G has relaxed (about 22 us)
 tran 0.2u 600u
 let il = -i(vout)
 meas tran i_mean avg il from=500u to=600u
 let i_1v2_na = i_mean*1e9
 echo "i_1v2_na = $&i_1v2_na"
+
+* knee from a DC sweep
 dc vout 0.8 2.0 0.001
 let il = -i(vout)
 meas dc v_0u2_v when il=0.2u cross=1

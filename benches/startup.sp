@@ -1,44 +1,30 @@
-* startup: nanoamp reference start-up (locked row iref_startup: vout_ready at most 0.9 V, every
-* corner) and the power-up checks of design-review finding F5.
-* The reference's current is the supply current of a second iref instance (XREF) fed from VOUT
-* through a 0 V source: the sum of its branches, so 90 % of its final value at VOUT 1.9 V is 90 %
-* of the branch current. The detector (with its own iref) and the limiter load VOUT as in every
-* bench; WAKE is pulled up to {vdd} through 47 kohm with 10 pF, VREF = {vref} through {rref}, trim
-* code 1000 through 10 kohm.
-* Runs (one deck, two transients):
-*  1. VOUT ramped 0 -> 1.9 V in 1 s (the slow ramp that needs the start-up circuit): vout_ready_slow,
-*     vout_rdy_slow. A third iref instance XH, fed from its own 0.9 V source through 10 ohm, is held
-*     off by .ic (NB and NG at VSS, PG, PC and the start-up node S at its supply) and released at
-*     t = 0: held_start_ok = 1 if it ends within 10 % of XREF's current at VOUT 0.9 V,
-*     held_start_us = the last time its current crosses 90 % of its end value.
-*  2. The same ramp in 1 ms: vout_ready_fast, and vout_rdy (the F5 budget: RDY high by 0.78 V on a
-*     1 ms ramp).
-* Both transients start with uic from the node voltages above (no operating point is solved: one
-* at ss_cold made the res_xhigh_po model's voltage term overflow in Newton iterations, an ngspice
-* error that voids the run). vout_ready = the larger of the two ramps' figures. RDY's rise is searched only where VOUT is
-* above 0.3 V (below that no device conducts and RDY's level means nothing): its last rise, which
-* must lie above 0.3 V, else the figure reads 9.99 V. wake_min_frac = least WAKE / VPU while VTAP
-* is more than 12 mV (20 mV at VOUT) below VREF, from 20 us on (WAKE's 10 pF starts at 0 V with uic
-* and charges through 47 kohm in 0.5 us): it must stay released.
+* startup: reference start-up, RDY and false-wake checks on 1 s and 1 ms VOUT ramps, and a held start
+* Both transients start with uic, since an operating point can overflow res_xhigh_po at ss_cold.
 .include spice/detector.sp
 .param tramp=1
+
+* VOUT ramp to 1.9 V
 VS   VS 0 PWL(0 0 {tramp} 1.9)
 RS   VS VOUT 10
+* XREF, a second iref behind a 0 V source, gives the reference's supply current
 VAM  VOUT VAI 0
 XREF VAI 0 NBR RDYR iref
 XDET VOUT 0 VREF T3 T2 T1 T0 WAKE detector
 XLIM VOUT 0 limiter
+
+* XH, held off at 0.9 V by its .ic and released at t = 0
 VH   VH 0 0.9
 RH   VH VHR 10
 VAMH VHR VHI 0
 XH   VHI 0 NBH RDYH iref
-* the held instance's zero-current state, every node given (the runs start from these values with
-* uic; every other node starts at 0 V, which is the true state at VOUT = 0)
+* zero-current state of XH; every other node starts at 0 V, its true state at VOUT = 0
 .ic v(vh)=0.9 v(vhr)=0.9 v(vhi)=0.9 v(nbh)=0 v(rdyh)=0 v(xh.ng)=0 v(xh.nd1)=0 v(xh.nd2)=0
 + v(xh.nd3)=0 v(xh.nd4)=0 v(xh.nd5)=0 v(xh.nr1)=0 v(xh.nr2)=0 v(xh.nr3)=0
 + v(xh.nx)=0 v(xh.nc)=0 v(xh.pg)=0.9 v(xh.p1)=0.9 v(xh.p2)=0.9 v(xh.p3)=0.9
 + v(xh.pc)=0.9 v(xh.s)=0.9 v(xh.sb)=0.9 v(xh.sk1)=0.75 v(xh.sk2)=0.6 v(xh.sk3)=0.45 v(xh.sk4)=0.3
 + v(xh.sk5)=0.15 v(xh.z)=0.9 v(xh.zs)=0 v(xh.sn1)=0 v(xh.sn2)=0 v(xh.sn3)=0
+
+* host side and mid code 1000
 VR   VR 0 {vref}
 RR   VR VREF {rref}
 VPU  PU 0 {vdd}
@@ -51,7 +37,7 @@ RT0  T0 0 10k
 .control
 set num_threads=1
 option method=gear
-* --- 1: 1 s ramp, and the held start
+* 1 s ramp and the held start
 tran 0.5m 1 0 0.5m uic
 let iref_na = i(vam)*1e9
 meas tran ifin FIND iref_na AT=1
@@ -73,7 +59,7 @@ let ih90 = 0.9*ihfin
 meas tran th90 WHEN ih_na=ih90 CROSS=LAST
 meas tran tv09 WHEN v(vout)=0.9 RISE=1
 meas tran iref09 FIND iref_na AT=tv09
-* --- 2: 1 ms ramp
+* 1 ms ramp
 alterparam tramp=1m
 reset
 * reset drops the options, and the default method read one draw 13 mV higher
@@ -92,7 +78,7 @@ meas tran ttap_f WHEN tap_d=0 RISE=1
 meas tran wmin_f MIN v(wake) from=20u to=ttap_f
 meas tran vpu_f FIND v(pu) AT=ttap_f
 let wake_min_fast = wmin_f/vpu_f
-* --- figures
+* figures
 let vout_ready_slow = tran1.vout_ready_slow
 let vout_rdy_slow = tran1.vout_rdy_slow
 let t03 = tran1.t03

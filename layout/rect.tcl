@@ -79,7 +79,7 @@ make_device mp  sky130_fd_pr__pfet_01v8_lvt {w 16 l 0.35 topc 1 botc 0}
 make_device msp sky130_fd_pr__pfet_01v8_lvt {w 1.68 l 0.35 topc 1 botc 0}
 make_device cap sky130_fd_pr__cap_mim_m3_1 {w 15.8 l 15.8}
 
-# Per side: its main node, sub-circuit nodes and feed
+# Net names of each side
 set main_of(-1) A;  set nsub_of(-1) NA; set psub_of(-1) PA
 set main_of(1)  B;  set nsub_of(1)  NB; set psub_of(1)  PB
 
@@ -87,11 +87,8 @@ set main_of(1)  B;  set nsub_of(1)  NB; set psub_of(1)  PB
 set ngate_y(-1) 1.8;  set ngate_y(1) 1.0
 set pgate_y(-1) 34.8; set pgate_y(1) 34.0
 
-# One stage, 69.6 um tall. The RFP units (A side) form the left column and the RFN units (B side)
-# the right one, mirror images about x = 0; the devices sit between them, the NMOS in the deep
-# n-well below the PMOS. Horizontal wires are on metal 2, device stubs on metal 1, and the node
-# spines (x = 6.5 and 7.3 each side) and rails (x = 0) on metal 3. Only the crossing of the
-# cross-coupled nodes is not mirrored: the two gate tracks lie one track apart.
+# One stage, 69.6 um tall, RFP units left and RFN units right, mirrored about x = 0 except the
+# gate tracks of the crossing. Stubs on metal 1, tracks on metal 2, spines and rails on metal 3.
 
 proc stage {k y0} {
     global ngate_y pgate_y main_of nsub_of psub_of

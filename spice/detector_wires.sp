@@ -1,10 +1,6 @@
-* detector_wires: estimated wire loads on the detector's nets until the detector is drawn.
-* Plain capacitors to VSS (estimates, not kit devices): about 0.1 fF/um of minimum metal 1 over
-* field, with the route lengths expected for a 150 um x 100 um block.
-*   VTAP: 150 um between the divider and the comparator (15 fF)
-*   NB:   200 um from iref to the comparator's mirrors (20 fF)
-*   RDY:  150 um (15 fF); HYS: 150 um back to the divider (15 fF); WAKE: 100 um to the pad (10 fF)
+* detector_wires: estimated wire loads on the detector's nets
 .subckt detector_wires VTAP NB RDY HYS WAKE VSS
+* metal 1 over field at 0.1 fF/um: VTAP 150 um, NB 200 um, RDY 150 um, HYS 150 um, WAKE 100 um
 CW_VTAP VTAP VSS 15f
 CW_NB   NB   VSS 20f
 CW_RDY  RDY  VSS 15f

@@ -1,46 +1,42 @@
 * iref: self-biased nanoamp current reference with start-up and ready flag
 .subckt iref VOUT VSS NB RDY
-* ---- core
-* M2 is eight times M1, so VX = n*UT*ln(8), about 70 mV. MR (4 x L 20 in series, triode) carries
-* it and MD (6 x L 20, diode) sets MR's gate NG from one unit. MD and MR run at an inversion
-* coefficient of about 8, so the unit follows mu*Cox*UT^2 and the ratio of MR to MD (1.5), and a
-* mV of offset in VX moves it by about 4 % (it was 18 mV of NG per mV when both sat in weak
-* inversion, where the loop is nearly degenerate).
+
+* core
+* M2 is eight times M1 (VX about 70 mV). MR (triode) and MD (diode) run at an inversion
+* coefficient of about 8, so the unit follows their W/L ratio of 1.5 and not an exponential.
 XM1  NB   NB  VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XM2  NC   NB  NX   VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=8 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-* NMOS cascode on M2, long so that NC sits low enough for M2 at VOUT 0.8 V, ss_cold
+* cascode on M2, long so that NC sits low enough for M2 at VOUT 0.8 V, ss_cold
 XMC  PG   NG  NC   VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* MR, 4 x L 20 (the lvt cards stop at L 20)
 XMR0 NX   NG  NR1  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMR1 NR1  NG  NR2  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMR2 NR2  NG  NR3  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMR3 NR3  NG  VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* MD, 6 x L 20
 XMD0 NG   NG  ND1  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMD1 ND1  NG  ND2  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMD2 ND2  NG  ND3  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMD3 ND3  NG  ND4  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMD4 ND4  NG  ND5  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMD5 ND5  NG  VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-* lvt PMOS mirror W 8 L 16: its offset enters VX one to one, so it gets the area
+* PMOS mirror, W 8 L 16 because its offset enters VX one to one
 XMP1 P1   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=16 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMP2 P2   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=16 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMP3 P3   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=16 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMQ1 NB   PC  P1   VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMQ2 PG   PC  P2   VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMQ3 NG   PC  P3   VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-* cascode bias: a weak PMOS diode on half a unit. It starves first at low VOUT and PC falls to
-* VSS, where the cascodes act as closed switches and the mirror keeps working.
+* cascode bias, a weak diode on half a unit
+* At low VOUT it starves first and PC falls to VSS, so the cascodes become closed switches.
 XMPB PC  PC  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMNB PC  NB  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* ---- start-up
-* S low turns on the injectors MSA (into NB) and MSB (into NG). MS2, a one-unit copy of the loop's
-* PMOS current, pulls S up against two sinks: the leakage of XSL with the diode stack, which set
-* S in the zero-current state, and the XSN stack on NB, about a fortieth of M1's current. M1
-* carries the injected current too, so on a fast VOUT ramp S is held until the loop's own current
-* is about a fortieth of the injection, instead of letting go at the first nA.
-* The XSN stack is weak on purpose. With VOUT stepped to 1.5 V or more at ff, 70 C, MSA injects
-* far more than the loop can carry, and XSN at a tenth of M1 (or 0.8 of that) then held S low for
-* good with NB at 0.87 to 1.08 V. A fortieth lets go with about two times margin in that ratio
-* (with MSA at W 0.84, a twentieth let go after a step to 1.9 V and a fifteenth latched).
+
+* start-up
+* S low turns on the injectors MSA (into NB) and MSB (into NG). MS2, one unit of the loop's
+* current, pulls S up against the leakage sink XSL, the diode stack XSK and the sink XSN.
+* XSN is a fortieth of M1 on purpose. At a tenth it held S low for good after a VOUT step to
+* 1.5 V or more at ff_hot, since M1 carries the injected current too.
 XMS2 S   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XSN0 S   NB  SN1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XSN1 SN1 NB  SN2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -54,21 +50,16 @@ XSK5 SK4 SK4 SK5 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 nf=1 as=0.12 ad=0.12
 XSK6 SK5 SK5 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XSL  S   VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 m=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XCS  S   VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-* MSA W 0.84 lifts NB harder, so M2 pulls PG and its 620 um2 of PMOS gate down sooner at ss,
-* 0 C. Twice this width still let go after a step to 1.9 V at ff, 70 C.
+* MSA W 0.84 lifts NB harder, so PG falls sooner at ss_cold
 XMSA NB  S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.84 L=2 nf=1 as=0.24 ad=0.24 ps=2.42 pd=2.42
-* MSB is two W 1 L 2 in series. A single W 1 L 2 leaked 0.4 to 0.6 nA into NG when off at
-* ff, 70 C, which lifted the unit by 15 % and made it climb with VOUT; the stack cuts that leak.
+* MSB is two devices in series, because one leaked 0.4 to 0.6 nA into NG at ff_hot while off
 XMSB SB  S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMSC NG  S   SB  VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* ---- ready flag
-* One unit through a replica of the NG branch (MRP, MRQ) into the stack MDR (12 x L 7.5), mirrored
-* by MZN into Z against a copy of 0.72 of a unit (MZP, MZQ). Z falls, and RDY rises, once the
-* replica carries more than that and the start-up has let go of S.
-* Below W 7 um the lvt PMOS falls in other model bins, which carry more per um than MRP's W 8.
-* W 4.8 (3 to 5 um bin) gives 0.72 of MRP, not 0.6, and the former W 6 gave 0.81, not 3/4. W 5
-* gave 0.75 but lies on a bin edge. The lower share discharges Z faster: with 0.81, RDY rose at
-* 0.78 V on the 1 ms ramp at ss, 0 C in one draw.
+
+* ready flag
+* One unit through a replica of the NG branch (MRP, MRQ into the stack XRD), mirrored by XZN into
+* Z against 0.72 of a unit (MZP, MZQ). Z falls, and RDY rises, once the replica carries more.
+* MZP and MZQ are W 4.8 because the lvt PMOS bins below W 7 carry more per um (W 5 is a bin edge).
 XMRP RP   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=16 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMRQ Y    PC  RP  VOUT sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XRD0  Y    Y RD1  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -85,7 +76,7 @@ XRD10 RD10 Y RD11 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0
 XRD11 RD11 Y VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMZP ZP   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=4.8 L=16 nf=1 as=1.39 ad=1.39 ps=10.18 pd=10.18
 XMZQ Z    PC  ZP  VOUT sky130_fd_pr__pfet_01v8_lvt W=4.8 L=4 nf=1 as=1.39 ad=1.39 ps=10.18 pd=10.18
-* S low: MZU holds Z at VOUT and MZS opens the pull-down, so RDY stays low during the start-up
+* RDY held low during the start-up
 XMZU Z    S   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMZS Z    S   ZS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XZN0  ZS   Y ZN1  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -102,7 +93,8 @@ XZN10 ZN10 Y ZN11 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0
 XZN11 ZN11 Y VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=7.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * CZ holds Z high through a fast VOUT edge
 XCZ  VOUT Z   sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-* standard-VT NMOS so that Z's low level (about 0.1 V) leaves it off
+
+* RDY inverter, standard-VT NMOS so that Z's low level (about 0.1 V) leaves it off
 XI1P RDY  Z   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XI1N RDY  Z   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends iref

@@ -1,20 +1,8 @@
-* parasitics: the project's copies of the kit's well diodes for rect, each change with its reason.
-*
-* The kit's pw2dn and ps2dn cards have two defects in ngspice-45, fixed in their copies:
-* - fcs is unset (0.5), and a level-3 diode driven forward past fcs x php (0.267 V at 27 C for
-*   pw2dn) stops any transient with "timestep too small". fcs 0.95 lies above fc (0.5) and runs.
-*   Below the knee the capacitance is the kit's.
-* - rs is 900e-12, which ngspice divides by the area in um^2 (about 1e-10 ohm). It quantises the
-*   forward current of 8.65 um^2 into steps of 2^-20 A (0 A at 0.55 V, 0.95 uA at 0.60 V,
-*   1.9 uA at 0.65 V, where rs 0 gives 52 nA, 0.31 uA and 1.9 uA). rs is 0 here. The p-well's
-*   physical resistance is of order 100 ohm and drops under 0.1 mV at the currents in rect.
-* Everything else, the corner switches included, is the kit's card.
-* c scales cj and cjsw: 1 is the kit's junction, 0 its current alone, for an overlay whose
-* capacitance the layout's extraction already holds.
-* Copies: rfwake_diode_pw2dn, rfwake_diode_ps2dn, rfwake_diode_ps2nw; area in um^2, perim in um.
+* parasitics: the project's copies of the kit's well diodes, changed only where marked
+* c scales cj and cjsw: 1 gives the kit's junction, 0 its current alone beside an extraction
 
-* p-well to deep n-well
-* From the kit's sky130_fd_pr__model__parasitic__diode_pw2dn (combined models, diode models).
+* p-well to deep n-well, from the kit's sky130_fd_pr__model__parasitic__diode_pw2dn (combined
+* models, diode models)
 .subckt rfwake_diode_pw2dn a c area=1 perim=1 c=1
 Djunction a c rfwake_diode_pw2dn_model area = {area} pj = {perim}
 .model rfwake_diode_pw2dn_model d
@@ -27,6 +15,8 @@ Djunction a c rfwake_diode_pw2dn_model area = {area} pj = {perim}
 + cjsw = {3.743e-010*1e-6*sw_func_pw_dnw_cj*c}
 + mjsw = 0.23357
 + php = 0.5348
+* fcs 0.95 in place of the kit's unset 0.5: driven forward past fcs x php, the kit's card stops
+* an ngspice-45 transient with "timestep too small". Below the knee the capacitance is the kit's.
 + fcs = 0.95
 + cta = 0.0016157
 + ctp = 0.0008
@@ -35,6 +25,8 @@ Djunction a c rfwake_diode_pw2dn_model area = {area} pj = {perim}
 + js = 1.4693e-017
 + jsw = 7.41e-018
 + n = 1.0791
+* rs 0 in place of 900e-12, which ngspice divides by the area in um^2 and which then quantises
+* the forward current in steps of 2^-20 A. The well's real resistance drops under 0.1 mV here.
 + rs = 0
 + ik = {2.08e-009/1e-12}
 + ikr = {0/1e-12}
@@ -62,8 +54,8 @@ Djunction a c rfwake_diode_pw2dn_model area = {area} pj = {perim}
 + xw = 0
 .ends rfwake_diode_pw2dn
 
-* substrate to deep n-well
-* From the kit's sky130_fd_pr__model__parasitic__diode_ps2dn (combined models, diode models).
+* substrate to deep n-well, from the kit's sky130_fd_pr__model__parasitic__diode_ps2dn (combined
+* models, diode models)
 .subckt rfwake_diode_ps2dn a c area=1 perim=1 c=1
 Djunction a c rfwake_diode_ps2dn_model area = {area} pj = {perim}
 .model rfwake_diode_ps2dn_model d
@@ -76,6 +68,7 @@ Djunction a c rfwake_diode_ps2dn_model area = {area} pj = {perim}
 + cjsw = {8.1664e-010*1e-6*sw_func_dnw_sub_cj*c}
 + mjsw = 0.20024
 + php = 0.5348
+* fcs and rs changed as in pw2dn
 + fcs = 0.95
 + cta = 0.0016157
 + ctp = 0.0008
@@ -111,20 +104,17 @@ Djunction a c rfwake_diode_ps2dn_model area = {area} pj = {perim}
 + xw = 0
 .ends rfwake_diode_ps2dn
 
-* substrate to n-well
-* From the kit's sky130_fd_pr__model__parasitic__diode_ps2nw (ngspice library, parasitic diode
-* models). The combined models hold no such card, so its cj and cjsw take the combined
-* parameters' n-well junction corner values (sw_nw_pw_cj and sw_func_nw_pw_cj) in place of the
-* ngspice library's own multipliers, which the signoff header does not load. At tt the two agree
-* within 1.1% (cjsw), at ss and ff the sidewall differs by about 9%. fcs and rs stay the kit's.
-* Its rs (900 ohm um^2 over the area, 8.5 ohm for a stage's n-well) is a real series resistance,
-* and an n-well in rect sits at its stage's high rail, so it never reaches the forward knee.
+* substrate to n-well, from the kit's sky130_fd_pr__model__parasitic__diode_ps2nw (ngspice
+* library, parasitic diode models)
 .subckt rfwake_diode_ps2nw a c area=1 perim=1 c=1
 Djunction a c rfwake_diode_ps2nw_model area = {area} pj = {perim}
 .model rfwake_diode_ps2nw_model d
 + level = 3
 + tlevc = 1
 + area = 1e12
+* cj and cjsw on the combined parameters' n-well corners (sw_nw_pw_cj, sw_func_nw_pw_cj), because
+* the signoff header does not load the ngspice library's multipliers; the sidewall differs from
+* the library's by 1.1% at tt and about 9% at ss and ff
 + cj = {sw_nw_pw_cj*1e-12*c}
 + mj = 0.4509
 + pb = 0.5348
@@ -138,6 +128,7 @@ Djunction a c rfwake_diode_ps2nw_model area = {area} pj = {perim}
 + js = 4.21e-018
 + jsw = 4.94e-018
 + n = 1.0791
+* rs and fcs are the kit's, since an n-well in rect sits at its high rail and never reaches the knee
 + rs = 900
 + ik = {2.08e-009/1e-12}
 + ikr = {0/1e-12}

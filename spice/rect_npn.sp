@@ -1,22 +1,9 @@
-* rect_npn: the vertical npn of every DTMOS in rect (n+ emitter, p-well base, deep n-well
-* collector), kept as an overlay at the level above so that LVS compares drawn devices only.
-*
-* Each device is one instance of rect_npn_transport with area = its n+ area in um^2, which is
-* rect's AS or AD (main NMOS 4 um x 0.29 um = 1.16, sub-circuit NMOS 3.36 um x 0.29 um = 0.9744).
-* We place one instance a device, never m copies, because ngspice gives m copies one shared
-* mismatch draw.
-*
-* The overlay carries transport only. Its junctions are rect's own: n+ to p-well is each MOS's
-* source or drain diode (AS, AD), p-well to deep n-well the pw2dn diode and deep n-well to
-* substrate the ps2dn diode. One double count is left: the npn's base current flows beside the
-* MOS source and drain diode's DC current, which it duplicates. At -10 dBm, ff_hot, the collector
-* current is 2.5 uA and the current gain about 25 (70 C, VBE 0.7 V), so the base current is about
-* 0.1 uA, 0.2% of the 46 uA output.
+* rect_npn: the vertical npn of every DTMOS in rect, an overlay so that LVS sees drawn devices only
 
-* Transport card from the kit's sky130_fd_pr__npn_05v5_W1p00L1p00 (combined models, bipolar
-* models), per um^2 of emitter. DC, temperature, corner and mismatch terms are the kit's, with
-* the mismatch scaled by area where the kit scales it by its mult parameter. The Q element keeps
-* the kit device's instance name so that the benches' saved collector currents keep their names.
+* The kit's sky130_fd_pr__npn_05v5_W1p00L1p00 (combined models, bipolar models) per um^2 of
+* emitter, its mismatch scaled by area in place of the kit's mult. Every term but the junction
+* capacitance is the kit's. The Q element keeps the kit's instance name, so the benches' saved
+* collector currents keep theirs.
 .subckt rect_npn_transport c b e s area=1
 .param dkisnpn1x1 = 8.7913e-01
 + dkbfnpn1x1 = 9.8501e-01
@@ -30,9 +17,8 @@ Qsky130_fd_pr__npn_05v5_W1p00L1p00 c b e s rect_npn_transport_model area={area}
 + tref = 30
 
 * junction capacitance
-* cjc, cje and cjs are zero because rect already holds these junctions once, as the pw2dn
-* diode, the MOS source and drain diode and the ps2dn diode. The kit card's own values
-* (17.3, 5.5 and 30 fF a unit behind rb) counted them a second time.
+* cjc, cje and cjs are 0 because rect holds these junctions already (the kit's 17.3, 5.5 and
+* 30 fF a unit would count them twice).
 + dcap = 2
 + cjc = 0
 + cje = 0
@@ -41,9 +27,7 @@ Qsky130_fd_pr__npn_05v5_W1p00L1p00 c b e s rect_npn_transport_model area={area}
 + mjs = 0.49 vjc = 0.58758 vje = 0.729 vjs = 0.5348
 + xcjc = 1
 
-* transit time
-* Kept: the MOS junction diodes carry no diffusion charge, so the base charge of the injected
-* electrons is this device's own.
+* transit time, the kit's (the MOS diodes carry no diffusion charge)
 + itf = '2.6e-03+4e-3' ptf = 20 tf = '7.24041e-011+2e-11'
 + tr = 0 vtf = '0.5+0.2' xtf = '2.0-0.9'
 
@@ -83,12 +67,16 @@ Qsky130_fd_pr__npn_05v5_W1p00L1p00 c b e s rect_npn_transport_model area={area}
 + tmje2 = 0 tmjs2 = 0 ttf2 = 0
 .ends rect_npn_transport
 
-* Ports: VSS R1 R2 and, per stage k, Ak Bk NAk NBk DNWk (the same nets as rect's ports).
+* Transport only. The junctions are rect's own: the MOS source and drain diodes (n+ to p-well),
+* pw2dn and ps2dn. The base current duplicates the MOS diodes' DC current, an error towards loss
+* of about 0.1 uA (0.2% of the output at -10 dBm, ff_hot).
 .subckt rect_npn VSS R1 R2
 + A1 B1 NA1 NB1 DNW1
 + A2 B2 NA2 NB2 DNW2
 + A3 B3 NA3 NB3 DNW3
-* stage 1 (low rail VSS)
+* one instance a device, because m copies share one mismatch draw; area = AS or AD in rect
+
+* stage 1
 XQ1mn1d DNW1 NB1 A1 VSS rect_npn_transport area=1.16
 XQ1mn1s DNW1 NB1 VSS VSS rect_npn_transport area=1.16
 XQ1mn2d DNW1 NA1 B1 VSS rect_npn_transport area=1.16
@@ -97,7 +85,8 @@ XQ1msn1d DNW1 NB1 NA1 VSS rect_npn_transport area=0.9744
 XQ1msn1s DNW1 NB1 VSS VSS rect_npn_transport area=0.9744
 XQ1msn2d DNW1 NA1 NB1 VSS rect_npn_transport area=0.9744
 XQ1msn2s DNW1 NA1 VSS VSS rect_npn_transport area=0.9744
-* stage 2 (low rail R1)
+
+* stage 2
 XQ2mn1d DNW2 NB2 A2 VSS rect_npn_transport area=1.16
 XQ2mn1s DNW2 NB2 R1 VSS rect_npn_transport area=1.16
 XQ2mn2d DNW2 NA2 B2 VSS rect_npn_transport area=1.16
@@ -106,7 +95,8 @@ XQ2msn1d DNW2 NB2 NA2 VSS rect_npn_transport area=0.9744
 XQ2msn1s DNW2 NB2 R1 VSS rect_npn_transport area=0.9744
 XQ2msn2d DNW2 NA2 NB2 VSS rect_npn_transport area=0.9744
 XQ2msn2s DNW2 NA2 R1 VSS rect_npn_transport area=0.9744
-* stage 3 (low rail R2)
+
+* stage 3
 XQ3mn1d DNW3 NB3 A3 VSS rect_npn_transport area=1.16
 XQ3mn1s DNW3 NB3 R2 VSS rect_npn_transport area=1.16
 XQ3mn2d DNW3 NA3 B3 VSS rect_npn_transport area=1.16

@@ -1,7 +1,4 @@
-* rect_wells: the well junctions of rect as drawn, an overlay at the level above beside rect_npn.
-* Magic extracts no well diode, only a linear capacitance of each well (120 aF/um^2), so these
-* carry the junctions' current alone (c=0): each junction is counted once, its charge by the
-* extraction and its current here, and LVS compares drawn devices only.
+* rect_wells: the well junctions of rect as drawn, an overlay beside rect_npn
 .include spice/parasitics.sp
 
 .subckt rect_wells VSS R1 R2 VOUT NA1 NB1 DNW1 NA2 NB2 DNW2 NA3 NB3 DNW3
@@ -10,15 +7,18 @@ Xs2 NA2 NB2 DNW2 R2   VSS rect_wells_stage
 Xs3 NA3 NB3 DNW3 VOUT VSS rect_wells_stage
 .ends rect_wells
 
-* NA NB p-wells (body = gate), DNW deep n-well, VH the PMOS n-well, SUB substrate
 .subckt rect_wells_stage NA NB DNW VH SUB
-* p-wells as drawn: main NMOS 2.11 x 5.79 um, sub-circuit NMOS 2.11 x 5.15 um
+* Current only (c=0): Magic extracts no well diode, but it does extract each well's capacitance.
+
+* p-wells, main NMOS 2.11 x 5.79 um, sub-circuit NMOS 2.11 x 5.15 um
 XDPW1 NB DNW rfwake_diode_pw2dn area=12.217 perim=15.80 c=0
 XDPW2 NA DNW rfwake_diode_pw2dn area=12.217 perim=15.80 c=0
 XDPW3 NB DNW rfwake_diode_pw2dn area=10.867 perim=14.52 c=0
 XDPW4 NA DNW rfwake_diode_pw2dn area=10.867 perim=14.52 c=0
+
 * deep n-well with its n-well ring, 13.9 x 8.7 um
 XDDN SUB DNW rfwake_diode_ps2dn area=120.93 perim=45.2 c=0
+
 * PMOS n-well, 9.06 x 17.84 um
 XDNW SUB VH rfwake_diode_ps2nw area=161.63 perim=53.8 c=0
 .ends rect_wells_stage
