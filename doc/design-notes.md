@@ -998,3 +998,27 @@ start-up were run again at the four crossings (`make crossings`, build/crossings
   reflected at each port at ff_hot (doc/power-budget.md, doc/power-budget-ff_hot.md), against
   24.98% and 21.05% extracted. The budget's split of the losses is therefore the schematic's, not
   the signed-off core's. Not mended: the probes would need the extracted devices' names.
+
+## Circuit faults
+
+Two planted faults check that the short benches catch a designer's slip in the detector and in
+the rectifier (tests/faults/, the [[fault]] entries of signoff/rfwake.toml). Each figure below
+comes from `signoff sim signoff/rfwake.toml BENCH --corner tt,ss_cold,ff_hot`, once on this tree
+and once on a copy with the patch applied (after `make layout` for the rectifier, which is
+simulated extracted).
+
+| fault | row | clean tt / ss_cold / ff_hot | with the fault |
+|---|---|---|---|
+| XMNV's gate on VOUT in place of VREF (comp_vref_enable_from_vout) | no_false_wake (nofalse) | 0.9997 / 0.9994 / 0.9966 | 0.0008 / 0.0008 / 0.0009 |
+| main NMOS pair as standard-VT nfet_01v8 (rect_main_nmos_standard_vt) | pce_m10dbm (rect_m10) | 24.98 / 23.98 / 21.05% | 19.32 / 21.68 / 12.57% |
+
+With the enable gated from VOUT, the VREF = 0 V and the floating-VREF runs both assert WAKE. The
+rectifier fault passes DRC and LVS, since the schematic and the layout change alike, and it
+stays above 20% at ss_cold.
+
+- **Fewer Cmp units raised the efficiency.** The first rectifier fault tried was Cmp drawn as one
+  MIM unit (0.5 pF) in place of two in every stage. It read 25.64, 24.42 and 21.71% at tt,
+  ss_cold and ff_hot, above the design's 24.98, 23.98 and 21.05% with the same match (rect_m10 on
+  a patched copy, extracted), so it was dropped as a fault. The smaller Cmp also lowers the input
+  capacitance that the match was tuned to, and the two effects were not separated. Not pursued:
+  a smaller Cmp with the match retuned was not tried.
