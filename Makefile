@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all test pytest layout model signoff frontend crossings norton power_budget match_input match_sensitivity mim_check phase_sweep trim_samples layout_png lock pending clean
+.PHONY: all test pytest layout model signoff frontend crossings norton power_budget match_input match_sensitivity mim_check phase_sweep trim_samples model_curves layout_png lock pending clean
 
 all: test
 
@@ -133,6 +133,14 @@ TRIM_OUT := build/trim_samples
 trim_samples:
 	$(SIGNOFF) sim signoff/rfwake.toml trim --corner tt --samples 30 -j 3 --out $(TRIM_OUT)
 	$(PYTHON) benches/trim_samples_doc.py $(TRIM_OUT)/spec/values.csv doc/trim-samples.md doc/trim-samples.png
+
+# The model's VOUT and efficiency against input power and load at tt, outside CI: the model bench's
+# fit, then model runs. Writes doc/model-curves.md and its plot.
+CURVES_OUT := build/model_curves
+
+model_curves: layout model
+	$(SIGNOFF) sim signoff/curves/curves.toml model_curves --corner tt --out $(CURVES_OUT)
+	$(PYTHON) benches/model_curves_doc.py $(CURVES_OUT)/spec/model_curves/tt/model_curves.csv doc/model-curves.md doc/model-curves.png
 
 clean:
 	rm -rf build .pytest_cache

@@ -4,7 +4,8 @@ rfwake design review
 The plan was reviewed before design work (F1 to F11), a second time for two cases (C1, C2), and
 again on the first cut (R1 to R13), on the schematic closure (R14 to R22, the project's own), on
 the device models of that closure (R23 to R27) and on the drawn rect and limiter (R28 to R33).
-Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+R34 to R38 are cases that the model, the faults and the phase sweep raised; no separate reviewer
+read them. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A run named here is a bench of ``signoff/rfwake.toml`` (``signoff sim
 signoff/rfwake.toml BENCH --corner C`` while designing, ``signoff run`` in CI). Figures up to R27
 are from transistor schematics. From R28 on, rect and limiter are extracted (capacitance only)
@@ -144,9 +145,10 @@ and the detector's blocks are schematics.
        row on a circuit that does not.
      - model honesty
      - A cold-start bench at every corner (limiter and detector from VOUT = 0 on the rectifier's
-       -10 dBm Norton equivalent) with stretch rows; the model will carry that latency.
-     - cold_start: WAKE 17.0, 23.1 and 14.0 us after the start at tt, ss_cold and ff_hot (rows
-       cold_start_wake, cold_start_trip_to_wake, cold_start_rise); the model part is open
+       -10 dBm Norton equivalent) with stretch rows. The model's detector carries a ready state
+       fitted to RDY on a 0.15 V/us ramp from 0, which gates its comparator.
+     - cold_start (rows cold_start_wake, cold_start_trip_to_wake, cold_start_rise); burst (row
+       wake_burst_model, the model's WAKE waits on its ready state, R37)
    * - R6
      - Mismatch samples that never assert WAKE or trip 40 to 170 mV high.
      - binding rows
@@ -174,10 +176,11 @@ and the detector's blocks are schematics.
      - binding row (model)
      - The feed-forward stays (without it the loop oscillates between 0.73 and 1.88 V on a cold
        start), at 3.6 pF with a mirror gain of 7: the clamp takes 312 pC instead of 511 pC before
-       the trip at tt and VOUT rises at 28 mV/us instead of 19. The model part (the limiter in the
-       model, an agreement row at -14 dBm) is open.
+       the trip at tt and VOUT rises at 28 mV/us instead of 19. The model carries the limiter's DC
+       I-V and its gate node as ddt state, and a project row compares model and transistors at
+       -14 dBm (R34).
      - cold_start and limiter_ac (phase margin 59.5, 62.0 and 59.1 deg at tt, ss_cold, ff_hot);
-       model part open
+       model (rows model_vout_error, model_vout_error_m14)
    * - R10
      - The threshold bench ramped at a fixed time, so a slow RDY was timed instead of the trip.
      - binding rows
@@ -193,8 +196,9 @@ and the detector's blocks are schematics.
    * - R12
      - A swap of trim segments cannot fail a row, since production trim absorbs it.
      - fault plan
-     - The detector fault will be a slip that a short bench sees.
-     - open until the faults are built
+     - The detector fault is a slip that a short bench sees: the VREF-enable NMOS gated from VOUT
+       (R35).
+     - [[fault]] comp_vref_enable_from_vout (no_false_wake)
    * - R13
      - One work item held too much to iterate within its runs.
      - schedule
@@ -370,3 +374,42 @@ and the detector's blocks are schematics.
      - loading (minor)
      - None: estimated, not extracted.
      - estimate only
+   * - R34
+     - The model must follow the transistors where the rectifier decides VOUT, not only at
+       -11 dBm, where the clamp hides the rectifier (R9).
+     - binding row (model)
+     - One command bench fits the model at its corner from the blocks' own runs (ten forced
+       points of the RF path at -15, -12 and -10 dBm at pi and -10 dBm at 3pi/4, the limiter's DC
+       sweep and gate step, the detector's trips, supply and ready time), then runs it at -11 and
+       -14 dBm, 1 Mohm, against rect_iv's crossings. Neither power is in the fit.
+     - model (rows model_vout_error, model_vout_error_m14); tests/test_model_fit.py
+   * - R35
+     - The comparator's enable must come from VREF, or a host with VREF at 0 V or floating sees a
+       wake once the reference runs.
+     - fault plan
+     - The slip (XMNV's gate on VOUT) is planted as a circuit fault.
+     - [[fault]] comp_vref_enable_from_vout: no_false_wake reads 0.0008, 0.0008 and 0.0009
+       against 0.9997, 0.9994 and 0.9966 (design notes, circuit faults)
+   * - R36
+     - A rectifier slip must show below the clamp and move the model, since at -11 dBm the
+       limiter hides it (R9).
+     - fault plan
+     - The main NMOS pair drawn as standard-VT nfet_01v8, in the schematic and the layout alike
+       so LVS still matches, is planted as a circuit fault on pce_m10dbm. A Cmp of one unit was
+       tried first and raised efficiency (design notes).
+     - [[fault]] rect_main_nmos_standard_vt: pce_m10dbm 19.32, 21.68 and 12.57% against 24.98,
+       23.98 and 21.05%; the model bench on the patched copy at tt (design notes, circuit faults)
+   * - R37
+     - The model's WAKE after a -10 dBm burst must not come from a detector that is still
+       starting.
+     - stretch row
+     - The burst bench fits its own model at the corner (rect at -10 dBm only) and runs it from
+       VOUT = 0; WAKE waits on the model's ready state.
+     - burst (row wake_burst_model): 13.3, 14.7 and 12.1 us at tt, ss_cold and ff_hot, against
+       18.9, 23.3 and 16.4 us on transistors driven by the Norton equivalent (cold_start)
+   * - R38
+     - Near phase 0 the ports drive the rectifier in common mode, and the floating sub-circuit
+       nodes charge from leakage alone, so a forced point does not settle.
+     - record
+     - None: the phase sweep records pi/4 and 0 as not settled (signoff/pending, phase_sweep).
+     - ``make phase_sweep`` (doc/phase-sweep.md)
