@@ -22,8 +22,9 @@ hysteresis switch directly, so no RTL, Icarus reset test or OpenROAD flow applie
 
 rect and limiter are drawn (layout/rect.tcl, layout/limiter.tcl) and every bench that places them
 simulates their extracted netlists (Magic, capacitance only); the detector's blocks (divider,
-iref, comp) are schematics with estimated wire loads, and the Verilog-A model is not built. In the
-source column, E means rect and limiter extracted, and S schematic only. All figures come from
+iref, comp) are schematics with estimated wire loads. The Verilog-A model (model/rfwake.va) is
+fitted at each corner from the blocks' own runs in the same CI run. In the source column, E means
+rect and limiter extracted, S schematic only, and M the model. All figures come from
 one CI run: `bash .ci/run` on a clean clone of the commit "Norton drives refitted on the
 extracted core; ...", whose `signoff run` ran every bench at the three corners of
 signoff/corners.toml. Limits are the specification's locked rows, and from burst_peak down the
@@ -44,7 +45,9 @@ project's own rows from the design review (doc/design_review.rst).
 | idle_current: detector and limiter at 1.2 V | <= 0.6 uA | 0.211 uA | | | E | met |
 | iref_startup: VOUT at 90% of the reference current | <= 0.9 V | 0.719 V | 0.754 V | 0.856 V | E | met |
 | limiter_phase_margin | >= 45 deg | 60.4 deg | 62.9 deg | 60.1 deg | E | met |
-| model_vout_error, wake_burst_model | | not built | | | | pending |
+| model_vout_error: model VOUT against transistors at -11 dBm, 1 Mohm | <= 10% | 0.050% | 0.040% | 0.071% | M, E | met |
+| model_vout_error_m14: the same at -14 dBm, below the clamp | <= 10% | 0.077% | 0.157% | 0.391% | M, E | met |
+| wake_burst_model (stretch): WAKE after a -10 dBm burst from VOUT = 0 | <= 50 us | 13.3 us | 14.7 us | 12.1 us | M | met (stretch), a model figure |
 | burst_peak: peak VOUT on a 0 dBm burst from VOUT = 0 (Norton drive, no RF) | <= 1.90 V | 1.693 V | 1.784 V | 1.573 V | E | met |
 | norton_drive_m10: the cold start's Norton drive against a rerun of its 0.6 V point | <= 5% | 1.36% | | | E | met |
 | cold_start_wake (stretch): WAKE after a -10 dBm cold start from VOUT = 0 (Norton drive) | <= 50 us | 18.9 us | 23.3 us | 16.4 us | E | met (stretch) |
@@ -75,7 +78,14 @@ rules), an LVS match, and one row on the block alone, extracted.
 
 The pictures come from `make layout_png`. The layout fault of signoff/rect.toml (a PMOS Csp unit
 strapped to the main node in every stage, tests/faults/rect_csp_on_main_node.patch) is caught by
-LVS in the same run.
+LVS in the same run. signoff/rfwake.toml plants two circuit faults, each applied to a copy and
+rerun at every corner: the comparator's VREF-enable NMOS gated from VOUT, which no_false_wake
+catches, and the rectifier's main NMOS pair as standard VT in schematic and layout alike, which
+pce_m10dbm catches (tests/faults/; design notes, circuit faults).
+
+The WAKE time after a burst (wake_burst_model) is a model figure: the burst bench fits the model at
+its corner and runs it from VOUT = 0. The transistors, driven by the rectifier's Norton equivalent,
+take longer (cold_start_wake), because their ready flag rises later than the model's.
 
 The -11 dBm and 0 dBm crossings lie where the limiter clamps, so the rectifier could give more than
 the clamp lets VOUT show. The off-core match is tuned to the extracted core at tt and used at every
@@ -119,6 +129,7 @@ Design-time runs outside CI, whose results are recorded under doc/:
 | `make mim_check` | rect_m10 at tt without Magic's metal overlap across the MIM units (design notes, extracted core) |
 | `make layout_png` | the layout pictures doc/rect-layout.png and doc/limiter-layout.png |
 | `make phase_sweep` | VOUT against the ports' phase difference from pi to 0 at tt, -14 and -10 dBm, rect and limiter extracted (signoff/phase/phase.toml; doc/phase-sweep.md, doc/phase-sweep.png) |
+| `make model_curves` | the model, fitted at tt, against input power and load (doc/model-curves.md, doc/model-curves.png) |
 | `make trim_samples` | the trim bench's 30 mismatch samples at tt: trimmed rising trip and hysteresis (doc/trim-samples.md, doc/trim-samples.png) |
 
 ## Tools the project needs
@@ -132,6 +143,7 @@ Design-time runs outside CI, whose results are recorded under doc/:
 - Magic (8.3), which draws rect and limiter from layout/*.tcl (`make layout`, also part of
   `make test`); signoff runs Magic, netgen and KLayout for DRC, LVS and extraction.
 - KLayout's Python module (in $PYTHON_EXE) for `make layout_png`.
+- OpenVAF, which compiles model/rfwake.va for ngspice (`make model`, also part of `make test`).
 - Python 3 with numpy and pytest (matplotlib for the plots); .ci/run installs the Python packages.
 
 ## Layout of the repository
@@ -143,5 +155,6 @@ Design-time runs outside CI, whose results are recorded under doc/:
 | benches/ | ngspice decks and Python command benches, the L-match include, the fitted Norton drives |
 | rfwake/ | measurement code: port bookkeeping, forced-VOUT I-V and its crossing, the limiter and detector load line, efficiency, settling, threshold runs and trim search, reading ngspice output |
 | signoff/ | the configuration (rfwake.toml), the locked limits and corners (copied unchanged), pending |
-| tests/ | pytest tests, cases/ (inputs the project writes) |
-| doc/ | design notes, the review table (design_review.rst), the power budgets |
+| model/ | the Verilog-A model of rect, limiter and detector (its fit is rfwake/modelfit.py) |
+| tests/ | pytest tests, cases/ (inputs the project writes), faults/ (the planted faults) |
+| doc/ | the datasheet, design notes, the review table (design_review.rst), the power budgets and the recorded runs with their plots |

@@ -1098,6 +1098,13 @@ With the enable gated from VOUT, the VREF = 0 V and the floating-VREF runs both 
 rectifier fault passes DRC and LVS, since the schematic and the layout change alike, and it
 stays above 20% at ss_cold.
 
+The rectifier fault also moves the model. The model bench on a patched copy at tt (`make layout
+model`, then `signoff sim signoff/rfwake.toml model --corner tt`) fitted the rectifier's
+short-circuit current at -10 dBm as 44.8 uA against 52.5 uA on the clean design (ln isc -10.014
+against -9.856) and its exponent m as 2.52 against 2.13. The model's VOUT at -14 dBm moved only
+from 1.6450 to 1.6440 V, because the clamp holds it there, and both agreement rows stayed met
+(0.047% and 0.089%), since the model follows the faulty transistors.
+
 - **Fewer Cmp units raised the efficiency.** The first rectifier fault tried was Cmp drawn as one
   MIM unit (0.5 pF) in place of two in every stage. It read 25.64, 24.42 and 21.71% at tt,
   ss_cold and ff_hot, above the design's 24.98, 23.98 and 21.05% with the same match (rect_m10 on
