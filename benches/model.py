@@ -57,10 +57,16 @@ LIM_T_STEP = 300e-6
 LIM_T_EDGE = 0.2e-6
 LIM_T_END = 500e-6
 
-# detector: a fast ramp from 0 to 1.2 V at 0.15 V/us (the rise at -11 dBm into 100 pF), holds
-# for the supply, then a slow ramp
+# detector: a fast ramp from 0 to 1.2 V at 0.15 V/us (the rise at -11 dBm into 100 pF) with
+# holds for the supply, a ramp to 0.8 V in 20 us held there (the threshold bench's hold), and a
+# 1 ms ramp. The reference starts faster from a higher VOUT: one time constant from the fast
+# run put a -10 dBm cold start's WAKE at 13.3 us against 18.9 us on transistors (tt), and one
+# for each run's level puts it at 18.2 us.
 DET_RATE = 0.15e6
 DET_TOP = 1.2
+DET_HOLD = 0.8
+DET_HOLD_RISE = 20e-6
+DET_HOLD_T = 300e-6
 DET_HOLDS = ((1.2, 200e-6, 300e-6), (1.4, 300e-6, 400e-6), (1.6, 400e-6, 500e-6),
              (1.8, 500e-6, 600e-6))
 DET_SLOW_T = 1e-3
@@ -228,12 +234,20 @@ def detector_result(env: dict, work: Path) -> DetectorResult:
     t, vout = d["time"], d["v(vout)"]
     if t[-1] < t_end * (1 - 1e-9):
         raise SimulationError(f"the detector's fast ramp stopped at {t[-1]:.4g} s")
-    t_rdy = ready_time(t, d["v(xdut.rdy)"], vout)
+    fast = fit.StartRun(t=t, v=vout, t_rdy=ready_time(t, d["v(xdut.rdy)"], vout))
     t_trip = coldstart.first_crossing(t, vout, rise, rising=True)
     t_wake = coldstart.wake_time(t, d["v(wake)"], vpu)
     supply = tuple((hold_mean(t, vout, t0, t1), -hold_mean(t, d["i(vs)"], t0, t1))
                    for _, t0, t1 in DET_HOLDS)
     v_low = coldstart.value_at(t, d["v(wake)"], DET_WAKE_AT)
+
+    h = _run(work, "detector_hold", lambda raw: detector_deck(
+        env, code, f"0 0 {DET_HOLD_RISE:.6g} {DET_HOLD} {DET_HOLD_T:.6g} {DET_HOLD}", DET_HOLD_T,
+        0.1e-6, raw, "hold"))
+    if h["time"][-1] < DET_HOLD_T * (1 - 1e-9):
+        raise SimulationError(f"the detector's hold run stopped at {h['time'][-1]:.4g} s")
+    hold = fit.StartRun(t=h["time"], v=h["v(vout)"],
+                        t_rdy=ready_time(h["time"], h["v(xdut.rdy)"], h["v(vout)"]))
 
     s = _run(work, "detector_slow", lambda raw: detector_deck(
         env, code, f"0 0 {DET_SLOW_T:.6g} {DET_TOP}", DET_SLOW_T, 0.5e-6, raw, "slow ramp"))
@@ -241,9 +255,9 @@ def detector_result(env: dict, work: Path) -> DetectorResult:
     v_ready = coldstart.value_at(s["time"], s["v(vout)"], t_slow)
 
     run = fit.DetectorRun(vref=float(env["SIGNOFF_VREF"]), trip_rise=rise, trip_fall=fall,
-                          supply=supply, v_ready=v_ready, ramp_rate=DET_RATE, t_rdy=t_rdy,
-                          t_trip=t_trip, t_wake=t_wake, vpu=vpu, r_pullup=R_PULLUP,
-                          v_wake_low=v_low)
+                          supply=supply, v_ready=v_ready, hold=hold, fast=fast, t_trip=t_trip,
+                          t_wake=t_wake, vpu=vpu, r_pullup=R_PULLUP, v_wake_low=v_low,
+                          v_tau_lo=DET_HOLD, v_tau_hi=DET_TOP)
     return DetectorResult(run=run, code=code, params=fit.fit_detector(run))
 
 

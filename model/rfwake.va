@@ -101,9 +101,11 @@ module rfwake_limiter(vout, vss);
 endmodule
 
 // Detector: divider, reference and hysteretic comparator with an open-drain WAKE. Two states,
-// each a node with a time constant of tau farads on one ohm:
-//   ready  the reference's start: it rises towards 1 with tau_ready once VOUT is above
-//          v_ready, so RDY (ready = 0.5) comes tau_ready ln 2 later, and falls back below it;
+// each a node of one farad:
+//   ready  the reference's start: it rises towards 1 once VOUT is above v_ready, with a time
+//          constant that falls from tau_lo at v_tau_lo to tau_hi at v_tau_hi (the reference
+//          starts faster from a higher VOUT), so RDY (ready = 0.5) comes about tau ln 2 later;
+//          it falls back below v_ready;
 //   trip   the comparator, VTAP = ratio VOUT against VREF, enabled only with RDY and a valid
 //          VREF. Once tripped the divider's ratio steps from ratio_rise to ratio_fall, so the
 //          state holds itself until VOUT falls by the hysteresis.
@@ -118,7 +120,10 @@ module rfwake_detector(vout, vss, vref, wake);
     parameter real r_div = 16e6 from (0:inf);
     parameter real i_q = 130e-9 from [0:inf);
     parameter real v_ready = 0.66 from (0:inf);
-    parameter real tau_ready = 10e-6 from (0:inf);
+    parameter real v_tau_lo = 0.8;
+    parameter real v_tau_hi = 1.2;
+    parameter real tau_lo = 20e-6 from (0:inf);
+    parameter real tau_hi = 10e-6 from (0:inf);
     parameter real tau_comp = 0.5e-6 from (0:inf);
     parameter real v_ref_valid = 0.42;
     parameter real r_on = 500.0 from (0:inf);
@@ -126,21 +131,23 @@ module rfwake_detector(vout, vss, vref, wake);
     parameter real w_comp = 0.001 from (0:inf);
     parameter real w_state = 0.02 from (0:inf);
 
-    real v, on, enable, ratio, target, pull;
+    real v, level, tau, on, enable, ratio, target, pull;
 
     analog begin
         v = V(vout, vss);
 
         // reference start
         on = 0.5 * (1.0 + tanh((v - v_ready) / w_vout));
-        I(ready, vss) <+ V(ready, vss) - on + tau_ready * ddt(V(ready, vss));
+        level = min(max(v, v_tau_lo), v_tau_hi);
+        tau = tau_lo * pow(tau_hi / tau_lo, (level - v_tau_lo) / (v_tau_hi - v_tau_lo));
+        I(ready, vss) <+ ddt(V(ready, vss)) + (V(ready, vss) - on) / tau;
 
         // comparator with hysteresis from its own state
         enable = 0.5 * (1.0 + tanh((V(ready, vss) - 0.5) / w_state))
                  * 0.5 * (1.0 + tanh((V(vref, vss) - v_ref_valid) / w_vout));
         ratio = ratio_rise + (ratio_fall - ratio_rise) * V(trip, vss);
         target = enable * 0.5 * (1.0 + tanh((ratio * v - V(vref, vss)) / w_comp));
-        I(trip, vss) <+ V(trip, vss) - target + tau_comp * ddt(V(trip, vss));
+        I(trip, vss) <+ ddt(V(trip, vss)) + (V(trip, vss) - target) / tau_comp;
 
         // supply: the divider, and the reference and comparator once started
         I(vout, vss) <+ v / r_div + i_q * V(ready, vss);

@@ -394,6 +394,31 @@ def fit_limiter(v, i, g, share: float, tau: float, ut: float,
 
 # ---- detector -----------------------------------------------------------------------------------
 
+def ready_tau(params: dict, v) -> np.ndarray:
+    """rfwake_detector's start time constant at VOUT v: tau_lo at v_tau_lo and below, tau_hi at
+    v_tau_hi and above, geometric between."""
+    level = np.clip(np.asarray(v, dtype=float), params["v_tau_lo"], params["v_tau_hi"])
+    share = (level - params["v_tau_lo"]) / (params["v_tau_hi"] - params["v_tau_lo"])
+    return params["tau_lo"] * (params["tau_hi"] / params["tau_lo"]) ** share
+
+
+def start_integral(params: dict, t, v, t_on: float, t_end: float) -> float:
+    """Integral of dt / tau(VOUT(t)) from t_on to t_end: the model's ready state is
+    1 - exp(-integral) there, so RDY (0.5) comes where it reaches ln 2."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    inside = (t > t_on) & (t < t_end)
+    tg = np.concatenate([[t_on], t[inside], [t_end]])
+    rate = 1.0 / ready_tau(params, np.interp(tg, t, v))
+    return float(np.sum(np.diff(tg) * 0.5 * (rate[1:] + rate[:-1])))
+
+
+@dataclass(frozen=True)
+class StartRun:
+    t: np.ndarray             # s
+    v: np.ndarray             # V, VOUT from 0
+    t_rdy: float              # s, RDY for good
+
+
 @dataclass(frozen=True)
 class DetectorRun:
     vref: float               # V, at the comparator
@@ -401,22 +426,60 @@ class DetectorRun:
     trip_fall: float          # V
     supply: tuple             # (VOUT, current drawn) of holds after the start, A
     v_ready: float            # V, VOUT at RDY on the slow ramp
-    ramp_rate: float          # V/s, the fast ramp from VOUT = 0
-    t_rdy: float              # s, RDY on the fast ramp
+    hold: StartRun            # VOUT ramped to v_tau_lo and held there
+    fast: StartRun            # VOUT ramped fast to v_tau_hi and held there
     t_trip: float             # s, VOUT through trip_rise on the fast ramp
     t_wake: float             # s, WAKE through half the pull-up on the fast ramp
     vpu: float                # V, pull-up supply
     r_pullup: float           # ohm
     v_wake_low: float         # V, WAKE held low after the trip
+    v_tau_lo: float = 0.8     # V, level of the hold run
+    v_tau_hi: float = 1.2     # V, top of the fast run
+
+
+def _start_on(run: StartRun, v_ready: float) -> tuple[np.ndarray, np.ndarray, float, float]:
+    t, v = _array("start time", run.t), _array("start VOUT", run.v)
+    if t.shape != v.shape or np.any(np.diff(t) <= 0):
+        raise FitError("a start run's time and VOUT must be of one length, time increasing")
+    above = np.nonzero(v >= v_ready)[0]
+    if above.size == 0 or above[0] == 0:
+        raise FitError(f"a start run never rises through v_ready ({v_ready:.3f} V)")
+    k = int(above[0])
+    t_on = float(t[k - 1] + (t[k] - t[k - 1]) * (v_ready - v[k - 1]) / (v[k] - v[k - 1]))
+    t_rdy = _finite("t_rdy", run.t_rdy)
+    if not (t_on < t_rdy <= t[-1]):
+        raise FitError(f"RDY at {t_rdy:.4g} s is not after VOUT reaches v_ready "
+                       f"({t_on:.4g} s) inside the run")
+    return t, v, t_on, t_rdy
+
+
+def _solve_tau(params: dict, key: str, run: tuple) -> float:
+    """The value of params[key] that puts the run's RDY where it was measured (bisection on a
+    log scale from 10 ns to 10 ms; the integral falls as the time constant grows)."""
+    t, v, t_on, t_rdy = run
+    lo, hi = math.log(1e-8), math.log(1e-2)
+
+    def excess(x):
+        return start_integral({**params, key: math.exp(x)}, t, v, t_on, t_rdy) - LN2
+
+    if not (excess(lo) > 0.0 > excess(hi)):
+        raise FitError(f"no {key} between 10 ns and 10 ms puts RDY at {t_rdy:.4g} s")
+    for _ in range(100):
+        mid = 0.5 * (lo + hi)
+        if excess(mid) > 0.0:
+            lo = mid
+        else:
+            hi = mid
+    return math.exp(0.5 * (lo + hi))
 
 
 def fit_detector(run: DetectorRun) -> dict:
     """rfwake_detector's parameters.
 
     The divider's ratios put VTAP at VREF at the two trips. The supply is a line through the
-    holds (i_q + VOUT / r_div). On the fast ramp the reference's state starts at v_ready, so RDY
-    comes tau_ready ln 2 later, and WAKE follows the later of RDY and the trip after another
-    tau_comp ln 2.
+    holds (i_q + VOUT / r_div). The reference's state starts where VOUT passes v_ready, and its
+    time constants put RDY where it came in the hold run (tau_lo) and the fast run (tau_hi).
+    WAKE follows the later of RDY and the trip on the fast run after tau_comp ln 2.
     """
     vref = _finite("VREF", run.vref)
     rise, fall = _finite("rising trip", run.trip_rise), _finite("falling trip", run.trip_fall)
@@ -434,15 +497,24 @@ def fit_detector(run: DetectorRun) -> dict:
         raise FitError(f"the supply line ({i_q:.3g} A + VOUT x {slope:.3g} A/V) is not a "
                        "divider beside a quiescent current")
 
-    v_ready, rate = _finite("v_ready", run.v_ready), _finite("ramp rate", run.ramp_rate)
-    t_rdy, t_trip, t_wake = (_finite(n, x) for n, x in
-                             (("t_rdy", run.t_rdy), ("t_trip", run.t_trip),
-                              ("t_wake", run.t_wake)))
-    if not (v_ready > 0.0 and rate > 0.0):
-        raise FitError("v_ready and the ramp rate must be positive")
-    latency = t_rdy - v_ready / rate
-    if not latency > 0.0:
-        raise FitError(f"RDY at {t_rdy:.4g} s comes before VOUT reaches v_ready on the ramp")
+    v_ready = _finite("v_ready", run.v_ready)
+    v_lo, v_hi = _finite("v_tau_lo", run.v_tau_lo), _finite("v_tau_hi", run.v_tau_hi)
+    if not (0.0 < v_ready < v_lo < v_hi):
+        raise FitError(f"v_ready {v_ready} V must lie below the hold level {v_lo} V, and that "
+                       f"below the fast run's top {v_hi} V")
+    hold, fast = _start_on(run.hold, v_ready), _start_on(run.fast, v_ready)
+    params = {"v_tau_lo": v_lo, "v_tau_hi": v_hi, "tau_lo": 1e-5, "tau_hi": 1e-5}
+    for _ in range(20):
+        before = (params["tau_lo"], params["tau_hi"])
+        params["tau_lo"] = _solve_tau(params, "tau_lo", hold)
+        params["tau_hi"] = _solve_tau(params, "tau_hi", fast)
+        if all(abs(a / b - 1.0) < 1e-9 for a, b in zip(before, (params["tau_lo"],
+                                                                params["tau_hi"]))):
+            break
+    else:
+        raise FitError("the start time constants do not settle between the two runs")
+
+    t_rdy, t_trip, t_wake = fast[3], _finite("t_trip", run.t_trip), _finite("t_wake", run.t_wake)
     delay = t_wake - max(t_rdy, t_trip)
     if not delay > 0.0:
         raise FitError(f"WAKE at {t_wake:.4g} s comes before RDY ({t_rdy:.4g} s) or the trip "
@@ -452,9 +524,9 @@ def fit_detector(run: DetectorRun) -> dict:
                                                 ("WAKE low level", run.v_wake_low)))
     if not (0.0 < vol < 0.5 * vpu and rpu > 0.0):
         raise FitError(f"WAKE low level {vol} V is not a pull-down against {vpu} V")
-    return {"ratio_rise": vref / rise, "ratio_fall": vref / fall, "r_div": 1.0 / slope,
-            "i_q": float(i_q), "v_ready": v_ready, "tau_ready": latency / LN2,
-            "tau_comp": delay / LN2, "r_on": rpu * vol / (vpu - vol)}
+    return {"ratio_rise": vref / rise, "ratio_fall": vref / fall, "r_div": 1.0 / float(slope),
+            "i_q": float(i_q), "v_ready": v_ready, **params, "tau_comp": delay / LN2,
+            "r_on": rpu * vol / (vpu - vol)}
 
 
 # ---- cards --------------------------------------------------------------------------------------

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from rfwake import modelfit as fit
+from rfwake.ngspice import parse_measures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -166,10 +167,24 @@ def test_gate_step_that_does_not_return_fails():
 
 # ---- detector -----------------------------------------------------------------------------------
 
+def start_runs():
+    # hold: 0 to 0.8 V in 20 us; fast: 0 to 1.2 V at 0.15 V/us. With v_ready 0.62 V, tau_lo 20 us
+    # and tau_hi 10 us, RDY comes at 15.5 + 20 ln 2 = 29.363 us in the hold run. In the fast run
+    # the integral of dt / tau is 1.2 / 20 from 4.133 to 5.333 us, (2.667 / 20) / ln 2 = 0.19236
+    # on the ramp from 0.8 to 1.2 V, and the rest of ln 2 at 10 us: RDY at 12.408 us.
+    t = np.linspace(0.0, 300e-6, 30001)
+    hold = np.minimum(t / 20e-6, 1.0) * 0.8
+    fast = np.minimum(t * 0.15e6, 1.2)
+    return (fit.StartRun(t=t, v=hold, t_rdy=15.5e-6 + 20e-6 * math.log(2)),
+            fit.StartRun(t=t, v=fast, t_rdy=8e-6 + (math.log(2) - 0.06 - 0.13333333 / math.log(2))
+                         * 10e-6))
+
+
 def detector_run(**change):
+    hold, fast = start_runs()
     base = dict(vref=0.6, trip_rise=1.0, trip_fall=0.92,
                 supply=((1.2, 0.2e-6), (1.4, 0.2125e-6), (1.6, 0.225e-6)),
-                v_ready=0.62, ramp_rate=0.15e6, t_rdy=14e-6, t_trip=6.7e-6, t_wake=14.2e-6,
+                v_ready=0.62, hold=hold, fast=fast, t_trip=6.7e-6, t_wake=fast.t_rdy + 0.2e-6,
                 vpu=1.8, r_pullup=47e3, v_wake_low=0.018)
     base.update(change)
     return fit.DetectorRun(**base)
@@ -182,15 +197,27 @@ def test_detector_known_answer():
     # 12.5 nA per 0.2 V: 16 Mohm, and 125 nA beside it
     assert p["r_div"] == pytest.approx(16e6, rel=1e-9)
     assert p["i_q"] == pytest.approx(125e-9, rel=1e-9)
-    assert p["tau_ready"] == pytest.approx((14e-6 - 0.62 / 0.15e6) / math.log(2), rel=1e-9)
-    assert p["tau_comp"] == pytest.approx(0.2e-6 / math.log(2), rel=1e-9)
+    assert p["tau_lo"] == pytest.approx(20e-6, rel=0.002)
+    assert p["tau_hi"] == pytest.approx(10e-6, rel=0.002)
+    assert p["tau_comp"] == pytest.approx(0.2e-6 / math.log(2), rel=1e-6)
     assert p["r_on"] == pytest.approx(47e3 * 0.018 / (1.8 - 0.018), rel=1e-9)
 
 
-@pytest.mark.parametrize("t_rdy,t_trip", [(14e-6, 6.7e-6), (6.7e-6, 14e-6)])
-def test_detector_wake_follows_the_later_of_rdy_and_trip(t_rdy, t_trip):
-    p = fit.fit_detector(detector_run(t_rdy=t_rdy, t_trip=t_trip, v_ready=0.62 * 6.7 / 14))
-    assert p["tau_comp"] == pytest.approx(0.2e-6 / math.log(2), rel=1e-9)
+def test_ready_tau_known_answer():
+    p = {"v_tau_lo": 0.8, "v_tau_hi": 1.2, "tau_lo": 20e-6, "tau_hi": 10e-6}
+    assert fit.ready_tau(p, [0.5, 0.8, 1.0, 1.2, 1.8]) == pytest.approx(
+        [20e-6, 20e-6, 20e-6 / math.sqrt(2), 10e-6, 10e-6])
+
+
+@pytest.mark.parametrize("t_trip", [6.7e-6, 14e-6])
+def test_detector_wake_follows_the_later_of_rdy_and_trip(t_trip):
+    fast = start_runs()[1]
+    p = fit.fit_detector(detector_run(t_trip=t_trip, t_wake=max(t_trip, fast.t_rdy) + 0.2e-6))
+    assert p["tau_comp"] == pytest.approx(0.2e-6 / math.log(2), rel=1e-6)
+
+
+def _late(run, t_rdy):
+    return fit.StartRun(t=run.t, v=run.v, t_rdy=t_rdy)
 
 
 @pytest.mark.parametrize("change", [
@@ -199,13 +226,22 @@ def test_detector_wake_follows_the_later_of_rdy_and_trip(t_rdy, t_trip):
     {"supply": ((1.2, 0.2e-6), (1.4, 0.21e-6))},
     {"supply": ((1.2, 0.2e-6), (1.4,), (1.6, 0.22e-6))},
     {"supply": ((1.2, 0.3e-6), (1.4, 0.2e-6), (1.6, 0.1e-6))},
-    {"t_rdy": 3e-6},
+    {"fast": _late(start_runs()[1], 3e-6)},
+    {"hold": _late(start_runs()[0], 400e-6)},
+    {"v_ready": 0.9},
     {"t_wake": 10e-6},
     {"v_wake_low": 1.7},
 ])
 def test_detector_garbled_run_fails(change):
     with pytest.raises(fit.FitError):
         fit.fit_detector(detector_run(**change))
+
+
+def test_detector_start_that_never_reaches_v_ready_fails():
+    hold, fast = start_runs()
+    low = fit.StartRun(t=hold.t, v=hold.v * 0.5, t_rdy=hold.t_rdy)
+    with pytest.raises(fit.FitError):
+        fit.fit_detector(detector_run(hold=low))
 
 
 def test_model_card():
@@ -305,3 +341,38 @@ def test_ready_time_takes_the_last_rise():
         bench.ready_time(t, np.where(t < 90e-6, rdy, 0.0), vout)
     with pytest.raises(bench.coldstart.ColdStartError):
         bench.ready_time(t, np.ones_like(t), vout)
+
+
+def test_verilog_a_detector_starts_as_fitted(tmp_path):
+    # the fast run of start_runs: RDY at 12.408 us, then WAKE after tau_comp ln 2 (0.069 us);
+    # the smooth switches put it about 0.02 us sooner
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    osdi = tmp_path / "rfwake.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model/rfwake.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    det = {"ratio_rise": 0.6, "ratio_fall": 0.65, "r_div": 16e6, "i_q": 125e-9, "v_ready": 0.62,
+           "v_tau_lo": 0.8, "v_tau_hi": 1.2, "tau_lo": 20e-6, "tau_hi": 10e-6,
+           "tau_comp": 0.1e-6, "r_on": 100.0}
+    deck = tmp_path / "det.sp"
+    deck.write_text("\n".join([
+        "* rfwake_detector start",
+        fit.model_card("mdet", "rfwake_detector", det),
+        "VOUT VOUT 0 PWL(0 0 8u 1.2 100u 1.2)",
+        "VREF VREF 0 DC 0.6",
+        "VPU PU 0 DC 1.8",
+        "RPU PU WAKE 47k",
+        "Ndet VOUT 0 VREF WAKE mdet",
+        ".ic v(wake)=1.8",
+        ".control",
+        f"pre_osdi {osdi}",
+        "tran 10n 30u 0 10n uic",
+        "meas tran twake when v(wake)=0.9 fall=1",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                         cwd=tmp_path)
+    assert out.returncode == 0, out.stdout + out.stderr
+    t_wake = parse_measures(out.stdout, ("twake",))["twake"]
+    assert t_wake == pytest.approx(12.408e-6 + 0.1e-6 * math.log(2), abs=0.1e-6)

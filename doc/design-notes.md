@@ -1009,39 +1009,63 @@ from VOUT, and benches/model.py fits them at each corner from the blocks' own ru
 |---|---|---|
 | rfwake_rect | I = isc (1 - (V/voc)^m); ln(isc) and voc quadratic in the drive's dB from -10 dBm, along their tangents outside the grid; the drive is P less phase_exp x 10 log10(sin^2(phase/2)) dB | ten forced points of the RF path at -15, -12 and -10 dBm (phase pi) and -10 dBm (3pi/4) |
 | rfwake_limiter | G's DC level exp(s0 + s1 x + s2 x^2), drawn as G/RG through the mirror into RG, with CF from VOUT and CG to VSS; the clamp's EKV current ic0 ln^2(1 + exp((G - vt)/(2 n ut))) | the limiter's DC sweep (current and G) and a gate step from 0.8 to 1.0 V |
-| rfwake_detector | VTAP = ratio VOUT against VREF, the ratio stepping on the trip; a ready state that starts at v_ready with tau_ready and enables the comparator; supply i_q + VOUT/r_div; WAKE through r_on | production trim and both trips (rfwake/threshold), a fast ramp from 0 at 0.15 V/us with supply holds, and a 1 ms ramp |
+| rfwake_detector | VTAP = ratio VOUT against VREF, the ratio stepping on the trip; a ready state that starts at v_ready with a time constant from tau_lo (0.8 V) to tau_hi (1.2 V) and enables the comparator; supply i_q + VOUT/r_div; WAKE through r_on | production trim and both trips (rfwake/threshold), a fast ramp from 0 at 0.15 V/us with supply holds, a ramp to 0.8 V held there, and a 1 ms ramp |
 
 The model bench then runs the model with the limiter and the detector at -11 and -14 dBm,
 phase pi, 1 Mohm and 100 pF from VOUT = 0 until VOUT settles, and compares it with rect_iv's
-crossing at the same point. Neither power is in the fit.
+crossing at the same point. Neither power is in the fit. At -14 dBm the limiter and the
+detector draw 0.6 to 1.5 uA against 12.8 to 17.2 uA at -11 dBm (rect_m14, rect_m11), so there
+the rectifier's fit sets VOUT more. Both rows are met with a wide margin at every corner
+(`signoff sim signoff/rfwake.toml model --corner C`, rect and limiter extracted):
 
-- **Power laws over power.** The first rectifier form took isc, voc and m as powers of the
-  drive. Fitted to forced points at -16, -12 and -10 dBm (phase pi) and -10 dBm (3pi/4), it
-  ended with isc falling with power (exponent -8.6) and read the -14 dBm crossing's current
-  26% low (2.39 against 3.24 uA at 1.644 V; scratch scans at tt through rect_iv.RfPoints, outside
-  the project's configurations). Cause: the open-circuit VOUT saturates with power (per-series
-  fits: 1.45, 1.63, 1.81, 1.96, 2.08 and 2.25 V from -16 to -10 dBm), and the I-V turns from
-  convex near voc at -16 dBm through nearly straight at -15 dBm to concave above, which no
-  power law in m follows. Fix:
-  ln(isc) and voc quadratic in dB with one m, and -15 dBm as the lowest grid power, where the
-  curve is still nearly straight. The same scans then put the -14 dBm crossing's current at
-  3.03 uA and every -13 dBm point within 4%.
-- **Gate step near the clamp.** The first gate step ran from 1.2 to 1.4 V and gave CF = 0.94 pF
-  at ff_hot against 3.18 pF at tt (model, ff_hot). Cause: near the clamp the sense stack's node P
-  follows a VOUT step over a few microseconds (the mirror's VSG went from 0.839 to 0.931 V with
-  a time constant of about 3 us, scratch run at ff_hot), so the mirror's current into G builds up while G
-  returns, and the fitted time constant is short. The same step from 0.8 V gave 3.80 pF at tt and
-  3.25 pF at ff_hot. Fix: the step runs from 0.8 to 1.0 V. The model carries no P node, so its
-  clamp answers a fast rise near the onset through CF alone.
-- **Ready flag at VOUT near 0.** At ff_hot the 1 ms ramp put v_ready at 2.8 mV (model, ff_hot):
-  RDY sat above half of VOUT from 3 mV to 0.28 V, before the reference runs, then fell and rose
-  for good at 0.548 V. Fix: RDY's time is its last rise, after which it stays high, as the
-  threshold bench reads its flags.
-- **Fit module beside the bench.** benches/model.py, the bench's name, shadows a package model/
-  on the script's own path, so the fit lives in rfwake/modelfit.py and model/ holds the
-  Verilog-A alone.
-- **Cost at ss_cold.** With twelve grid points the bench took 776 core-seconds at ss_cold, where
-  the cold -15 dBm point needed 2,400 cycles. Fix: ten points (above), 678 core-seconds there.
+| corner | model_vout_error (-11 dBm) | model, transistors | model_vout_error_m14 | model, transistors | worst fit residual | core_s |
+|---|---|---|---|---|---|---|
+| tt | 0.050% | 1.6718, 1.6726 V | 0.031% | 1.6458, 1.6463 V | 0.52% | 666 |
+| ss_cold | 0.041% | 1.7679, 1.7686 V | 0.074% | 1.7366, 1.7353 V | 0.42% | 725 |
+| ff_hot | 0.072% | 1.5391, 1.5402 V | 0.304% | 1.4976, 1.5022 V | 0.44% | 673 |
+
+The residual is the largest over the rectifier's ten points, in % of its series' largest
+current. Ten points set eight parameters, so the two -15 dBm points and the 3pi/4 point are met
+exactly by the curvatures and phase_exp, and the -14 dBm comparison is their check. The
+limiter's DC fit is within 3.7 to 4.9% rms in current from 1 nA to 5 mA.
+
+- **Power laws over power.** The first rectifier form took isc, voc and m as powers of the drive.
+  Fitted to forced points at -16, -12 and -10 dBm (phase pi) and -10 dBm (3pi/4), it ended with isc
+  falling with power (exponent -8.6) and read the -14 dBm crossing's current 26% low (2.39 against
+  3.24 uA at 1.644 V; scratch scans at tt through rect_iv.RfPoints, outside the project's
+  configurations). Cause: the open-circuit VOUT saturates with power (per-series fits: 1.45, 1.63,
+  1.81, 1.96, 2.08 and 2.25 V from -16 to -10 dBm), and the I-V turns from convex near voc at -16
+  dBm through nearly straight at -15 dBm to concave above, which no power law in m follows. Fix:
+  ln(isc) and voc quadratic in dB with one m, and -15 dBm as the lowest grid power, where the curve
+  is still nearly straight. The same scans then put the -14 dBm crossing's current at 3.03 uA and
+  every -13 dBm point within 4%.
+- **Gate step near the clamp.** The first gate step ran from 1.2 to 1.4 V and gave CF = 0.94 pF at
+  ff_hot against 3.18 pF at tt (model, ff_hot). Cause: near the clamp the sense stack's node P
+  follows a VOUT step over a few microseconds (the mirror's VSG went from 0.839 to 0.931 V with a
+  time constant of about 3 us, scratch run at ff_hot), so the mirror's current into G builds up
+  while G returns, and the fitted time constant is short. The same step from 0.8 V gave 3.80 pF at
+  tt and 3.25 pF at ff_hot. Fix: the step runs from 0.8 to 1.0 V. The model carries no P node, so
+  its clamp answers a fast rise near the onset through CF alone.
+- **Ready flag at VOUT near 0.** At ff_hot the 1 ms ramp put v_ready at 2.8 mV (model, ff_hot): RDY
+  sat above half of VOUT from 3 mV to 0.28 V, before the reference runs, then fell and rose for good
+  at 0.548 V. Fix: RDY's time is its last rise, after which it stays high, as the threshold bench
+  reads its flags.
+- **Start latency from one time constant.** The first detector module had one start time constant,
+  fitted on the fast ramp (RDY 10.3 us after VOUT passed v_ready at tt). With the burst helper's -10
+  dBm model from VOUT = 0 (100 pF, 1 Mohm, tt) WAKE came at 13.3 us, against 18.9 us in the
+  transistors' cold start (cold_start, Norton drive). Cause: the reference starts more slowly at a
+  lower VOUT (RDY came 23.7 us after v_ready in a run held at 0.8 V), and a -10 dBm cold VOUT creeps
+  from 0.6 to 1.0 V under the limiter's feed-forward. Fix: the time constant runs from tau_lo at 0.8
+  V, fitted on a run held at 0.8 V, to tau_hi at 1.2 V, fitted on the fast ramp (34.2 and 12.2 us at
+  tt). WAKE then came at 18.2 us with VOUT at 1.134 V, and the rise from 0.8 to 1.2 V read 27.2
+  mV/us against 27.3 mV/us on transistors.
+- **Fit module beside the bench.** benches/model.py, the bench's name, shadows a package model/ on
+  the script's own path, so the fit lives in rfwake/modelfit.py and model/ holds the Verilog-A
+  alone.
+- **Cost at ss_cold.** With twelve grid points the bench took 776 core-seconds at ss_cold, where the
+  cold -15 dBm point needed 2,400 cycles. Fix: ten points (above), 678 and 725 core-seconds there in
+  two runs with this grid. Both -15 dBm points at ss_cold still need 2,400 cycles, which keeps that
+  corner above ten minutes.
 
 signoff/rfwake.toml loads the model through `[spice] osdi`. A command bench does not see it in
 $SIGNOFF_HEADER: signoff writes an `osdi` line into the .spiceinit of the folder that
