@@ -66,7 +66,9 @@ def main() -> int:
 
     print(f"* Verilog-A model at {P_DBM:g} dBm, phase pi, 1 Mohm and 100 pF from VOUT = 0; "
           "rectifier fitted at this power only, with the limiter and the detector")
-    print(f"* detector: ready from {det['v_ready']:.3f} V with {det['tau_ready'] * 1e6:.2f} us, "
+    print(f"* detector: ready from {det['v_ready']:.3f} V, start time constant "
+          f"{det['tau_lo'] * 1e6:.2f} us at {det['v_tau_lo']:g} V to {det['tau_hi'] * 1e6:.2f} us at "
+          f"{det['v_tau_hi']:g} V, "
           f"trip {f['vout_trip_v']:.4f} V")
     for name, value in f.items():
         print(f"{name} = {value:.4f}")

@@ -405,8 +405,9 @@ and the detector's blocks are schematics.
      - stretch row
      - The burst bench fits its own model at the corner (rect at -10 dBm only) and runs it from
        VOUT = 0; WAKE waits on the model's ready state.
-     - burst (row wake_burst_model): 13.3, 14.7 and 12.1 us at tt, ss_cold and ff_hot, against
-       18.9, 23.3 and 16.4 us on transistors driven by the Norton equivalent (cold_start)
+     - burst (row wake_burst_model): 18.2, 22.7 and 15.5 us at tt, ss_cold and ff_hot, against
+       18.9, 23.3 and 16.4 us on transistors driven by the Norton equivalent (cold_start). A single
+       start time constant had given 13.3 us at tt (design notes, model)
    * - R38
      - Near phase 0 the ports drive the rectifier in common mode, and the floating sub-circuit
        nodes charge from leakage alone, so a forced point does not settle.

@@ -47,7 +47,7 @@ project's own rows from the design review (doc/design_review.rst).
 | limiter_phase_margin | >= 45 deg | 60.4 deg | 62.9 deg | 60.1 deg | E | met |
 | model_vout_error: model VOUT against transistors at -11 dBm, 1 Mohm | <= 10% | 0.050% | 0.040% | 0.071% | M, E | met |
 | model_vout_error_m14: the same at -14 dBm, below the clamp | <= 10% | 0.077% | 0.157% | 0.391% | M, E | met |
-| wake_burst_model (stretch): WAKE after a -10 dBm burst from VOUT = 0 | <= 50 us | 13.3 us | 14.7 us | 12.1 us | M | met (stretch), a model figure |
+| wake_burst_model (stretch): WAKE after a -10 dBm burst from VOUT = 0 | <= 50 us | 18.2 us | 22.7 us | 15.5 us | M | met (stretch), a model figure |
 | burst_peak: peak VOUT on a 0 dBm burst from VOUT = 0 (Norton drive, no RF) | <= 1.90 V | 1.693 V | 1.784 V | 1.573 V | E | met |
 | norton_drive_m10: the cold start's Norton drive against a rerun of its 0.6 V point | <= 5% | 1.36% | | | E | met |
 | cold_start_wake (stretch): WAKE after a -10 dBm cold start from VOUT = 0 (Norton drive) | <= 50 us | 18.9 us | 23.3 us | 16.4 us | E | met (stretch) |
@@ -84,8 +84,8 @@ catches, and the rectifier's main NMOS pair as standard VT in schematic and layo
 pce_m10dbm catches (tests/faults/; design notes, circuit faults).
 
 The WAKE time after a burst (wake_burst_model) is a model figure: the burst bench fits the model at
-its corner and runs it from VOUT = 0. The transistors, driven by the rectifier's Norton equivalent,
-take longer (cold_start_wake), because their ready flag rises later than the model's.
+its corner and runs it from VOUT = 0. The transistors of the limiter and the detector, driven by
+the rectifier's Norton equivalent, take 0.6 to 0.9 us longer (cold_start_wake).
 
 The -11 dBm and 0 dBm crossings lie where the limiter clamps, so the rectifier could give more than
 the clamp lets VOUT show. The off-core match is tuned to the extracted core at tt and used at every

@@ -96,7 +96,7 @@ at phase pi, and VOUT carries 100 pF, 1 Mohm and the detector.
 | WAKE low level over VPU | VOUT 0.9 V, 47 kohm | 0.010 | 0.065 | 0.005 | <= 0.2 | S |
 | least WAKE over VPU with no wake due | ramps to trip - 20 mV, VREF at 0 V or open | 0.9997 | 0.9994 | 0.9966 | >= 0.9 | E |
 | WAKE after a -10 dBm cold start | transistors on the Norton drive, 1 Mohm | 18.9 us | 23.3 us | 16.4 us | <= 50 us (stretch) | E |
-| WAKE after a -10 dBm burst | model, 1 Mohm | 13.3 us | 14.7 us | 12.1 us | <= 50 us (stretch) | M |
+| WAKE after a -10 dBm burst | model, 1 Mohm | 18.2 us | 22.7 us | 15.5 us | <= 50 us (stretch) | M |
 | model VOUT error | -11 dBm, 1 Mohm | 0.050% | 0.040% | 0.071% | <= 10% | M against E |
 | model VOUT error | -14 dBm, 1 Mohm | 0.077% | 0.157% | 0.391% | <= 10% | M against E |
 | VOUT against phase | -14 dBm, pi to pi/2 | 1.646 to 0.914 V | | | recorded | E |
@@ -152,7 +152,7 @@ runs in the same CI run, so it follows the design without hand edits.
 |---|---|---|
 | rfwake_rect | I = isc (1 - (V/voc)^m), with ln(isc) and voc quadratic in the differential drive's dB, the drive being P less phase_exp x 10 log10(sin^2(phase/2)) dB | ten forced points of the RF path at -15, -12 and -10 dBm (pi) and -10 dBm (3pi/4) |
 | rfwake_limiter | gate node G with CF from VOUT, CG and RG to VSS, driven by the sense mirror exp(s0 + s1 x + s2 x^2)/RG; clamp current ic0 ln^2(1 + exp((G - vt)/(2 n ut))) | the limiter's DC sweep and a gate step from 0.8 to 1.0 V |
-| rfwake_detector | VTAP = ratio x VOUT against VREF, the ratio stepping with the comparator's own state (hysteresis); a ready state that starts above v_ready with tau_ready and gates the comparator; supply i_q + VOUT/r_div; WAKE through r_on | production trim and both trips, a fast ramp from 0 at 0.15 V/us with supply holds, a 1 ms ramp |
+| rfwake_detector | VTAP = ratio x VOUT against VREF, the ratio stepping with the comparator's own state (hysteresis); a ready state that starts above v_ready with a time constant from tau_lo at 0.8 V to tau_hi at 1.2 V and gates the comparator; supply i_q + VOUT/r_div; WAKE through r_on | production trim and both trips, a fast ramp from 0 at 0.15 V/us with supply holds, a ramp to 0.8 V held there, a 1 ms ramp |
 
 Hysteresis and delays are continuous-time states (ddt with feedback), because OpenVAF compiles
 event functions such as cross and transition wrongly. The bench then runs the model with the
@@ -160,11 +160,12 @@ limiter and the detector at -11 dBm (the locked row) and at -14 dBm (a project r
 1 Mohm and 100 pF, from VOUT = 0 until VOUT settles, and compares it with the transistors'
 crossing at the same point. Neither power is in the fit. Both agree within 0.4% at every corner.
 
-The model's ready state is fitted on a 0.15 V/us ramp, the rise of VOUT at -11 dBm into 100 pF.
-On a cold start the clamp's feed-forward slows VOUT to about 27 mV/us above 0.8 V, and there the
-transistors' RDY comes later: WAKE follows the -10 dBm burst after 13.3 us on the model and after
-18.9 us on transistors driven by the Norton equivalent (tt). Both are well inside 50 us, but the
-model is optimistic by about 5.6 us there.
+The reference starts more slowly at a low VOUT, so the model's start time constant runs from
+34 us at 0.8 V to 12 us at 1.2 V (tt). WAKE then follows a -10 dBm burst from VOUT = 0 after
+18.2, 22.7 and 15.5 us on the model (burst bench), against 18.9, 23.3 and 16.4 us on the
+transistors of the limiter and detector driven by the rectifier's Norton equivalent (cold_start
+bench), at tt, ss_cold and ff_hot. With one time constant, fitted on a fast ramp, the model had
+woken at 13.3 us (tt).
 
 ## Bulk-port changes from the reference rectifier
 
