@@ -1,5 +1,4 @@
-"""Model agreement (signoff command bench): the blocks' own runs, the fit of model/rfwake.va, and
-the model's VOUT against the transistors' at -11 and -14 dBm, phase pi, 1 Mohm and 100 pF."""
+"""Model agreement: the blocks' own runs, the fit of model/rfwake.va, and VOUT against transistors."""
 from __future__ import annotations
 
 import math

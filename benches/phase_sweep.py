@@ -1,11 +1,4 @@
-"""VOUT against the ports' phase difference on transistors (signoff command bench, outside CI):
-python3 benches/phase_sweep.py P_DBM PHASES, PHASES in units of pi (1,0.875,0.75,0.5,0.25,0).
-
-Each phase is searched as rect_iv's modes search theirs: the RF path forced at VOUT points, the
-limiter and detector as one load staircase with 1 Mohm, and the crossing bracketed by settled
-points 5 mV apart. Writes phase_sweep.csv in $SIGNOFF_DIR. A phase whose search fails stays in
-the file as failed, with its reason, and the bench then exits non-zero.
-"""
+"""VOUT against the ports' phase difference on transistors: python3 benches/phase_sweep.py P_DBM PHASES"""
 from __future__ import annotations
 
 import math

@@ -1,10 +1,4 @@
-"""Parameters of the Verilog-A model (model/rfwake.va) from the blocks' transistor results.
-
-Each fit takes what a bench measured on one block at one corner and returns the parameters of
-one module of rfwake.va by the names it declares. Missing, garbled or inconsistent results raise
-FitError; nothing is filled in from a default except a rectifier parameter that the grid cannot
-set (a power slope from one power, a phase exponent from one phase), and the fit says which.
-"""
+"""Parameters of the Verilog-A model (model/rfwake.va) from the blocks' transistor results."""
 from __future__ import annotations
 
 import math
@@ -16,6 +10,8 @@ import numpy as np
 LN2 = math.log(2.0)
 
 
+# Nothing is filled in from a default except a rectifier parameter that the grid cannot set (a
+# power slope from one power, a phase exponent from one phase), and the fit lists those.
 class FitError(ValueError):
     """A block result is missing, garbled or cannot give the model's parameters."""
 
