@@ -25,9 +25,9 @@ simulates their extracted netlists (Magic, capacitance only); the detector's blo
 iref, comp) are schematics with estimated wire loads. The Verilog-A model (model/rfwake.va) is
 fitted at each corner from the blocks' own runs in the same CI run. In the source column, E means
 rect and limiter extracted, S schematic only, and M the model. All figures come from
-one CI run: `bash .ci/run` on a clean clone of the commit "Norton drives refitted on the
-extracted core; ...", whose `signoff run` ran every bench at the three corners of
-signoff/corners.toml. Limits are the specification's locked rows, and from burst_peak down the
+one CI run: `bash .ci/run` on a clean clone of the commit "Burst figures with the model's
+two-level start time constant", whose `signoff run` ran every bench at the three corners of
+signoff/corners.toml and ended in SIGNOFF PASS for all three configurations. Limits are the specification's locked rows, and from burst_peak down the
 project's own rows from the design review (doc/design_review.rst).
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
@@ -45,8 +45,8 @@ project's own rows from the design review (doc/design_review.rst).
 | idle_current: detector and limiter at 1.2 V | <= 0.6 uA | 0.211 uA | | | E | met |
 | iref_startup: VOUT at 90% of the reference current | <= 0.9 V | 0.719 V | 0.754 V | 0.856 V | E | met |
 | limiter_phase_margin | >= 45 deg | 60.4 deg | 62.9 deg | 60.1 deg | E | met |
-| model_vout_error: model VOUT against transistors at -11 dBm, 1 Mohm | <= 10% | 0.050% | 0.040% | 0.071% | M, E | met |
-| model_vout_error_m14: the same at -14 dBm, below the clamp | <= 10% | 0.077% | 0.157% | 0.391% | M, E | met |
+| model_vout_error: model VOUT against transistors at -11 dBm, 1 Mohm | <= 10% | 0.050% | 0.041% | 0.072% | M, E | met |
+| model_vout_error_m14: the same at -14 dBm, below the clamp | <= 10% | 0.031% | 0.074% | 0.304% | M, E | met |
 | wake_burst_model (stretch): WAKE after a -10 dBm burst from VOUT = 0 | <= 50 us | 18.2 us | 22.7 us | 15.5 us | M | met (stretch), a model figure |
 | burst_peak: peak VOUT on a 0 dBm burst from VOUT = 0 (Norton drive, no RF) | <= 1.90 V | 1.693 V | 1.784 V | 1.573 V | E | met |
 | norton_drive_m10: the cold start's Norton drive against a rerun of its 0.6 V point | <= 5% | 1.36% | | | E | met |
@@ -96,10 +96,12 @@ limits it. Magic's extraction counts metal overlap across each MIM unit that the
 in silicon (about 5% of each unit); without it rect_m10 reads 24.93% at tt against 24.98%
 (`make mim_check`, design notes).
 
-Each bench prints its core time (core_s) in the CI log. CI wall time: 808 s (13.5 minutes) for
-`make test` on 8 cores, alone on the machine, with the layouts, DRC, LVS and extraction. Every
-rectifier search closed in its first pair of points except rect_phase (four points, 342
-core-seconds, the longest bench). The rectifier benches start each search at the corner's
+Each bench prints its core time (core_s) in the CI log. CI wall time: 1254 s (21 minutes) for
+`make test` on 8 cores, alone on the machine, with the layouts, DRC, LVS, extraction and the
+planted faults. The longest bench is the model bench, 732, 825 and 699 core-seconds at tt,
+ss_cold and ff_hot, a little over the ten minutes a corner that it aims at, because its -15 dBm
+points need 2,400 RF cycles at ss_cold. Every rectifier search closed in its first pair of
+points except rect_phase (four points, 241 core-seconds). The rectifier benches start each search at the corner's
 crossing from the last runs of the design, so a design change that moves a crossing by more than
 a few millivolts costs points and time until the starts in benches/rect_iv.py are brought up to
 date.

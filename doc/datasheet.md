@@ -97,8 +97,8 @@ at phase pi, and VOUT carries 100 pF, 1 Mohm and the detector.
 | least WAKE over VPU with no wake due | ramps to trip - 20 mV, VREF at 0 V or open | 0.9997 | 0.9994 | 0.9966 | >= 0.9 | E |
 | WAKE after a -10 dBm cold start | transistors on the Norton drive, 1 Mohm | 18.9 us | 23.3 us | 16.4 us | <= 50 us (stretch) | E |
 | WAKE after a -10 dBm burst | model, 1 Mohm | 18.2 us | 22.7 us | 15.5 us | <= 50 us (stretch) | M |
-| model VOUT error | -11 dBm, 1 Mohm | 0.050% | 0.040% | 0.071% | <= 10% | M against E |
-| model VOUT error | -14 dBm, 1 Mohm | 0.077% | 0.157% | 0.391% | <= 10% | M against E |
+| model VOUT error | -11 dBm, 1 Mohm | 0.050% | 0.041% | 0.072% | <= 10% | M against E |
+| model VOUT error | -14 dBm, 1 Mohm | 0.031% | 0.074% | 0.304% | <= 10% | M against E |
 | VOUT against phase | -14 dBm, pi to pi/2 | 1.646 to 0.914 V | | | recorded | E |
 | VOUT against phase | -10 dBm, pi to pi/2 | 1.676 to 1.612 V | | | recorded | E |
 
