@@ -48,12 +48,13 @@ def main() -> int:
         vpu = float(env["SIGNOFF_VDD"])
         work = Path(env["SIGNOFF_DIR"]) / "burst"
         work.mkdir(parents=True, exist_ok=True)
-        fits = model.write_burst_model(env, work, work / "burst_model.inc")
-        det = fits["detector"].params
+        # the model fitted on rect at -10 dBm alone, the limiter and the detector
+        fits = model.fit_blocks(env, work, model.BURST_GRID)
+        det = fits.detector.params
 
         # burst: the drive is on from t = 0, every node starts at 0 V but the host's line
-        cards = model.model_cards(fits["rect"].params, fits["limiter"].params, det,
-                                  P_DBM, math.pi)
+        cards = fits.cards(P_DBM, math.pi)
+        (work / "burst_model.inc").write_text("\n".join(cards) + "\n")
         raw, deck = work / "burst.raw", work / "burst.sp"
         deck.write_text(model.model_deck(env, cards, T_END, raw, f"{P_DBM:g} dBm burst"))
         (work / "burst.log").write_text(rect_iv.run_limited(deck))

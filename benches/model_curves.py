@@ -26,13 +26,10 @@ def main() -> int:
         env = signoff_env()
         model.osdi_loaded()
         work = Path(env["SIGNOFF_DIR"]) / "model_curves"
-        limiter = model.limiter_result(env, work / "limiter")
-        detector = model.detector_result(env, work / "detector")
-        rect = fit.fit_rect(model.rect_rows(env, model.GRID, work / "rect",
-                                            model.corner_scale(env["SIGNOFF_CORNER"])))
+        fits = model.fit_blocks(env, work, model.GRID, model.corner_scale(env["SIGNOFF_CORNER"]))
         rows = []
         for p_dbm in POWERS:
-            cards = model.model_cards(rect.params, limiter.params, detector.params, p_dbm, math.pi)
+            cards = fits.cards(p_dbm, math.pi)
             for rl in LOADS:
                 name = f"p{-p_dbm:g}_r{rl / 1e3:g}k"
                 v = model.model_vout(env, cards, work / "runs", name, r_load=rl)

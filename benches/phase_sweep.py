@@ -66,14 +66,7 @@ class PhasePoints(rect_iv.RfPoints):
 
 def search(r: PhasePoints, v0: float, line: iv.LoadLine,
            curve: loadline.LoadCurve) -> iv.Crossing:
-    v0 = min(max(v0, curve.v_low), curve.v_high)
-    if not r.points:
-        first = [min(max(v0 + d, curve.v_low), curve.v_high)
-                 for d in (-rect_iv.START_HALF_SPAN, rect_iv.START_HALF_SPAN)]
-        with ThreadPoolExecutor(max_workers=2) as pair:
-            list(pair.map(r.run, first))
-    return iv.find_crossing(r.run, line, v0, STEP, v_max=curve.v_high, v_min=curve.v_low,
-                            points=r.points)
+    return rect_iv.cross(r, min(max(v0, curve.v_low), curve.v_high), line, curve, STEP)
 
 
 def sweep_phases(env: dict, p_dbm: float, phases: tuple, work: Path) -> list[phase.PhaseResult]:

@@ -339,6 +339,18 @@ def load_sweep(env: dict, segments, hold: float, rl: float, work: Path) -> loadl
                                                   steps, hold, rl))
 
 
+def cross(r: RfPoints, v0: float, line: iv.LoadLine, curve: loadline.LoadCurve,
+          step: float) -> iv.Crossing:
+    """One phase's crossing from v0: its first two points side by side, then the search."""
+    if not r.points:
+        first = [min(max(v0 + d, curve.v_low), curve.v_high)
+                 for d in (-START_HALF_SPAN, START_HALF_SPAN)]
+        with ThreadPoolExecutor(max_workers=2) as pair:
+            list(pair.map(r.run, first))
+    return iv.find_crossing(r.run, line, v0, step, v_max=curve.v_high, v_min=curve.v_low,
+                            points=r.points)
+
+
 def measure(mode: Mode, env: dict, work: Path):
     """Crossings of every phase of the mode, sharing one load sweep (rerun once with longer
     holds if a crossing needs a hold that did not settle)."""
@@ -355,18 +367,9 @@ def measure(mode: Mode, env: dict, work: Path):
         for r in runners:
             r.line = line
 
-        # phases side by side, and a phase's first two points too
-        def cross(r: RfPoints, v0: float) -> iv.Crossing:
-            if not r.points:
-                first = [min(max(v0 + d, curve.v_low), curve.v_high)
-                         for d in (-START_HALF_SPAN, START_HALF_SPAN)]
-                with ThreadPoolExecutor(max_workers=2) as pair:
-                    list(pair.map(r.run, first))
-            return iv.find_crossing(r.run, line, v0, mode.step, v_max=curve.v_high,
-                                    v_min=curve.v_low, points=r.points)
-
+        # phases side by side
         with ThreadPoolExecutor(max_workers=len(runners)) as pool:
-            jobs = [pool.submit(cross, r, v0)
+            jobs = [pool.submit(cross, r, v0, line, curve, mode.step)
                     for r, v0 in zip(runners, starts(mode, env["SIGNOFF_CORNER"]))]
             wait(jobs)
         try:
@@ -377,10 +380,16 @@ def measure(mode: Mode, env: dict, work: Path):
             hold *= 2
 
 
+def settle_pct(c: iv.Crossing, curve: loadline.LoadCurve, rl: float) -> float:
+    """Settling residual of the crossing's nearest point, % of the load current there."""
+    near = c.nearest
+    return 100.0 * near.residual / (abs(near.v) / rl + curve.current(near.v))
+
+
 def figures(c: iv.Crossing, r: RfPoints, curve: loadline.LoadCurve, rl: float) -> dict:
     near = c.nearest
     fig = overlay_figures(read_raw(near.extra["raw"]), near.extra["t0"], near.extra["t1"])
-    fig["settle_pct"] = 100.0 * near.residual / (abs(near.v) / rl + curve.current(near.v))
+    fig["settle_pct"] = settle_pct(c, curve, rl)
     fig["points"] = len(c.points)
     fig["rf_cycles"] = r.cycles
     fig["i_load_ua"] = curve.current(c.v) * 1e6

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
-from typing import Iterable, Sequence
+from typing import Iterable
 
 import numpy as np
 
@@ -76,6 +76,22 @@ def levenberg_marquardt(residuals, x0, max_iter: int = 500) -> tuple[np.ndarray,
         if improvement <= 1e-14 * max(cost, 1e-30) or np.max(np.abs(dx)) < 1e-12:
             return x, cost
     return x, cost
+
+
+def best_of_starts(residuals, starts, what: str) -> np.ndarray:
+    """levenberg_marquardt from each start; the end of least cost (the first of equal ones).
+    Starts that fail are passed over; none that ends is a FitError naming `what`."""
+    best = None
+    for x0 in starts:
+        try:
+            x, cost = levenberg_marquardt(residuals, x0)
+        except FitError:
+            continue
+        if best is None or cost < best[1]:
+            best = (x, cost)
+    if best is None:
+        raise FitError(f"{what} found no finite start")
+    return best[0]
 
 
 # ---- rectifier ----------------------------------------------------------------------------------
@@ -223,20 +239,13 @@ def fit_rect(rows: Iterable, p_ref: float = -10.0) -> RectFit:
     near_ref = min(points, key=lambda p: (abs(p.p_dbm - p_ref), -abs(p.i)))
     i_ref = max(abs(p.i) for p in points if p.p_dbm == near_ref.p_dbm)
     v_top = max(p.v for p in points if p.p_dbm == near_ref.p_dbm)
-    best = None
+    starts = []
     for voc_start in (1.1, 1.3, 1.7):
         start = {"ln_isc": math.log(1.2 * i_ref), "voc": voc_start * v_top, "m": math.log(2.0),
                  "phase_exp": 0.0, "isc_slope": 0.0, "isc_curv": 0.0, "voc_slope": 0.0,
                  "voc_curv": 0.0}
-        try:
-            x, cost = levenberg_marquardt(residuals, [start[n] for n in free])
-        except FitError:
-            continue
-        if best is None or cost < best[1]:
-            best = (x, cost)
-    if best is None:
-        raise FitError("the rectifier fit found no finite start")
-    params = unpack(best[0])
+        starts.append([start[n] for n in free])
+    params = unpack(best_of_starts(residuals, starts, "the rectifier fit"))
     voc_span = [float(np.max(rect_voc(params, p))) for p in span]
     if not (0.2 <= params["m"] <= 10.0) or min(voc_span) <= 0.0:
         raise FitError(f"the rectifier fit ended outside its form (m {params['m']:.3g}, "
@@ -367,23 +376,14 @@ def fit_limiter(v, i, g, share: float, tau: float, ut: float,
         model = (1.0 + 1.0 / gain) * g_model / q["rg"] + limiter_clamp(q, g_model)
         return np.log(model) - np.log(iu)
 
-    best = None
-    for vt_start in (0.4, 0.6, 0.8):
-        try:
-            x, cost = levenberg_marquardt(
-                residuals, [math.log(rg_start), math.log(1e-5), vt_start, math.log(1.4)])
-        except FitError:
-            continue
-        if best is None or cost < best[1]:
-            best = (x, cost)
-    if best is None:
-        raise FitError("the clamp fit found no finite start")
-    params = unpack(best[0])
+    starts = [[math.log(rg_start), math.log(1e-5), vt, math.log(1.4)] for vt in (0.4, 0.6, 0.8)]
+    best = best_of_starts(residuals, starts, "the clamp fit")
+    params = unpack(best)
     if not (0.5 < params["n"] < 5.0):
         raise FitError(f"the clamp fit ended outside its form (n {params['n']:.3g})")
     params["cf"] = share * tau / params["rg"]
     params["cg"] = max(1.0 - share, 0.0) * tau / params["rg"]
-    res = residuals(best[0])
+    res = residuals(best)
     return LimiterFit(params=params, rms_ln_i=float(np.sqrt(np.mean(res * res))),
                       worst_ln_i=worst_of(np.abs(res)), points=int(use.sum()))
 
