@@ -1,6 +1,4 @@
-# rfwake: build, test and sign-off targets.
-# `make test` is the project's test command (README): Python tests, then the whole sign-off.
-# `make frontend` runs the main job: the whole front end at tt from -11 dBm.
+# rfwake: build, test (`make test`) and sign-off targets
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -57,6 +55,7 @@ signoff: lock layout model
 
 test: pytest pending layout signoff
 
+# the main job: the whole front end at tt from -11 dBm
 frontend:
 	$(SIGNOFF) sim signoff/rfwake.toml frontend --corner tt
 

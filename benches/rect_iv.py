@@ -1,13 +1,4 @@
-"""Rectifier I-V and its load crossing (signoff command bench): python3 benches/rect_iv.py MODE
-
-MODE is m11, m10, m14, 0dbm or phase. With VOUT forced, the limiter and the detector see a DC
-VOUT, so we run them apart: one slow staircase of their own (rfwake.loadline) gives the load
-VOUT/RL + I(VOUT), and each forced point of the RF path (ports, match, rect, npn overlay, wire
-loads) is one batch ngspice run. The first two points straddle the start side by side, and
-rfwake.iv.find_crossing places the rest until settled points at most 5 mV apart bracket the
-crossing. Runs from the project root, writes only in $SIGNOFF_DIR,
-prints "name = number" lines and exits non-zero with the reason on stderr on any failure.
-"""
+"""Rectifier I-V and its load crossing: python3 benches/rect_iv.py m11|m10|m14|0dbm|phase"""
 from __future__ import annotations
 
 import math

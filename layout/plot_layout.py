@@ -1,6 +1,4 @@
-"""PNG of a drawn block from its GDS: python layout/plot_layout.py CELL.gds OUT.png [WIDTH_PX]
-
-Layer colours are the kit's KLayout layer properties. Needs the klayout Python module."""
+"""PNG of a drawn block from its GDS: python layout/plot_layout.py CELL.gds OUT.png [WIDTH_PX]"""
 from __future__ import annotations
 
 import os

@@ -1,6 +1,4 @@
-"""The npn overlay adds transport, not capacitance: a body node's small-signal capacitance at its
--10 dBm operating bias is the same with and without it. A copy of the overlay placed with the
-kit's whole npn subcircuit fails the same check."""
+"""The npn overlay adds transport, not capacitance, at its -10 dBm operating bias."""
 import pytest
 
 from kitdeck import ROOT, header, run
