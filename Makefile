@@ -95,7 +95,7 @@ power_budget:
 # match_sensitivity reruns vout_m11dbm and pce_m10dbm at tt with both Cm at -10% and +10% and
 # writes doc/match-sensitivity.md.
 MATCH_CONFIG := signoff/match/match.toml
-MATCH_VOUT ?= 0.49
+MATCH_VOUT ?= 0.53
 
 match_input: layout
 	$(SIGNOFF) sim $(MATCH_CONFIG) match_input --corner tt -D vout=$(MATCH_VOUT) --out build/match_input

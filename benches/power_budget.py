@@ -87,7 +87,8 @@ def probes() -> list[budget.Probe]:
         a, b, na, nb = (f"v(xdut.{n}{k})" for n in ("a", "b", "na", "nb"))
         pa, pb = f"v(xdut.pa{k})", f"v(xdut.pb{k})"
         # (device, model, body, drain, source)
-        mos = [("xmn1", "nfet", nb, a, low), ("xmn2", "nfet", na, b, low),
+        mos = [("xmn1", "nfet", nb, a, low), ("xmn1f", "nfet", nb, a, low),
+               ("xmn2", "nfet", na, b, low), ("xmn2f", "nfet", na, b, low),
                ("xmsn1", "nfet", nb, na, low), ("xmsn2", "nfet", na, nb, low),
                ("xmp1", "pfet", high, a, high), ("xmp2", "pfet", high, b, high),
                ("xmsp1", "pfet", high, pa, high), ("xmsp2", "pfet", high, pb, high)]
@@ -99,7 +100,7 @@ def probes() -> list[budget.Probe]:
         # NMOS draw charge up from the low rail, PMOS push it into the high rail
         for dev, kind, body, drain, source in mos:
             m = f"@m.{stage}.{dev}.msky130_fd_pr__{kind}_01v8_lvt"
-            role = ROLES[dev.rstrip("12")]
+            role = ROLES[dev.rstrip("f").rstrip("12")]
             for part in ("forward", "reverse"):
                 out.append(budget.Channel(f"channel_{k}_{role}_{part}", drain, source, f"{m}[id]",
                                           1 if kind == "pfet" else -1, part))

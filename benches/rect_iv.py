@@ -69,14 +69,16 @@ SWEEP_10K = ((1.00, 0.05, 0.025),)
 # points either way. A corner not listed starts from its process's corner (ss, ff), else tt.
 MODES = {
     "m11": Mode(-11.0, (math.pi,), 1e6,
-                {"tt": (1.6726,), "ss_cold": (1.7686,), "ff_hot": (1.5402,)}, 0.1, SWEEP_1MEG),
+                {"tt": (1.6738,), "ss_cold": (1.7693,), "ff_hot": (1.5431,)}, 0.1, SWEEP_1MEG),
     "m10": Mode(-10.0, (math.pi,), 10e3,
-                {"tt": (0.4998,), "ss_cold": (0.4897,), "ff_hot": (0.4589,)}, 0.05, SWEEP_10K),
+                {"tt": (0.5560,), "ss_cold": (0.5293,), "ff_hot": (0.5534,), "tt@0": (0.5554,),
+                 "tt@70": (0.5304,), "ss_cold@70": (0.4885,), "ff_hot@0": (0.5765,)}, 0.05,
+                SWEEP_10K),
     "m14": Mode(-14.0, (math.pi,), 1e6,
-                {"tt": (1.6463,), "ss_cold": (1.7353,), "ff_hot": (1.5021,)}, 0.1, SWEEP_1MEG),
+                {"tt": (1.6415,), "ss_cold": (1.7226,), "ff_hot": (1.4970,)}, 0.1, SWEEP_1MEG),
     "0dbm": Mode(0.0, (math.pi,), 1e6,
-                 {"tt": (1.6898,), "ss_cold": (1.7852,), "ff_hot": (1.5601,)}, 0.05, SWEEP_1MEG),
-    "phase": Mode(-14.0, (math.pi, 0.75 * math.pi), 1e6, {"tt": (1.6463, 1.5174)}, 0.1,
+                 {"tt": (1.6948,), "ss_cold": (1.7886,), "ff_hot": (1.5673,)}, 0.05, SWEEP_1MEG),
+    "phase": Mode(-14.0, (math.pi, 0.75 * math.pi), 1e6, {"tt": (1.6415, 1.4927)}, 0.1,
                   SWEEP_1MEG),
 }
 
@@ -85,9 +87,13 @@ def _corner_keys(corner: str) -> tuple:
     return corner, {"ss": "ss_cold", "ff": "ff_hot"}.get(corner[:2], "tt"), "tt"
 
 
-def starts(mode: Mode, corner: str) -> tuple:
-    """First point of each phase at a corner: its own, else its process's, else tt."""
-    for key in _corner_keys(corner):
+def starts(mode: Mode, corner: str, temp: float | None = None) -> tuple:
+    """First point of each phase at a corner: its own, else its process's, else tt. A corner run
+    at another temperature looks for its own key at that temperature first (tt@70)."""
+    keys = _corner_keys(corner)
+    if temp is not None:
+        keys = tuple(f"{key}@{temp:g}" for key in keys) + keys
+    for key in keys:
         if key in mode.starts:
             return mode.starts[key]
     raise KeyError(f"mode has no tt start: {sorted(mode.starts)}")
@@ -361,7 +367,8 @@ def measure(mode: Mode, env: dict, work: Path):
         # phases side by side
         with ThreadPoolExecutor(max_workers=len(runners)) as pool:
             jobs = [pool.submit(cross, r, v0, line, curve, mode.step)
-                    for r, v0 in zip(runners, starts(mode, env["SIGNOFF_CORNER"]))]
+                    for r, v0 in zip(runners, starts(mode, env["SIGNOFF_CORNER"],
+                                                     float(env["SIGNOFF_TEMP"])))]
             wait(jobs)
         try:
             return [job.result() for job in jobs], runners, curve

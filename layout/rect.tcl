@@ -72,9 +72,10 @@ snap internal
 set placed 0
 
 # Sizes as in spice/rect.sp. Gate contact on one end only, so that the source and drain
-# strips leave the guard ring straight through its other side.
-make_device mn  sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.15 topc 0 botc 1}
-make_device msn sky130_fd_pr__nfet_01v8_lvt {w 3.36 l 0.15 topc 0 botc 1}
+# strips leave the guard ring straight through its other side. At L 0.15 the generator puts the
+# second finger's gate contact of MN on the other end, so its strips jog round that contact.
+make_device mn  sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.15 nf 2 topc 0 botc 1}
+make_device msn sky130_fd_pr__nfet_01v8_lvt {w 5.04 l 0.15 topc 0 botc 1}
 make_device mp  sky130_fd_pr__pfet_01v8_lvt {w 16 l 0.35 topc 1 botc 0}
 make_device msp sky130_fd_pr__pfet_01v8_lvt {w 1.68 l 0.35 topc 1 botc 0}
 make_device cap sky130_fd_pr__cap_mim_m3_1 {w 15.8 l 15.8}
@@ -97,32 +98,45 @@ proc stage {k y0} {
         set o [expr {-$s}]
         set side [expr {$s < 0 ? "a" : "b"}]
 
-        # NMOS: main at 4.425, sub-circuit at 1.475 from the axis
-        set xmn [expr {$s * 4.425}]
+        # NMOS: main (two fingers, shared drain) at 4.685, sub-circuit at 1.475 from the axis.
+        # MN is mirrored on the left so that its top gate contact is on the outer side.
+        set xmn [expr {$s * 4.685}]
         set xmsn [expr {$s * 1.475}]
-        place mn mn${k}$side $xmn [expr {$y0 + 6.895}]
-        place msn msn${k}$side $xmsn [expr {$y0 + 7.215}]
+        place mn mn${k}$side $xmn [expr {$y0 + 6.24}] [expr {$s < 0}]
+        place msn msn${k}$side $xmsn [expr {$y0 + 6.375}]
 
-        # NMOS drains (outer strip of MN, inner of MSN) and sources, up to the tracks
-        set xd [expr {$s * 4.645}]
-        rect m1 [expr {$xd - 0.115}] [expr {$y0 + 9.0}] [expr {$xd + 0.115}] [expr {$y0 + 12.98}]
-        via1 $xd [expr {$y0 + 12.8}]
+        # MN drain (middle strip) past the top gate contact, then up to the main track
+        rect m1 [expr {$xmn - $s * 0.2}] [expr {$y0 + 8.5}] [expr {$xmn - $s * 0.06}] [expr {$y0 + 9.7}]
+        rect m1 [expr {$xmn - 0.115}] [expr {$y0 + 9.55}] [expr {$xmn + 0.115}] [expr {$y0 + 12.98}]
+        via1 $xmn [expr {$y0 + 12.8}]
+
+        # MN sources, the outer one moved out past the top gate contact, up to the low rail
+        foreach {xa xb} {-0.595 -0.365 0.53 0.76} {
+            rect m1 [expr {$xmn + $s * $xa}] [expr {$y0 + 8.5}] [expr {$xmn + $s * $xb}] [expr {$y0 + 13.78}]
+            via1 [expr {$xmn + $s * ($xa + $xb) / 2.0}] [expr {$y0 + 13.6}]
+        }
+
+        # MN top gate contact to the guard ring on li: body = gate for the second finger. Its
+        # metal 1 pad is grown to the minimum area.
+        rect m1 [expr {$xmn + $s * 0.095}] [expr {$y0 + 8.9}] [expr {$xmn + $s * 0.385}] [expr {$y0 + 9.35}]
+        rect li [expr {$xmn + $s * 0.155}] [expr {$y0 + 9.04}] [expr {$xmn + $s * 0.325}] [expr {$y0 + 9.44}]
+
+        # MSN drain (inner strip) and source, up to the tracks
         set xd [expr {$s * 1.255}]
         rect m1 [expr {$xd - 0.115}] [expr {$y0 + 9.0}] [expr {$xd + 0.115}] [expr {$y0 + 11.98}]
         via1 $xd [expr {$y0 + 11.8}]
-        foreach xs [list [expr {$s * 4.205}] [expr {$s * 1.695}]] {
-            rect m1 [expr {$xs - 0.115}] [expr {$y0 + 9.0}] [expr {$xs + 0.115}] [expr {$y0 + 13.78}]
-            via1 $xs [expr {$y0 + 13.6}]
-        }
+        set xs [expr {$s * 1.695}]
+        rect m1 [expr {$xs - 0.115}] [expr {$y0 + 9.0}] [expr {$xs + 0.115}] [expr {$y0 + 13.78}]
+        via1 $xs [expr {$y0 + 13.6}]
 
         # NMOS gates down to the other side's node; the mcon on the ring makes body = gate
         set gy [expr {$y0 + $ngate_y($o)}]
-        foreach {xg top ring} [list $xmn 4.89 4.265 $xmsn 5.53 4.905] {
+        foreach {xg top ring} [list [expr {$xmn - $s * 0.24}] 3.58 2.955 $xmsn 3.85 3.225] {
             rect m1 [expr {$xg - 0.145}] [expr {$gy - 0.18}] [expr {$xg + 0.145}] [expr {$y0 + $top}]
             mcon $xg [expr {$y0 + $ring}]
             via1 $xg $gy
         }
-        rect m2 [expr {$xmn + $s * 0.18}] [expr {$gy - 0.16}] [expr {$o * 6.75}] [expr {$gy + 0.16}]
+        rect m2 [expr {$xmn - $s * 0.06}] [expr {$gy - 0.16}] [expr {$o * 6.75}] [expr {$gy + 0.16}]
         via2 [expr {$o * 6.5}] $gy
 
         # Own sub-circuit node: drain track, spine at 6.5
@@ -181,28 +195,28 @@ proc stage {k y0} {
         }
 
         # Deep n-well tap pad
-        mcon [expr {$s * 6.58}] [expr {$y0 + 6.9}]
-        rect m1 [expr {$s * 6.58 - 0.145}] [expr {$y0 + 6.5}] [expr {$s * 6.58 + 0.145}] [expr {$y0 + 7.3}]
+        mcon [expr {$s * 7.1}] [expr {$y0 + 6.9}]
+        rect m1 [expr {$s * 7.1 - 0.145}] [expr {$y0 + 6.5}] [expr {$s * 7.1 + 0.145}] [expr {$y0 + 7.3}]
 
         put_label $main_of($s)$k [expr {$s * 7.3}] [expr {$y0 + 20.0}] metal3
         put_label $nsub_of($s)$k [expr {$s * 6.5}] [expr {$y0 + 6.0}] metal3
         put_label $psub_of($s)$k [expr {$s * 6.5}] [expr {$y0 + 32.0}] metal3
     }
-    put_label DNW$k -6.58 [expr {$y0 + 7.15}] metal1
+    put_label DNW$k -7.1 [expr {$y0 + 7.15}] metal1
 
     # Low rail (NMOS sources) and high rail (PMOS sources) tracks
-    rect m2 -4.385 [expr {$y0 + 13.44}] 4.385 [expr {$y0 + 13.76}]
+    rect m2 -5.55 [expr {$y0 + 13.44}] 5.55 [expr {$y0 + 13.76}]
     via2 0 [expr {$y0 + 13.6}]
     rect m2 -3.235 [expr {$y0 + 14.54}] 3.235 [expr {$y0 + 14.86}]
     via2 0 [expr {$y0 + 14.7}]
 
     # Deep n-well with its ring and tap; n-well everywhere in it but the four p-wells
-    setbox -6.55 [expr {$y0 + 2.95}] 6.55 [expr {$y0 + 10.85}]
+    setbox -7.07 [expr {$y0 + 1.6}] 7.07 [expr {$y0 + 10.85}]
     sky130::deep_nwell_draw
-    setbox -6.55 [expr {$y0 + 2.95}] 6.55 [expr {$y0 + 10.85}]
+    setbox -7.07 [expr {$y0 + 1.6}] 7.07 [expr {$y0 + 10.85}]
     paint nwell
-    foreach x {-4.425 4.425} { setbox [expr {$x - 1.055}] [expr {$y0 + 4.0}] [expr {$x + 1.055}] [expr {$y0 + 9.79}]; erase nwell }
-    foreach x {-1.475 1.475} { setbox [expr {$x - 1.055}] [expr {$y0 + 4.64}] [expr {$x + 1.055}] [expr {$y0 + 9.79}]; erase nwell }
+    foreach x {-4.685 4.685} { setbox [expr {$x - 1.315}] [expr {$y0 + 2.69}] [expr {$x + 1.315}] [expr {$y0 + 9.79}]; erase nwell }
+    foreach x {-1.475 1.475} { setbox [expr {$x - 1.055}] [expr {$y0 + 2.96}] [expr {$x + 1.055}] [expr {$y0 + 9.79}]; erase nwell }
 
     # PMOS n-well
     rect nwell -4.53 [expr {$y0 + 15.5}] 4.53 [expr {$y0 + 33.34}]

@@ -28,10 +28,14 @@ XCPA PA RFP sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 XCPB PB RFN sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
 * main NMOS, body = gate, each in its own p-well in the stage's deep n-well
-* W 4 gives about 1 kohm at 0.4 V overdrive; wider adds npn area and node capacitance
-* junction areas as drawn: AS = AD = 0.29 W, PS = PD = 2 (W + 0.29)
-XMN1 A NB VL NB sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMN2 B NA VL NA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Two 5 um fingers on one drain. The drain junction is the one that the gate drive forward-biases
+* most (the drain swings below the low rail while the gate is high), so the shared drain halves
+* the charge that it drains from the gate node each cycle, which at 70 C sets the gate drive.
+* Junction areas as drawn: drain 0.165 W a finger, each outer source 0.31 W.
+XMN1  A NB VL NB sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 as=1.55 ad=0.825 ps=10.62 pd=5.33
+XMN1F A NB VL NB sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 as=1.55 ad=0.825 ps=10.62 pd=5.33
+XMN2  B NA VL NA sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 as=1.55 ad=0.825 ps=10.62 pd=5.33
+XMN2F B NA VL NA sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 as=1.55 ad=0.825 ps=10.62 pd=5.33
 
 * main PMOS, body at VH
 * Body = gate would forward-bias the n-well each cycle into a vertical PNP to the substrate.
@@ -40,10 +44,10 @@ XMP1 A PB VH VH sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 as=4.64 ad=4.64 ps=
 XMP2 B PA VH VH sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * NMOS sub-circuit
-* W 3.36 puts back the charge that the body junctions drain each cycle at 70 C; 2.52, 3.36 and
-* 5.04 um read 20.4, 21.0 and 21.6% at ff_hot, and 5.04 um has more n+ than the main NMOS
-XMSN1 NA NB VL NB sky130_fd_pr__nfet_01v8_lvt W=3.36 L=0.15 nf=1 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
-XMSN2 NB NA VL NA sky130_fd_pr__nfet_01v8_lvt W=3.36 L=0.15 nf=1 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+* W 5.04 puts back the charge that the body junctions drain from the gate nodes each cycle;
+* against 3.36 um it lifts the gate nodes' cycle mean by about 15 mV at ss, 70 C
+XMSN1 NA NB VL NB sky130_fd_pr__nfet_01v8_lvt W=5.04 L=0.15 nf=1 as=1.4616 ad=1.4616 ps=10.66 pd=10.66
+XMSN2 NB NA VL NA sky130_fd_pr__nfet_01v8_lvt W=5.04 L=0.15 nf=1 as=1.4616 ad=1.4616 ps=10.66 pd=10.66
 
 * PMOS sub-circuit
 XMSP1 PA PB VH VH sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94

@@ -77,32 +77,32 @@ Qsky130_fd_pr__npn_05v5_W1p00L1p00 c b e s rect_npn_transport_model area={area}
 * one instance a device, because m copies share one mismatch draw; area = AS or AD in rect
 
 * stage 1
-XQ1mn1d DNW1 NB1 A1 VSS rect_npn_transport area=1.16
-XQ1mn1s DNW1 NB1 VSS VSS rect_npn_transport area=1.16
-XQ1mn2d DNW1 NA1 B1 VSS rect_npn_transport area=1.16
-XQ1mn2s DNW1 NA1 VSS VSS rect_npn_transport area=1.16
-XQ1msn1d DNW1 NB1 NA1 VSS rect_npn_transport area=0.9744
-XQ1msn1s DNW1 NB1 VSS VSS rect_npn_transport area=0.9744
-XQ1msn2d DNW1 NA1 NB1 VSS rect_npn_transport area=0.9744
-XQ1msn2s DNW1 NA1 VSS VSS rect_npn_transport area=0.9744
+XQ1mn1d DNW1 NB1 A1 VSS rect_npn_transport area=1.65
+XQ1mn1s DNW1 NB1 VSS VSS rect_npn_transport area=3.1
+XQ1mn2d DNW1 NA1 B1 VSS rect_npn_transport area=1.65
+XQ1mn2s DNW1 NA1 VSS VSS rect_npn_transport area=3.1
+XQ1msn1d DNW1 NB1 NA1 VSS rect_npn_transport area=1.4616
+XQ1msn1s DNW1 NB1 VSS VSS rect_npn_transport area=1.4616
+XQ1msn2d DNW1 NA1 NB1 VSS rect_npn_transport area=1.4616
+XQ1msn2s DNW1 NA1 VSS VSS rect_npn_transport area=1.4616
 
 * stage 2
-XQ2mn1d DNW2 NB2 A2 VSS rect_npn_transport area=1.16
-XQ2mn1s DNW2 NB2 R1 VSS rect_npn_transport area=1.16
-XQ2mn2d DNW2 NA2 B2 VSS rect_npn_transport area=1.16
-XQ2mn2s DNW2 NA2 R1 VSS rect_npn_transport area=1.16
-XQ2msn1d DNW2 NB2 NA2 VSS rect_npn_transport area=0.9744
-XQ2msn1s DNW2 NB2 R1 VSS rect_npn_transport area=0.9744
-XQ2msn2d DNW2 NA2 NB2 VSS rect_npn_transport area=0.9744
-XQ2msn2s DNW2 NA2 R1 VSS rect_npn_transport area=0.9744
+XQ2mn1d DNW2 NB2 A2 VSS rect_npn_transport area=1.65
+XQ2mn1s DNW2 NB2 R1 VSS rect_npn_transport area=3.1
+XQ2mn2d DNW2 NA2 B2 VSS rect_npn_transport area=1.65
+XQ2mn2s DNW2 NA2 R1 VSS rect_npn_transport area=3.1
+XQ2msn1d DNW2 NB2 NA2 VSS rect_npn_transport area=1.4616
+XQ2msn1s DNW2 NB2 R1 VSS rect_npn_transport area=1.4616
+XQ2msn2d DNW2 NA2 NB2 VSS rect_npn_transport area=1.4616
+XQ2msn2s DNW2 NA2 R1 VSS rect_npn_transport area=1.4616
 
 * stage 3
-XQ3mn1d DNW3 NB3 A3 VSS rect_npn_transport area=1.16
-XQ3mn1s DNW3 NB3 R2 VSS rect_npn_transport area=1.16
-XQ3mn2d DNW3 NA3 B3 VSS rect_npn_transport area=1.16
-XQ3mn2s DNW3 NA3 R2 VSS rect_npn_transport area=1.16
-XQ3msn1d DNW3 NB3 NA3 VSS rect_npn_transport area=0.9744
-XQ3msn1s DNW3 NB3 R2 VSS rect_npn_transport area=0.9744
-XQ3msn2d DNW3 NA3 NB3 VSS rect_npn_transport area=0.9744
-XQ3msn2s DNW3 NA3 R2 VSS rect_npn_transport area=0.9744
+XQ3mn1d DNW3 NB3 A3 VSS rect_npn_transport area=1.65
+XQ3mn1s DNW3 NB3 R2 VSS rect_npn_transport area=3.1
+XQ3mn2d DNW3 NA3 B3 VSS rect_npn_transport area=1.65
+XQ3mn2s DNW3 NA3 R2 VSS rect_npn_transport area=3.1
+XQ3msn1d DNW3 NB3 NA3 VSS rect_npn_transport area=1.4616
+XQ3msn1s DNW3 NB3 R2 VSS rect_npn_transport area=1.4616
+XQ3msn2d DNW3 NA3 NB3 VSS rect_npn_transport area=1.4616
+XQ3msn2s DNW3 NA3 R2 VSS rect_npn_transport area=1.4616
 .ends rect_npn

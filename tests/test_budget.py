@@ -146,11 +146,11 @@ def test_budget_deck_probes_every_part():
     probes = pb.probes()
     terms = [p.term for p in probes]
     # 18 ports of the npn overlay, 4 pw2dn, 1 ps2dn and 1 ps2nw a stage, every MOS drain and
-    # each MOS source that is not its body
+    # each MOS source that is not its body (10 devices a stage, the main NMOS in two fingers)
     assert terms.count("npn") == 18
     assert terms.count("pw2dn") == 12 and terms.count("ps2dn") == 3
     assert terms.count("ps2nw") == 3
-    assert terms.count("mos_junction") == 3 * (8 + 4)
+    assert terms.count("mos_junction") == 3 * (10 + 6)
     deck = pb.deck_text({"SIGNOFF_HEADER": "/kit/h.spice", "SIGNOFF_NETLIST": "/run/c.spice"},
                         0.4, Path("/tmp/b.raw"))
     saved = {w for line in deck.splitlines() if line.startswith(".save") for w in line.split()[1:]}
@@ -198,7 +198,7 @@ def test_channel_terms_in_the_budget():
 def test_budget_deck_probes_every_channel():
     pb = _bench()
     channels = [p for p in pb.probes() if isinstance(p, budget.Channel)]
-    assert len(channels) == 3 * 8 * 2
+    assert len(channels) == 3 * 10 * 2
     assert {p.forward_sign for p in channels if "nmos" in p.term} == {-1}
     assert {p.forward_sign for p in channels if "pmos" in p.term} == {1}
     assert all(p.term in pb.LABELS for p in channels)

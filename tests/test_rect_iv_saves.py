@@ -158,6 +158,19 @@ def test_start_by_corner_falls_back_on_its_process(corner, process):
     assert m.starts(m.MODES["phase"], corner) == m.MODES["phase"].starts["tt"]
 
 
+def test_start_at_another_temperature_takes_its_own_key_first():
+    m = _bench()
+    mode = m.Mode(-10.0, (math.pi,), 10e3, {"tt": (0.5,), "tt@70": (0.45,), "ss_cold": (0.48,),
+                                             "ss_cold@70": (0.42,)}, 0.05, ())
+    assert m.starts(mode, "tt", 70.0) == (0.45,)
+    assert m.starts(mode, "tt", 27.0) == (0.5,)
+    assert m.starts(mode, "ss_cold", 70.0) == (0.42,)
+    # a crossing corner at 70 C falls back on its process's key at 70 C, then on its process
+    assert m.starts(mode, "ss_cold_highvdd", 70.0) == (0.42,)
+    assert m.starts(mode, "ss_cold_highvdd", 0.0) == (0.48,)
+    assert m.starts(mode, "ff_hot", 0.0) == (0.5,)
+
+
 def _fake_point_runs(m, monkeypatch, tmp_path, drift_cycles):
     """Stub ngspice: every run writes 2 uA plus 1 uA that falls linearly to zero at drift_cycles,
     so a judge before then sees it move. Returns the run lengths asked for."""
@@ -228,7 +241,8 @@ def test_first_two_points_straddle_the_start(monkeypatch, tmp_path, offset, n_po
     monkeypatch.setattr(m.RfPoints, "run", run)
     monkeypatch.setattr(m, "load_sweep", lambda *a: _Curve())
     monkeypatch.setattr(m.loadline, "load_line", lambda rl, curve: iv.LoadLine(rl=rl))
-    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_HEADER": "h",
+           "SIGNOFF_NETLIST": "n"}
     (crossing,), _, _ = m.measure(m.MODES["m14"], env, tmp_path)
     assert sorted(calls[:2]) == pytest.approx([start - 0.0024, start + 0.0024], abs=1e-9)
     assert len(calls) == n_points
