@@ -4,9 +4,9 @@ rfwake design review
 The plan was reviewed before design work (F1 to F11), a second time for two cases (C1, C2), and
 again on the first cut (R1 to R13), on the schematic closure (R14 to R22, the project's own), on
 the device models of that closure (R23 to R27) and on the drawn rect and limiter (R28 to R33).
-R34 to R38 are cases that the model, the faults and the phase sweep raised; no separate reviewer
-read them. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. A run named here is a bench of ``signoff/rfwake.toml`` (``signoff sim
+R34 to R39 are cases that the model, the faults, the phase sweep and the temperature crossings
+raised; no separate reviewer read them. Each row gives the failing case, its severity, the fix
+or the reason for none, and the test or run that covers it. A run named here is a bench of ``signoff/rfwake.toml`` (``signoff sim
 signoff/rfwake.toml BENCH --corner C`` while designing, ``signoff run`` in CI). Figures up to R27
 are from transistor schematics. From R28 on, rect and limiter are extracted (capacitance only)
 and the detector's blocks are schematics.
@@ -395,10 +395,10 @@ and the detector's blocks are schematics.
        limiter hides it (R9).
      - fault plan
      - The main NMOS pair drawn as standard-VT nfet_01v8, in the schematic and the layout alike
-       so LVS still matches, is planted as a circuit fault on pce_m10dbm. A Cmp of one unit was
-       tried first and raised efficiency (design notes).
-     - [[fault]] rect_main_nmos_standard_vt: pce_m10dbm 19.32, 21.68 and 12.57% against 24.98,
-       23.98 and 21.05%; the model bench on the patched copy at tt (design notes, circuit faults)
+       so LVS still matches, is planted as a circuit fault on pce_m10dbm_temp. A Cmp of one unit
+       was tried first and raised efficiency (design notes).
+     - [[fault]] rect_main_nmos_standard_vt: pce_m10dbm_temp 17.97% at ss_cold, 70 C; the model
+       bench on the patched copy at tt (design notes, circuit faults)
    * - R37
      - The model's WAKE after a -10 dBm burst must not come from a detector that is still
        starting.
@@ -414,3 +414,8 @@ and the detector's blocks are schematics.
      - record
      - None: the phase sweep records pi/4 and 0 as not settled (signoff/pending, phase_sweep).
      - ``make phase_sweep`` (doc/phase-sweep.md)
+   * - R39
+     - At 70 C, tt and ss_cold, body junctions sank the NMOS gates: 16.66 and 12.35%.
+     - binding row
+     - Main NMOS two 5 um fingers on one drain, sub-circuit 5.04 um, match retuned.
+     - pce_m10dbm_temp: 23.86% least

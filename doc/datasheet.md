@@ -58,11 +58,11 @@ hysteresis switch directly, so no RTL simulation, Icarus reset test or OpenROAD 
 
 ## Off-core match
 
-Each port has its own L-match: 38.9 nH in series, with 7.77 ohm for a Q of 30, and 0.28 pF shunt
-at the rectifier. It was tuned to the extracted core at tt, -10 dBm and VOUT 0.49 V, where the
-rectifier's input reads 1134 ohm in parallel with 0.394 pF (`make match_input`). One match serves
+Each port has its own L-match: 37.5 nH in series, with 7.50 ohm for a Q of 30, and 0.22 pF shunt
+at the rectifier. It was tuned to the extracted core at tt, -10 dBm and VOUT 0.53 V, where the
+rectifier's input reads 1063 ohm in parallel with 0.483 pF (`make match_input`). One match serves
 every power and corner. With both shunt capacitors moved by -10% and +10%, efficiency at -10 dBm
-into 10 kohm reads 24.73% and 24.68% against 24.98%, and VOUT at -11 dBm moves by 1 mV
+into 10 kohm reads 30.91% and 30.57% against 30.93%, and VOUT at -11 dBm moves by under 1 mV
 (`make match_sensitivity`, doc/match-sensitivity.md).
 
 ## Electrical characteristics
@@ -70,17 +70,21 @@ into 10 kohm reads 24.73% and 24.68% against 24.98%, and VOUT at -11 dBm moves b
 The figures come from one CI run, `bash .ci/run`, which runs `signoff run signoff/rfwake.toml` at
 the three sign-off corners. The source column gives what was simulated: E for rect and limiter
 extracted from their layouts with the detector as schematic, S for schematic only, M for the
-Verilog-A model. The phase sweep comes from `make phase_sweep`. Unless stated, the input power is
-at phase pi, and VOUT carries 100 pF, 1 Mohm and the detector.
+Verilog-A model. The phase sweep comes from `make phase_sweep`, recorded on the rectifier before
+its main NMOS became two fingers on one drain (one 4 um finger, 3.36 um sub-circuit). Unless
+stated, the input power is at phase pi, and VOUT carries 100 pF, 1 Mohm and the detector. At
+-10 dBm into 10 kohm the efficiency is at least 20% at every corner at both ends of the
+temperature range, 0 and 70 C.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
-| VOUT | -11 dBm, 1 Mohm | 1.673 V | 1.769 V | 1.540 V | >= 1.10 V | E |
-| VOUT | -14 dBm, 1 Mohm | 1.646 V | 1.735 V | 1.502 V | >= 1.0 V (stretch) | E |
-| VOUT | 0 dBm, 1 Mohm, limiter clamping | 1.690 V | 1.785 V | 1.560 V | <= 1.90 V | E |
-| efficiency VOUT^2/(RL Pin) | -10 dBm, 10 kohm | 24.98% | 23.98% | 21.05% | >= 20% | E |
-| VOUT at 3pi/4 over VOUT at pi | -14 dBm, 1 Mohm | 0.922 | | | >= 0.60 | E |
-| peak VOUT on a 0 dBm burst from 0 V | Norton drive at ss_cold | 1.693 V | 1.784 V | 1.573 V | <= 1.90 V | E |
+| VOUT | -11 dBm, 1 Mohm | 1.674 V | 1.769 V | 1.543 V | >= 1.10 V | E |
+| VOUT | -14 dBm, 1 Mohm | 1.642 V | 1.723 V | 1.497 V | >= 1.0 V (stretch) | E |
+| VOUT | 0 dBm, 1 Mohm, limiter clamping | 1.695 V | 1.789 V | 1.567 V | <= 1.90 V | E |
+| efficiency VOUT^2/(RL Pin) | -10 dBm, 10 kohm | 30.94% | 28.01% | 30.62% | >= 20% | E |
+| efficiency VOUT^2/(RL Pin) | -10 dBm, 10 kohm, at 0 C / 70 C | 30.84% / 28.13% | 28.01% / 23.86% | 33.23% / 30.62% | >= 20% | E |
+| VOUT at 3pi/4 over VOUT at pi | -14 dBm, 1 Mohm | 0.909 | | | >= 0.60 | E |
+| peak VOUT on a 0 dBm burst from 0 V | Norton drive at ss_cold | 1.697 V | 1.788 V | 1.578 V | <= 1.90 V | E |
 | rising trip after trim | 30 mismatch samples, each with its own code | 0.9958 to 1.0042 V over all 90 | | | 0.96 to 1.04 V | S |
 | hysteresis | the same samples | 77.0 to 90.0 mV over all 90 | | | 50 to 120 mV | S |
 | rising trip before trim, sigma | mid code, 30 samples | 11.6 mV | | | reported | S |
@@ -91,16 +95,16 @@ at phase pi, and VOUT carries 100 pF, 1 Mohm and the detector.
 | limiter phase margin | 100 pF, 1 uA to 1 mA of clamp current | 60.4 deg | 62.9 deg | 60.1 deg | >= 45 deg | E |
 | VOUT at 90% of the reference current | slow ramp from 0 | 0.719 V | 0.754 V | 0.856 V | <= 0.9 V | E |
 | VOUT at RDY | 1 ms ramp | 0.660 V | 0.745 V | 0.583 V | <= 0.78 V | E |
-| WAKE time from trip - 10 mV | whole circuit, -11 dBm, 1 Mohm | 0.408 us | 0.473 us | 0.379 us | <= 10 us | E |
+| WAKE time from trip - 10 mV | whole circuit, -11 dBm, 1 Mohm | 0.395 us | 0.463 us | 0.356 us | <= 10 us | E |
 | comparator delay | from zero overdrive, 2 mV/us | 0.961 us | 0.968 us | 0.896 us | <= 2 us | S |
 | WAKE low level over VPU | VOUT 0.9 V, 47 kohm | 0.010 | 0.065 | 0.005 | <= 0.2 | S |
 | least WAKE over VPU with no wake due | ramps to trip - 20 mV, VREF at 0 V or open | 0.9997 | 0.9994 | 0.9966 | >= 0.9 | E |
-| WAKE after a -10 dBm cold start | transistors on the Norton drive, 1 Mohm | 18.9 us | 23.3 us | 16.4 us | <= 50 us (stretch) | E |
-| WAKE after a -10 dBm burst | model, 1 Mohm | 18.2 us | 22.7 us | 15.5 us | <= 50 us (stretch) | M |
-| model VOUT error | -11 dBm, 1 Mohm | 0.050% | 0.041% | 0.072% | <= 10% | M against E |
-| model VOUT error | -14 dBm, 1 Mohm | 0.031% | 0.074% | 0.304% | <= 10% | M against E |
-| VOUT against phase | -14 dBm, pi to pi/2 | 1.646 to 0.914 V | | | recorded | E |
-| VOUT against phase | -10 dBm, pi to pi/2 | 1.676 to 1.612 V | | | recorded | E |
+| WAKE after a -10 dBm cold start | transistors on the Norton drive, 1 Mohm | 18.5 us | 23.0 us | 15.8 us | <= 50 us (stretch) | E |
+| WAKE after a -10 dBm burst | model, 1 Mohm | 17.9 us | 22.4 us | 15.0 us | <= 50 us (stretch) | M |
+| model VOUT error | -11 dBm, 1 Mohm | 0.054% | 0.042% | 0.078% | <= 10% | M against E |
+| model VOUT error | -14 dBm, 1 Mohm | 0.040% | 0.220% | 0.297% | <= 10% | M against E |
+| VOUT against phase | -14 dBm, pi to pi/2, earlier rectifier | 1.646 to 0.914 V | | | recorded | E |
+| VOUT against phase | -10 dBm, pi to pi/2, earlier rectifier | 1.676 to 1.612 V | | | recorded | E |
 
 rect measures 53.8 um by 209.3 um and the limiter 41.8 um by 105.7 um. Both are DRC-clean and
 match their schematics in LVS (signoff/rect.toml, signoff/limiter.toml). The detector is not drawn
@@ -116,13 +120,14 @@ row at -14 dBm are the ones that follow a change of the rectifier.
 
 VOUT against input power at three loads, and efficiency against load at -10 dBm, from the model
 fitted at tt (`make model_curves`, doc/model-curves.md). At -10 dBm the efficiency peaks near
-50 kohm at about 46%, with VOUT near 1.5 V. Into 10 kohm the model reads 25.3% where the
-transistors read 24.98%.
+50 kohm at about 51%, with VOUT near 1.6 V. Into 10 kohm the model reads 31.9% where the
+transistors read 30.94%.
 
 ![VOUT against phase](phase-sweep.png)
 
 VOUT against the ports' phase difference on transistors at tt (`make phase_sweep`,
-doc/phase-sweep.md). From pi to 3pi/4 VOUT hardly moves at -10 dBm, because the clamp holds it.
+doc/phase-sweep.md), recorded on the rectifier before its main NMOS became two fingers on one
+drain. From pi to 3pi/4 VOUT hardly moves at -10 dBm, because the clamp holds it.
 At -14 dBm it falls to 0.914 V at pi/2. At pi/4 and 0 no forced point settled: near 0 the ports
 drive the rectifier in common mode and the floating sub-circuit nodes charge only from leakage,
 so those phases are left without a figure (signoff/pending).
@@ -162,7 +167,7 @@ crossing at the same point. Neither power is in the fit. Both agree within 0.4% 
 
 The reference starts more slowly at a low VOUT, so the model's start time constant runs from
 34 us at 0.8 V to 12 us at 1.2 V (tt). WAKE then follows a -10 dBm burst from VOUT = 0 after
-18.2, 22.7 and 15.5 us on the model (burst bench), against 18.9, 23.3 and 16.4 us on the
+17.9, 22.4 and 15.0 us on the model (burst bench), against 18.5, 23.0 and 15.8 us on the
 transistors of the limiter and detector driven by the rectifier's Norton equivalent (cold_start
 bench), at tt, ss_cold and ff_hot. With one time constant, fitted on a fast ramp, the model had
 woken at 13.3 us (tt).
@@ -174,8 +179,11 @@ under a thin buried oxide and can be driven freely. In bulk SKY130 a body is a w
 junctions, so each connection of the reference had to be redone.
 
 - **NMOS body tied to its gate, in its own p-well inside deep n-well.** Every NMOS of the main
-  pair and of the floating sub-circuit sits in an isolated p-well (2.11 um wide, 5.79 um long for
-  the main pair, 5.15 um for the sub-circuit), with the stage's deep n-well around it. The p-well
+  pair and of the floating sub-circuit sits in an isolated p-well (2.63 um by 7.10 um for each
+  main NMOS, 2.11 um by 6.83 um for each sub-circuit NMOS), with the stage's deep n-well around
+  it. Each main NMOS is two 5 um fingers on one drain. Its drain junction is the most
+  forward-biased one (the drain dips below the low rail while the gate is high), and the shared
+  drain halves its area, which keeps the gate drive up at 70 C. The p-well
   follows the gate, which lowers the threshold while the switch conducts, as in the reference.
   Without the deep n-well the p-well would be the substrate, which must stay at VSS.
 - **PMOS body at its stage's high rail.** With body = gate the PMOS would forward-bias its
@@ -184,7 +192,7 @@ junctions, so each connection of the reference had to be redone.
   except for a small overshoot while the switch conducts.
 - **Deep n-well ties.** All three deep n-wells are tied to VOUT, the highest rail. The p-wells
   peak about 0.55 V above their stage's low rail (0.58, 1.06 and 1.53 V in stages 1 to 3 at tt,
-  -11 dBm, VOUT held at 1.45 V). A tie to each stage's own high rail would forward-bias p-well to
+  -11 dBm, VOUT held at 1.45 V, on the rectifier before its main NMOS became two fingers). A tie to each stage's own high rail would forward-bias p-well to
   deep n-well in every stage, while with VOUT they stay 0.87 and 0.39 V reverse in stages 1 and 2
   and within 0.08 V of zero in stage 3.
 - **The vertical npn that the bulk process adds.** Each DTMOS is also an npn: n+ source or drain as
@@ -196,9 +204,9 @@ junctions, so each connection of the reference had to be redone.
 - **The body forward-bias limit.** With body = gate the body's forward bias is the gate drive, so
   it cannot be bounded separately. The current of the forward-biased junctions sets the limit
   instead, and the figure that matters is what the npn draws from VOUT. At the -11 dBm
-  operating point (VOUT about 1.67 V at tt) the peak body-to-n+ forward bias reads 0.729 V at tt,
-  0.762 V at ss_cold and 0.671 V at ff_hot, and the npn draws 1.24 uA, 0.53 uA and 3.57 uA of
-  collector current, against 17 uA delivered into the load, the limiter and the detector (CI run,
+  operating point (VOUT about 1.67 V at tt) the peak body-to-n+ forward bias reads 0.677 V at tt,
+  0.706 V at ss_cold and 0.633 V at ff_hot, and the npn draws 0.39 uA, 0.12 uA and 2.03 uA of
+  collector current, against 16 to 19 uA delivered into the load, the limiter and the detector (CI run,
   stretch rows body_bias_m11 and npn_collector_m11, whose 0.45 V and 100 nA aims the design does
   not meet).
 
@@ -211,16 +219,16 @@ signal generator and no match), on 65 nm SOTB at about 1 GHz. Ours are simulated
 | figure | reference (measured) | rfwake (simulated, tt) |
 |---|---|---|
 | process | 65 nm SOTB, body as back gate | SKY130 bulk, body in an isolated p-well |
-| VOUT at -14 dBm | about 1 V (section 4.1, Fig. 13) | 1.646 V into 1 Mohm with the detector, set by the clamp |
-| peak efficiency at -10 dBm | 48% into 10 kohm (section 4.1, Fig. 14) | 24.98% into 10 kohm; about 46% near 50 kohm by the model |
-| VOUT against phase, -10 dBm | 950 mV at pi to -100 mV at 0, 10 Mohm, no match (section 4.2) | 1.676 V at pi to 1.612 V at pi/2, 1 Mohm with the match; no figure at pi/4 and 0 |
+| VOUT at -14 dBm | about 1 V (section 4.1, Fig. 13) | 1.642 V into 1 Mohm with the detector, set by the clamp |
+| peak efficiency at -10 dBm | 48% into 10 kohm (section 4.1, Fig. 14) | 30.94% into 10 kohm; about 51% near 50 kohm by the model |
+| VOUT against phase, -10 dBm | 950 mV at pi to -100 mV at 0, 10 Mohm, no match (section 4.2) | 1.676 V at pi to 1.612 V at pi/2, 1 Mohm with the match, earlier rectifier; no figure at pi/4 and 0 |
 
 The reference measured its rectifier alone into a resistor, while our -14 and -11 dBm figures
 include the limiter and the detector, and VOUT is held below 1.9 V by the clamp. The power
 budget at -10 dBm (`make power_budget`, doc/power-budget.md, on the schematic at tt, which the
-match tuned to the extracted core leaves detuned) puts 45.6 uW of the 100 uW in the channels of
-the main transistors while they conduct, 6.6 uW in the inductors' series loss, 2.1 uW in the MOS
-junctions and 0.17 uW in the npn overlay. So the gap to the reference lies mostly in SKY130's
+match tuned to the extracted core leaves detuned, so 24 uW are reflected there) puts 46.3 uW of
+the 100 uW in the channels of the main transistors while they conduct, 6.6 uW in the inductors'
+series loss, 0.27 uW in the MOS junctions and 0.02 uW in the npn overlay. So the gap to the reference lies mostly in SKY130's
 channel resistance at this drive, not in the bulk junctions. The phase dependence has the same
 shape as the reference's, highest at pi and falling as the drive turns to common mode.
 

@@ -716,6 +716,63 @@ down by 40 to 58 mV, since the match is now tuned to a 1.07 kohm input against t
 2 kohm, and the 3pi/4 crossing fell further (ratio 0.872 against 0.964).
 
 
+
+### Efficiency at 70 C with typical and slow transistors
+
+The sign-off corners put 70 C only with fast transistors. The row pce_m10dbm_temp runs rect_m10
+at 0 and 70 C at every corner, and on the rectifier above it failed at 70 C: 16.66% at tt
+(0.4082 V) and 12.35% at ss_cold (0.3514 V) (`signoff sim signoff/rfwake.toml rect_m10 --corner
+tt,ss_cold --at temp=70`).
+
+- **Cause.** With body = gate, the main NMOS drain junction is forward-biased by the gate drive
+  plus the drain's dip below the low rail, about 0.69 V at its peak. When hot it drains the
+  floating gate node every cycle faster than the 3.36 um sub-circuit NMOS puts the charge back,
+  so the gate nodes sink and the main NMOS conducts less. NA1's cycle mean sat 0.097 V above its
+  rail at tt and 0.042 V at ss_cold (70 C, VOUT forced near the crossing), against about 0.2 V
+  at 27 C. The match delivered the same power at every corner, so the loss was in the rectifier.
+- **Screening.** Forced points at -10 dBm on the extracted netlist with the sizes edited, ss_cold
+  at 70 C, 1,200 cycles, the match of the time. 44.7 uA is the 20% point.
+
+  | change | output current |
+  |---|---|
+  | none | 35.1 uA |
+  | NMOS sub-circuit 5.04 or 6.72 um | 36.6 or 36.1 uA |
+  | main NMOS drain area halved, one finger | 37.3 uA |
+  | main NMOS 6 or 8 um, one finger | 37.9 or 37.7 uA |
+  | twice the NMOS-side Csp | 35.8 uA |
+  | main NMOS in two fingers on one drain, 2 x 3, 2 x 4, 2 x 4.5, 2 x 5 or 2 x 6 um, sub-circuit 5.04 um | 41.2, 45.0, 45.6, 45.9 or 43.8 uA |
+
+  A wider single finger adds drain junction as fast as channel, so it gains nothing. Two
+  fingers on one drain give 0.165 W of drain area against 0.29 W, and the extra channel then
+  pays. Beyond 2 x 5 um the junctions and Cin win again.
+- **One nf=2 instance is not two fingers in ngspice.** Written as one W = 6, nf = 2 instance the
+  same point read 49.5 uA, against 41.2 uA for two 3 um instances, which is what Magic extracts
+  from the drawn device. The schematic therefore writes each finger as its own instance.
+- **Fix.** The main NMOS is two 5 um fingers on one drain and the NMOS sub-circuit 5.04 um. The
+  kit's generator alternates the gate contacts of a two-finger device at L 0.15, so the drain
+  and the outer source jog round the top contact, and that contact reaches the guard ring on li
+  (body = gate for the second finger). The deep n-well grew by 1.04 um in width and 1.35 um in
+  height inside the same cell. The match was retuned to the new core at tt (Rin 1063 ohm, Cin
+  0.483 pF at VOUT 0.53 V): 37.5 nH, 7.50 ohm and 0.22 pF. Cm of 0.20, 0.22 and 0.24 pF gave
+  49.2, 49.0 and 48.4 uA at 0.47 V, ss_cold at 70 C.
+
+rect_m10 and the clamp rows on the mended core (rect and limiter extracted, `signoff sim
+signoff/rfwake.toml BENCH --corner tt,ss_cold,ff_hot --at temp=0,70`, build/r70/temps):
+
+| corner and temperature | pce_m10dbm | vout_m11dbm | vout_max_0dbm |
+|---|---|---|---|
+| tt, 0 C | 30.84% | 1.7353 V | 1.7562 V |
+| tt, 70 C | 28.13% | 1.5739 V | 1.5954 V |
+| ss_cold, 0 C | 28.01% | 1.7693 V | 1.7886 V |
+| ss_cold, 70 C | 23.86% | 1.6065 V | 1.6259 V |
+| ff_hot, 0 C | 33.23% | 1.7034 V | 1.7260 V |
+| ff_hot, 70 C | 30.62% | 1.5431 V | 1.5673 V |
+
+The npn collector current at -11 dBm fell with the drain area, to 0.39, 0.12 and 2.01 uA at tt,
+ss_cold and ff_hot (2.36 and 2.72 uA at tt and ss_cold, 70 C). The standard-VT fault of the
+main NMOS no longer fails pce_m10dbm on this core (27.6, 26.0 and 21.5% on the patched copy), so
+it is aimed at pce_m10dbm_temp, which reads 17.97% there at ss_cold, 70 C.
+
 ## limiter_ac with the detector as load
 
 - The locked phase-margin row's bench does not use vdd (the WAKE pull-up supply), and signoff asks
@@ -855,10 +912,15 @@ benches/plot_cold_start.py OUT doc/cold_start.png`, OUT being that signoff sim's
 ## corner crossings
 
 The three sign-off corners move process, temperature, supply and passives together. The ranges
-also allow four combinations that they leave out, and we ran each block's shortest benches once
-at those, outside CI (`make crossings`, signoff/crossings/crossings.toml, schematic, nominal
-draws). The limiter, detector and front-end rows come from the design as it is now (build/crossings_fe
-for frontend and startup, build/crossings_det for the others, build/crossings_idle for idle).
+also allow the combinations that they leave out: typical and slow transistors at 70 C, fast ones
+at 0 C, each supply with each process, and the passives against the transistors. The efficiency
+row is run at 0 and 70 C at every corner in CI (pce_m10dbm_temp, section "Efficiency at 70 C
+with typical and slow transistors", which also gives vout_m11dbm and vout_max_0dbm there). The
+four combinations below were run once with each block's shortest benches, outside CI (`make
+crossings`, signoff/crossings/crossings.toml, schematic, nominal draws), and both tables below
+come from the rectifier before its 70 C change. In the first, the limiter, detector and
+front-end rows come from build/crossings_fe (frontend and startup), build/crossings_det (the
+others) and build/crossings_idle (idle).
 The rectifier rows come from the crossing run before the reference changed, since the rectifier
 is the same and the detector draws under 0.3 uA beside the microamps of those crossings.
 
@@ -948,6 +1010,12 @@ start-up were run again at the four crossings (`make crossings`, build/crossings
   (four points, 324 core-seconds). The new norton_check bench took 39 core-seconds. The largest
   printed settle_pct was 0.208% (rect_phase), inside the 2% of settling_m11.
 
+- **CI after the 70 C change.** The row pce_m10dbm_temp runs rect_m10 at six more points of
+  corner and temperature, and the rectifier fault, which now targets it, reruns those six. The
+  CI run of the commit "Rectifier mended for 70 C: ..." took 3,449 s, with other rectifier runs
+  sharing the machine for about 35 minutes of it. The model bench read 1,516 to 1,712
+  core-seconds a corner against 699 to 825 before, in that shared run. Not yet measured alone.
+
 ## rect layout
 
 - **Devices landed 0.265 um off their intended centres.** Magic's getcell places an instance by
@@ -979,9 +1047,9 @@ start-up were run again at the four crossings (`make crossings`, build/crossings
   1.0 pF Cmp, about 23 fF beside each 0.5 pF Csp and 163 fF beside the limiter's 1.8 pF CF, 726 fF
   in all. In silicon the top plate lies between the two metals and shields it, so the extracted
   coupling capacitors read about 5% high. The sign-off simulates the extraction as it is.
-  `make mim_check` reruns rect_m10 at tt without that capacitance: 24.93% against 24.98% with it
-  (VOUT 0.4993 against 0.4998 V), so the rows do not hang on it (signoff/pending,
-  mim_plate_extraction).
+  `make mim_check` reruns rect_m10 at tt without that capacitance: 30.85% against 30.94% with it
+  (VOUT 0.5554 against 0.5562 V, the rectifier after its 70 C change, build/mim_check), so the
+  rows do not hang on it (signoff/pending, mim_plate_extraction).
 - **Wire loads dropped, match detuned.** Dropping the estimated wire loads (20 fF on each RF port)
   moved pce at tt from 24.40% to 23.12% with the ff_hot-tuned match of the schematic (rect_m10, tt,
   `signoff sim --schematic`), so the match is as steep as R2 says. Fix: the match is retuned to
@@ -992,11 +1060,10 @@ start-up were run again at the four crossings (`make crossings`, build/crossings
   (doc/match-sensitivity.md).
 - **The power budget stays on the schematic.** benches/power_budget.py probes each device by
   name, and the extraction renumbers them, so `make power_budget` runs the schematic. The match
-  is tuned to the extracted core, which presents about 0.12 pF more at each port (Cin 0.394
-  against 0.276 pF on the schematic, `make match_input`), so the
-  schematic is detuned: its crossing reads 16.9% at tt and 17.5% at ff_hot, with 9.4 uW
-  reflected at each port at ff_hot (doc/power-budget.md, doc/power-budget-ff_hot.md), against
-  24.98% and 21.05% extracted. The budget's split of the losses is therefore the schematic's, not
+  is tuned to the extracted core, which presents more capacitance at each port than the
+  schematic, so the schematic is detuned. On the rectifier after its 70 C change its crossing
+  reads 22.4% at tt and 25.9% at ff_hot, with 12.0 and 8.5 uW reflected at each port
+  (doc/power-budget.md, doc/power-budget-ff_hot.md), against 30.94% and 30.62% extracted. The budget's split of the losses is therefore the schematic's, not
   the signed-off core's. Not mended: the probes would need the extracted devices' names.
 
 ## Phase sweep
@@ -1122,9 +1189,13 @@ With the enable gated from VOUT, the VREF = 0 V and the floating-VREF runs both 
 rectifier fault passes DRC and LVS, since the schematic and the layout change alike, and it
 stays above 20% at ss_cold.
 
-The rectifier fault also moves the model. The model bench on a patched copy at tt (`make layout
-model`, then `signoff sim signoff/rfwake.toml model --corner tt`) fitted the rectifier's
-short-circuit current at -10 dBm as 44.8 uA against 52.5 uA on the clean design (ln isc -10.014
+The table above is from the rectifier before its 70 C change. On the mended core the patched
+copy reads 27.6, 26.0 and 21.5% at the three corners, all above 20%, and 17.97% at ss_cold,
+70 C (rect_m10 on a patched copy, extracted), so the fault now targets pce_m10dbm_temp.
+
+The rectifier fault also moves the model. On the rectifier before its 70 C change, the model
+bench on a patched copy at tt (`make layout model`, then `signoff sim signoff/rfwake.toml model
+--corner tt`) fitted the rectifier's short-circuit current at -10 dBm as 44.8 uA against 52.5 uA on the clean design (ln isc -10.014
 against -9.856) and its exponent m as 2.52 against 2.13. The model's VOUT at -14 dBm moved only
 from 1.6450 to 1.6440 V, because the clamp holds it there, and both agreement rows stayed met
 (0.047% and 0.089%), since the model follows the faulty transistors.

@@ -6,5 +6,5 @@ Both Cm of the off-core match scaled together, everything else at tt. rect and l
 
 | row | Cm -10% | Cm nominal | Cm +10% |
 |---|---|---|---|
-| vout_m11dbm | 1.672 V | 1.673 V | 1.673 V |
-| pce_m10dbm | 24.73 % | 24.98 % | 24.68 % |
+| vout_m11dbm | 1.674 V | 1.674 V | 1.674 V |
+| pce_m10dbm | 30.91 % | 30.93 % | 30.57 % |
