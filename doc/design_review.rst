@@ -4,10 +4,11 @@ rfwake design review
 The plan was reviewed before design work (F1 to F11), a second time for two cases (C1, C2), and
 again on the first cut (R1 to R13), on the schematic closure (R14 to R22, the project's own), on
 the device models of that closure (R23 to R27) and on the drawn rect and limiter (R28 to R33).
-R34 to R39 are cases that the model, the faults, the phase sweep and the temperature crossings
-raised; no separate reviewer read them. Each row gives the failing case, its severity, the fix
-or the reason for none, and the test or run that covers it. A run named here is a bench of ``signoff/rfwake.toml`` (``signoff sim
-signoff/rfwake.toml BENCH --corner C`` while designing, ``signoff run`` in CI). Figures up to R27
+R34 to R40 are cases that the model, the faults, the phase sweep, the temperature crossings and
+the datasheet's trim figures raised; no separate reviewer read them. Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it. A run
+named here is a bench of ``signoff/rfwake.toml`` (``signoff sim signoff/rfwake.toml BENCH
+--corner C`` while designing, ``signoff run`` in CI). Figures up to R27
 are from transistor schematics. From R28 on, rect and limiter are extracted (capacitance only)
 and the detector's blocks are schematics.
 
@@ -419,3 +420,9 @@ and the detector's blocks are schematics.
      - binding row
      - Main NMOS two 5 um fingers on one drain, sub-circuit 5.04 um, match retuned.
      - pce_m10dbm_temp: 23.86% least
+   * - R40
+     - The datasheet gave the trim as 8 mV steps, -64 to +56 mV; the trip goes as the inverse of
+       the string below VTAP.
+     - document
+     - Ends stated as about -55 and +65 mV from code 1000.
+     - Divider design values

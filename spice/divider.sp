@@ -7,7 +7,7 @@ XRT  VOUT VTAP VSS sky130_fd_pr__res_xhigh_po W=0.35 L=867.9
 XRF  VTAP NH   VSS sky130_fd_pr__res_xhigh_po W=0.35 L=1119.5
 * hysteresis, 2.4 M (0.15 of the string) for 80 mV
 XRH  NH   N8   VSS sky130_fd_pr__res_xhigh_po W=0.35 L=325.5
-* trim, 8, 4, 2 and 1 x 192 kohm (8 mV at VOUT)
+* trim, 8, 4, 2 and 1 x 192 kohm (about 8 mV at VOUT near mid code)
 XR8  N8   N4   VSS sky130_fd_pr__res_xhigh_po W=0.35 L=208.3
 XR4  N4   N2   VSS sky130_fd_pr__res_xhigh_po W=0.35 L=104.2
 XR2  N2   N1   VSS sky130_fd_pr__res_xhigh_po W=0.35 L=52.1

@@ -26,7 +26,7 @@ process to bulk SKY130 (see the bulk-port changes below).
 |---|---|
 | rect | Three stacked cross-coupled stages, each on its own rails (VSS to R1, R1 to R2, R2 to VOUT). The main NMOS pair is gated, and its body driven, by a floating sub-circuit node that a 0.5 pF capacitor lifts by the carrier's peak, so the NMOS sees about twice the drive of a plain cross-coupled stage. 1 pF couples each main node. |
 | limiter | A shunt NMOS clamp on VOUT, biased from VOUT alone: two stacked diode drops set the onset near 1.64 V at tt, a mirror of gain 7 into 5.9 Mohm drives the clamp gate, and a 3.6 pF feed-forward capacitor from VOUT to the gate keeps the loop stable with 100 pF and catches fast edges. |
-| divider | A 16 Mohm res_xhigh_po string with a 4-bit trim of 8 mV a step and a hysteresis segment switched by the comparator. At mid code (1000) VTAP is 0.600 of VOUT. |
+| divider | A 16 Mohm res_xhigh_po string with a 4-bit trim of about 8 mV a step at mid code and a hysteresis segment switched by the comparator. At mid code (1000) VTAP is 0.600 of VOUT. |
 | iref | A self-biased nanoamp reference (about 10 nA a unit at tt) with its own start-up and a ready flag RDY. |
 | comp | A two-stage comparator of VTAP against VREF, enabled only while RDY is high and VREF is valid, and the 5 V open-drain WAKE transistor. |
 
@@ -41,7 +41,7 @@ hysteresis switch directly, so no RTL simulation, Icarus reset test or OpenROAD 
 | VOUT | output | Harvested supply, 0.9 to 1.9 V in operation. Carries 100 pF off-core and the load. |
 | VSS | ground | Substrate and ground. |
 | VREF | input | 0.600 V reference from the host through up to 100 kohm. Below about 0.4 V, or left open, WAKE stays released. |
-| T3..T0 | input | Static trim straps, through 10 kohm to VOUT (1) or VSS (0). Code 1000 is mid scale. A 1 shorts its divider segment and raises the trip by its weight in 8 mV steps (code 0000 is -64 mV, 1111 is +56 mV). |
+| T3..T0 | input | Static trim straps, through 10 kohm to VOUT (1) or VSS (0). Code 1000 is mid scale. A 1 shorts its divider segment and raises the trip. The step is about 8 mV near mid code and grows with the code, so code 0000 is about -55 mV and 1111 about +65 mV from 1000. |
 | WAKE | output | Open drain, active low, 5 V NMOS. Pulled up off-core by 47 kohm to VPU (1.62 to 1.98 V). Unpowered, it is released. |
 
 ## Operating conditions
