@@ -74,7 +74,8 @@ Qsky130_fd_pr__npn_05v5_W1p00L1p00 c b e s rect_npn_transport_model area={area}
 + A1 B1 NA1 NB1 DNW1
 + A2 B2 NA2 NB2 DNW2
 + A3 B3 NA3 NB3 DNW3
-* one instance a device, because m copies share one mismatch draw; area = AS or AD in rect
+* one instance a device terminal, because m copies share one mismatch draw; area = AS or AD in
+* rect, both fingers of a main NMOS together
 
 * stage 1
 XQ1mn1d DNW1 NB1 A1 VSS rect_npn_transport area=1.65

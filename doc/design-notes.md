@@ -1038,7 +1038,10 @@ start-up were run again at the four crossings (`make crossings`, build/crossings
   the overlay's copies carry only the junctions' current (c=0 in spice/parasitics.sp). The cost is
   that the extraction's value stands for the junction's charge: for the p-wells 0.12 fF/um^2
   against the kit's 0.38 fF/um^2 at zero bias (about 0.27 at their reverse bias), about 3 fF less
-  on each sub-circuit node of about 545 fF.
+  on each sub-circuit node of about 545 fF. These figures are from the rectifier before its 70 C
+  change. Its larger p-wells (33.1 against 23.1 um^2 on each sub-circuit node) extract at 6.0 fF
+  from NA1 to DNW1 and 20.7 fF from DNW1 to VSS, and the area arithmetic above scales the
+  shortfall to about 4 fF a node. The kit's junction on the new extracted node was not rerun.
 - **The limiter's n-well.** Its junction to the substrate (486 um^2, VOUT to VSS) is in the
   extraction as capacitance only. Its reverse current, under 1 pA at 70 C by the ps2nw card, is
   not modelled.
