@@ -99,15 +99,16 @@ limits it. Magic's extraction counts metal overlap across each MIM unit that the
 in silicon (about 5% of each unit); without it rect_m10 reads 30.85% at tt against 30.94%
 (`make mim_check`, design notes).
 
-Each bench prints its core time (core_s) in the CI log. CI wall time: 3,449 s (58 minutes) for
-`make test` on 8 cores, with the layouts, DRC, LVS, extraction and the planted faults, and for
-about 35 minutes of it other rectifier runs shared the machine (`make match_sensitivity`, `make
-mim_check`, `make model_curves` and `make power_budget`), so the figure is not the time of CI
-alone. The row pce_m10dbm_temp adds six rect_m10 runs, and the rectifier fault now reruns those
-six (549 s for both faults). The longest bench is the model bench, 1,516, 1,712 and 1,520
-core-seconds at tt, ss_cold and ff_hot, over the ten minutes a corner that it aims at. Most
+Each bench prints its core time (core_s) in the CI log. CI wall time: 2,881 s (48 minutes) for
+`make test` on 8 cores, alone on the machine, with the layouts, DRC, LVS, extraction and the
+planted faults (the run of the commit "CI: pip into a virtual environment on PATH", with
+PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME; every figure above was the same in it). That
+is over the 30 minutes that CI aims at. The row pce_m10dbm_temp adds six rect_m10 runs, and the rectifier fault now reruns those
+six (469 s for both faults). The longest bench is the model bench, 1,472, 1,636 and 1,448
+core-seconds at tt, ss_cold and ff_hot, twice what it took before the rectifier's 70 C change and
+over the ten minutes a corner that it aims at; why it doubled is not yet known. Most
 rectifier searches closed in their first pair of points; rect_m10 took four to five points at
-ss_cold and ff_hot and rect_phase four (426 core-seconds). The rectifier benches start each
+ss_cold and ff_hot and rect_phase four (563 core-seconds). The rectifier benches start each
 search at the corner's crossing from the last runs of the design (and at 0 and 70 C, at that
 temperature's crossing), so a design change that moves a crossing by more than a few millivolts
 costs points and time until the starts in benches/rect_iv.py are brought up to date.

@@ -1013,8 +1013,9 @@ start-up were run again at the four crossings (`make crossings`, build/crossings
 - **CI after the 70 C change.** The row pce_m10dbm_temp runs rect_m10 at six more points of
   corner and temperature, and the rectifier fault, which now targets it, reruns those six. The
   CI run of the commit "Rectifier mended for 70 C: ..." took 3,449 s, with other rectifier runs
-  sharing the machine for about 35 minutes of it. The model bench read 1,516 to 1,712
-  core-seconds a corner against 699 to 825 before, in that shared run. Not yet measured alone.
+  sharing the machine for about 35 minutes of it. Alone on the machine, the run of "CI: pip into
+  a virtual environment on PATH" took 2,881 s, over the 30-minute aim. The model bench read 1,448
+  to 1,636 core-seconds a corner there against 699 to 825 before; the cause is not yet found.
 
 ## rect layout
 
